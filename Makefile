@@ -1,0 +1,52 @@
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+CELLS := erbank__lat1_1
+CORNERS := tt_025C_0v50 ss_025C_0v50
+CONFIG := signoff/erbank.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB := $(CORNERS:%=build/lib/erbank__%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+SOURCES := $(wildcard erbank/*.py erbank/*/*.py)
+
+.PHONY: all cells lib verilog views signoff test check clean
+all: signoff
+
+cells: $(GDS) $(LEF) $(EXTRACTED)
+
+build/gds/%.gds: $(SOURCES)
+	$(PYTHON) -m erbank.layout $* build/gds
+
+build/lef/%.lef: build/gds/%.gds erbank/lef.py erbank/frame.py
+	$(PYTHON) -m erbank.lef $< $@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+lib: $(LIB)
+
+build/lib/erbank__%.lib: $(EXTRACTED) $(SOURCES) $(CONFIG)
+	$(PYTHON) -m erbank.characterise --config $(CONFIG) --corner $* --out $@ $(CELLS)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: cells/%.v $(LIB) erbank/verilog.py
+	$(PYTHON) -m erbank.verilog cells/$*.v build/lib/erbank__tt_025C_0v50.lib $@
+
+# copies the freshly built views over the committed ones
+views: cells lib verilog
+	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+
+signoff: cells lib verilog
+	signoff run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: signoff test
+
+clean:
+	rm -rf build
