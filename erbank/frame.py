@@ -67,6 +67,9 @@ class Frame:
     top_contact: int = 2340
     npc_middle: tuple = (880, 1510)
     npc_top: tuple = (2155, 2525)
+    # both bands stop 0.27 um short of the sides, because hd cells draw npc up to their own
+    # side (inv_1) or 0.255 um inside it (conb_1), so no merge can be relied on
+    npc_side: int = 275
 
     diff_side: int = 145
     layers: dict = field(default_factory=lambda: dict(LAYERS))
@@ -86,8 +89,8 @@ class Frame:
         box(cell, "psdm", 0, self.psdm_bottom, width, self.psdm_top)
         box(cell, "lvtn", self.lvtn_side, self.lvtn_bottom, width - self.lvtn_side, self.lvtn_top)
         box(cell, "hvtp", 0, self.hvtp_bottom, width, self.height)
-        box(cell, "npc", 0, self.npc_middle[0], width, self.npc_middle[1])
-        box(cell, "npc", 0, self.npc_top[0], width, self.npc_top[1])
+        box(cell, "npc", self.npc_side, self.npc_middle[0], width - self.npc_side, self.npc_middle[1])
+        box(cell, "npc", self.npc_side, self.npc_top[0], width - self.npc_side, self.npc_top[1])
 
         # rails
         for level, name in ((0, "VGND"), (self.height, "VPWR")):

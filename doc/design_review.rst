@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan of the library, as the Erbank architecture gives it, was reviewed before any design work against the Erbank specification and its locked limits. Every finding comes with a case that fails, worked by hand through the plan. Findings R1 to R9 are those of Design review of the plan, and the plan now carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here.
+
+Only lat1_1 is being drawn, so most of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * -
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Supply search at tt, 25 C. With the operands preset by .ic and the read addresses applied at t = 0, the operating point already holds 0xFF + 0x01, so the 25.1 us carry chain is never timed and the search passes about 50 to 100 mV too low. Opening in the write phase with the WE latch unset can overwrite operands.
+     - high
+     - Cycle 0 settles 0xFF + 0x00 with WE preset to 0, and cycle 1 moves only RA1, so the carry ripples through all eight stages. Every cycle's result differs from the one before. The RA, WA, WE and sum latches are preset, and a pass at the bottom of the range is a failed search. S1 changes the start state again.
+     - No test runs yet. Tests of erbank/vmin.py will check the program's expected values, and a run of the block at tt, 0.400 V must fail.
+   * - R2
+     - OpenROAD-flow-scripts on blocks/proof. Yosys's Liberty reader ignores three_state, so eight rfbit2r_1 on one RBL stop synthesis on conflicting drivers. repair_design finds no buffer in the Erbank and hd_lowv Liberty (RSZ-0022), and clock tree synthesis would put hd buffers in the clock.
+     - high
+     - Structural Verilog, placed and routed by the project's own OpenROAD script with no synthesis, no clock tree and no repair. The GDS is streamed by def2stream.
+     - No test runs yet. A test that the routed block holds exactly the structural netlist's cells plus taps, fill and decap, and signoff's routed check on blocks/allcells.
+   * - R3
+     - Bitline read at ss, 0.5 V, sixteen words. About 18 to 22 fF of bitline on a two-device stack of 0.42 um devices gives about 1.2 us to fall, and wider devices add drain capacitance as fast as current, so 500 ns cannot be met at any width.
+     - high
+     - Read limit of 500 ns at tt and 2 us at ss, against the block's 40 us read phase, with 1 us at ss as a stretch row.
+     - No test runs yet. The benches bitline_rfbit_1 and bitline_rfbit2r_1, and a hand calculation of the bitline capacitance compared with the extracted netlist.
+   * - R4
+     - Cell minimum supply of 450 mV. If it must also meet the 0.5 V timing rows, a write and a read at ss, 0.45 V each take about 1 us, and every storage cell fails.
+     - high
+     - The minimum supply is set by the margins alone: a hold noise margin of 20 % of that supply, a write and a read that complete within the block's 40 us phase, a settled bitline within 10 % of its rail and a logic noise margin of 20 %.
+     - No test runs yet. The vmin_CELL benches, with a case just above and one just below a cell's minimum.
+   * - R5
+     - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
+     - high
+     - The CI search range is 0.400 to 0.700 V (13 supplies and one repeat a corner). The bench exits at once at ff with a printed reason, and `make vmin` judges ff. Setup and hold use 3 x 3 grids, and each step is budgeted as its run count times measured seconds.
+     - No run yet. runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice runs.
+   * - R6
+     - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
+     - low
+     - Width targets of 30 and 28 sites, as stretch rows.
+     - No test runs yet. signoff's CELL.area_um2 against the stretch rows area_lat4_1 and area_rdsel4_1, once the two cells exist.
+   * - R7
+     - blocks/allcells as first listed holds no rfbit2r_1 and no wwldrv_2, so signoff's routed check fails on those two cells.
+     - medium
+     - One 1W2R word written through wwldrv_2 is added to blocks/allcells.
+     - No test runs yet. signoff's routed check on blocks/allcells.
+   * - R8
+     - An Erbank cell beside any hd cell. The hd hvtp reaches the shared side from y = 1.25 um, so the process rule lvtn.9 (0.38 um from lvtn to hvtp) fails for an lvtn top above 0.92 um. The deck that signoff runs does not hold lvtn.9 as a layer spacing.
+     - medium
+     - The plan capped the lvtn top at 0.92 um with a 0.19 um side inset. S2 replaces this with an island whose corner at x = 0.26, y = 0.97 um lies 0.382 um from the hd hvtp corner at x = 0, y = 1.25 um. A project DRC test runs the lvtn rules of the kit's sky130A.lydrc on every cell and on signoff's abutment array.
+     - No test runs yet. tests/test_placements.py, being written with lat1_1, with a planted lvtn that reaches 1.0 um, which it must fail.
+   * - R9
+     - rfbit_1 on a 32-bit word at ss, 0.5 V. WWL_N lags WWL by about 0.57 us, and while it lags the input pfet is still on and the feedback nfet still off, so data that falls after WWL falls overwrites a stored 0. A hold measured with ideal complementary inputs understates this by up to 0.5 us.
+     - medium
+     - WWL and WWL_N, RWL and RWL_N, and KEY and KEY_N are characterised as pairs with the driver skew measured into 32 bits. Hold is taken at the later edge, and the datasheet states the skew.
+     - No test runs yet. The characteriser's hold arc compared with a transient of an extracted wwldrv_4 driving 32 extracted rfbit_1.
+   * - S1
+     - Supply search at tt, 25 C. The program ripples only rising carries (about 14 us at 0.5 V), while eight falling carries take 25.1 us. At 0.475 V the rising ripple takes about 26 us and passes, but a falling one takes about 48 us and misses the 40 us phase, so search and sweep agree on 475 mV although the add first meets the clock at 500 mV.
+     - high
+     - The RA latches start at R0 and R1, and SUM and COUT are preset to 0x00 and 1. Cycle 0 then moves only RA1 to R5, and the carry falls through all eight stages at no extra run time.
+     - No test runs yet, because the supply search is not built. Its tests in erbank/vmin.py and the search at tt will cover it, and the case stands in signoff/pending.
+   * - S2
+     - Two Erbank cells facing each other across VGND. A 0.42 um lvt gate with its top at 0.74 um starts at 0.32 um, so the two lvtn shapes are at most 0.28 um apart, against 0.38 um (lvtn.2). Joined at the rail with the sides offset by one site, they leave a 0.08 um neck. Extended to y = -0.19 um, lvtn comes 0.045 um from an hd gate in the facing row, where lvtn.3a needs 0.18 um.
+     - high
+     - lvtn is an island from y = 0.19 to 0.97 um, inset 0.26 um at the sides, and every lvt gate lies between y = 0.37 and 0.79 um (0.42 um fingers). Facing islands are then 0.38 um apart.
+     - No test runs yet. tests/test_placements.py, being written with lat1_1, with facing rows at one-site offsets.
+   * - S3
+     - Two rows sharing VPWR. In the lower row an hd cell ends at x = 0 and an Erbank cell follows, and in the upper row an Erbank cell ends at x = 0 and an hd cell follows. The hd hvtp reaches the cell side and top and Erbank draws none, so the two hvtp areas touch at one point, where the kit needs 0.38 um of width or spacing. A side-by-side pair never shows this, and a routed block shows it only for some placements.
+     - medium
+     - An hvtp band 0.38 um high along the top of every Erbank cell (y = 2.34 to 2.72 um), with every p gate at least 0.18 um below it.
+     - No test runs yet. tests/test_placements.py, being written with lat1_1, with this diagonal placement.
