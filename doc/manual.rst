@@ -1,0 +1,71 @@
+Erbank library manual
+=====================
+
+Erbank cells are drawn in the sky130_fd_sc_hd row frame and are placed in ordinary hd rows, tapped by sky130_fd_sc_hd__tapvpwrvgnd_1. Every device is nfet_01v8_lvt or pfet_01v8 at L = 0.15 um and W = 0.42 um, and no network has more than two devices in series. The library is characterised at 0.5 V, 25 C, at the tt and ss corners.
+
+Frame
+-----
+
+Every cell is a whole number of 0.46 um unithd sites wide and 2.72 um high. The frame is one object, ``erbank.frame.HD``, which draws the layers below and holds every number that the layouts and tests use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Extent (um), x from 0 to the cell width W
+   * - outline 236/0, areaid.sc 81/4
+     - x 0 to W, y 0 to 2.72
+   * - nwell 64/20
+     - x -0.19 to W+0.19, y 1.305 to 2.91
+   * - nsdm 93/44, psdm 94/20
+     - y -0.19 to 1.015 and 1.355 to 2.91, full width
+   * - lvtn 125/44
+     - x 0.26 to W-0.26, y 0.19 to 0.97
+   * - hvtp 78/44
+     - y 2.34 to 2.72, full width, over no device
+   * - npc 95/20
+     - x 0.275 to W-0.275, y 0.88 to 1.51 and 2.155 to 2.525
+   * - li1 rails
+     - y -0.085 to 0.085 and 2.635 to 2.805, full width
+   * - met1 rails
+     - y -0.24 to 0.24 and 2.48 to 2.96, full width, mcon at x = 0.23 + 0.46k
+   * - signal pins
+     - li1, 67/16 with a 67/5 label
+
+Every lvt gate lies between y = 0.37 and 0.79 um and at least 0.18 um inside the lvtn island. The island is kept off the rail so that two rows facing across VGND leave 0.38 um between their islands at any site offset (lvtn.2), and its 0.26 um side inset keeps its top corner 0.382 um from the hvtp of an hd neighbour, which starts at y = 1.25 um (lvtn.9). The hvtp band along the top meets the hvtp of hd cells in the row above and beside it, so a diagonal hd neighbour never touches Erbank's hvtp at a single point. Every p gate therefore ends at least 0.18 um below the band (hvtp.4), at y = 2.02 um.
+
+The npc bands stop 0.275 um short of each side. hd cells draw npc up to their own side (inv_1), 0.255 um inside it (conb_1), or 5 nm past it (o32ai_2), so a band that reached the side would merge with some neighbours and leave less than 0.27 um (npc.2) to others.
+
+Poly contacts between the rows sit with their tops at y 1.365 um or lower, and poly contacts above the p row start at y 2.255 um, because Magic keeps a poly contact 0.235 um from p diffusion. A contact above the p row is therefore out of the router's reach on met1, so no pin is placed there.
+
+At 0.5 V the pfet_01v8 is the stronger device at equal widths (runs/inverter_trip.md gives a trip point of 0.287 V at tt and 0.295 V at ss), so both devices are drawn at the least width of 0.42 um.
+
+Every kit cell that comes nearest to one of the frame's limits at the shared side is found by ``python -m erbank.abuts`` from the kit's GDS, and the list goes into ``library.abuts`` of signoff/erbank.toml, where `signoff` lays it beside every Erbank cell. tests/test_placements.py runs the lvtn, hvtp, implant, npc and well rules of the kit's KLayout deck on side-by-side pairs, on rows facing across VGND at offsets of 0 to 3 sites, and on hd and Erbank cells placed diagonally across VPWR.
+
+lat1_1
+------
+
+erbank__lat1_1 is a positive-level latch: Q follows D while GATE is high and holds while GATE is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - data
+   * - GATE
+     - input
+     - transparent while high
+   * - Q
+     - output
+     - stored data
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+GATE drives two inverters that make the phases gn and gp. A clocked inverter drives the storage node x to !D while GATE is high. While GATE is low a second clocked inverter, fed from y = !x, closes the loop, so no feedback path is ever ratioed. Q is a separate inverter from x, so a load on Q does not disturb the loop. In each clocked inverter the data device sits next to x and the clock device next to the rail. The schematic is cells/erbank__lat1_1.cdl (16 devices).
+
+The layout (erbank/layout/lat1_1.py) is 14 sites wide (17.517 um2), against 12 sites for the kit's dlxtp_1. From left to right it holds the output inverters, the storage stacks and the gate buffer. In the storage stacks the n and p rows share their clock columns, and D and y cross between the rows. D steps under the x contact from the n device of one column to the p device of the next, and y reaches the other two devices through li1 in the series gap and above the p row. gn and x reach their gates on met1 (two horizontal wires, as in the kit's dlxtp_1), and the gate buffer's rail reaches VPWR through met1 so that gn can cross above the p row on li1. The met1 wires are placed so that each of the D, GATE and Q pins keeps a stretch of li1 where an mcon and its met1 landing clear them by 0.14 um. No block has been routed with the cell yet.
