@@ -3,7 +3,7 @@ Design review
 
 The plan of the library, as the Erbank architecture gives it, was reviewed before any design work against the Erbank specification and its locked limits. Every finding comes with a case that fails, worked by hand through the plan. Findings R1 to R9 are those of Design review of the plan, and the plan now carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here.
 
-Only lat1_1 is being drawn, so most of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
+Only lat1_1 is built, so most of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ Only lat1_1 is being drawn, so most of the tests and runs named below do not exi
      - An Erbank cell beside any hd cell. The hd hvtp reaches the shared side from y = 1.25 um, so the process rule lvtn.9 (0.38 um from lvtn to hvtp) fails for an lvtn top above 0.92 um. The deck that signoff runs does not hold lvtn.9 as a layer spacing.
      - medium
      - The plan capped the lvtn top at 0.92 um with a 0.19 um side inset. S2 replaces this with an island whose corner at x = 0.26, y = 0.97 um lies 0.382 um from the hd hvtp corner at x = 0, y = 1.25 um. A project DRC test runs the lvtn rules of the kit's sky130A.lydrc on every cell and on signoff's abutment array.
-     - No test runs yet. tests/test_placements.py, being written with lat1_1, with a planted lvtn that reaches 1.0 um, which it must fail.
+     - tests/test_placements.py runs the lvtn, hvtp, implant, npc and well rules of the kit's sky130A.lydrc on lat1_1 beside itself and beside every kit cell that erbank/abuts.py picks, in every flip. A planted frame with its lvtn top at 1.0 um must be flagged for lvtn.9, and is.
    * - R9
      - rfbit_1 on a 32-bit word at ss, 0.5 V. WWL_N lags WWL by about 0.57 us, and while it lags the input pfet is still on and the feedback nfet still off, so data that falls after WWL falls overwrites a stored 0. A hold measured with ideal complementary inputs understates this by up to 0.5 us.
      - medium
@@ -68,9 +68,9 @@ Only lat1_1 is being drawn, so most of the tests and runs named below do not exi
      - Two Erbank cells facing each other across VGND. A 0.42 um lvt gate with its top at 0.74 um starts at 0.32 um, so the two lvtn shapes are at most 0.28 um apart, against 0.38 um (lvtn.2). Joined at the rail with the sides offset by one site, they leave a 0.08 um neck. Extended to y = -0.19 um, lvtn comes 0.045 um from an hd gate in the facing row, where lvtn.3a needs 0.18 um.
      - high
      - lvtn is an island from y = 0.19 to 0.97 um, inset 0.26 um at the sides, and every lvt gate lies between y = 0.37 and 0.79 um (0.42 um fingers). Facing islands are then 0.38 um apart.
-     - No test runs yet. tests/test_placements.py, being written with lat1_1, with facing rows at one-site offsets.
+     - tests/test_placements.py, with rows facing across VGND at offsets of 0 to 3 sites, Erbank against Erbank and Erbank against the picked kit cells.
    * - S3
      - Two rows sharing VPWR. In the lower row an hd cell ends at x = 0 and an Erbank cell follows, and in the upper row an Erbank cell ends at x = 0 and an hd cell follows. The hd hvtp reaches the cell side and top and Erbank draws none, so the two hvtp areas touch at one point, where the kit needs 0.38 um of width or spacing. A side-by-side pair never shows this, and a routed block shows it only for some placements.
      - medium
      - An hvtp band 0.38 um high along the top of every Erbank cell (y = 2.34 to 2.72 um), with every p gate at least 0.18 um below it.
-     - No test runs yet. tests/test_placements.py, being written with lat1_1, with this diagonal placement.
+     - tests/test_placements.py, with this diagonal placement for every picked kit cell in every flip. A copy of lat1_1 without the band must be flagged for hvtp.1, and is.

@@ -1,0 +1,109 @@
+import re
+from pathlib import Path
+
+from .config import models
+from .measure import CharacterisationError
+from .spice import Session, pwl, read_waves
+
+POWER = ("VPWR", "VPB")
+GROUND = ("VGND", "VNB")
+
+
+def subckt_ports(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"there is no netlist {path}")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not found:
+        raise CharacterisationError(f"{path} has no .subckt {cell}")
+    ports = [word for word in found[1].split() if "=" not in word]
+    if not ports:
+        raise CharacterisationError(f"the .subckt {cell} in {path} has no ports")
+    return ports
+
+
+def node(port):
+    return port.lower()
+
+
+def supplies(corner):
+    return {port: corner.vdd if port in POWER else 0.0 for port in POWER + GROUND}
+
+
+def deck(cell, corner, netlist, options, ports, job):
+    """The circuit that every run of a job alters: the cell, a source on each port and a capacitor on each output."""
+    return "\n".join([f"* erbank.characterise {cell.name} {job} at {corner.name}",
+                      f'.lib "{models()}" {corner.process}',
+                      f".option {options}",
+                      f".temp {corner.temp:g}",
+                      f'.include "{Path(netlist).resolve()}"',
+                      f"xdut {' '.join(map(node, ports))} {cell.name}",
+                      *(f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in supplies(corner).items()),
+                      *(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs),
+                      *(f"c{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs),
+                      ".end", ""])
+
+
+class Bench:
+    """The cell in one ngspice session at one corner: a source on every input and supply, a capacitor on every output."""
+
+    def __init__(self, folder, cell, corner, netlist, options, minutes=20):
+        self.cell, self.corner, self.folder = cell, corner, Path(folder)
+        self.ports = subckt_ports(netlist, cell.name)
+        signals = [*cell.inputs, *cell.outputs]
+        strangers = [port for port in self.ports if port not in signals + list(POWER + GROUND)]
+        missing = [port for port in signals + list(POWER + GROUND) if port not in self.ports]
+        if strangers or missing:
+            raise CharacterisationError(f"the ports of {cell.name} in {netlist} are {' '.join(self.ports)}; "
+                                        f"unknown: {' '.join(strangers) or 'none'}, missing: {' '.join(missing) or 'none'}")
+        self.supplies = supplies(corner)
+        self.vectors = [*(f"v({node(pin)})" for pin in signals), *(f"i(v{node(port)})" for port in [*cell.inputs, *self.supplies])]
+        self.session = Session(self.folder, deck(cell, corner, netlist, options, self.ports, self.folder.name), minutes)
+        try:
+            self.session.run([f"save {' '.join(self.vectors)}"])
+        except CharacterisationError:
+            self.session.close()
+            raise
+        self.runs = 0
+
+    def run(self, inputs, loads, stop, maximum):
+        """One transient: inputs maps each input to (its starting level, [(time, slew) of each toggle]), loads each
+        output to farads. Returns the waves of every pin's volts and every source's current."""
+        if set(inputs) != set(self.cell.inputs) or set(loads) != set(self.cell.outputs):
+            raise CharacterisationError(f"a run of {self.cell.name} needs every input and output, got {sorted(inputs)} and {sorted(loads)}")
+        self.runs += 1
+        commands = []
+        for pin, (start, edges) in inputs.items():
+            points = " ".join(f"{time:.12g} {volts:.9g}" for time, volts in pwl(start, edges, self.corner.vdd, stop))
+            commands.append(f"alter @v{node(pin)}[pwl] = [ {points} ]")
+        commands += [f"alter c{node(pin)} = {farads:.6g}" for pin, farads in loads.items()]
+        name = f"run{self.runs}.txt"
+        commands += [f"tran {maximum / 10:.6g} {stop:.12g} 0 {maximum:.6g}", f"wrdata {name} {' '.join(self.vectors)}", "destroy all"]
+        self.session.run(commands)
+        waves = read_waves(self.folder / name, self.vectors, stop)
+        (self.folder / name).unlink()
+        return waves
+
+    def volts(self, waves, pin):
+        return waves[f"v({node(pin)})"]
+
+    def amperes(self, waves, port):
+        """The current that the port's source delivers into the cell."""
+        return -waves[f"i(v{node(port)})"]
+
+    def supply_power(self, waves):
+        return sum(volts * self.amperes(waves, port) for port, volts in self.supplies.items())
+
+    def source_power(self, waves, levels):
+        """What every source delivers, supplies and inputs held at the given levels alike."""
+        return self.supply_power(waves) + sum(level * self.corner.vdd * self.amperes(waves, pin) for pin, level in levels.items())
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()

@@ -1,0 +1,143 @@
+import math
+
+import numpy as np
+
+THRESHOLDS = (0.2, 0.5, 0.8)
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def _checked(time, values):
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise CharacterisationError(f"a waveform needs matching time and value rows, got {time.shape} and {values.shape}")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise CharacterisationError("a waveform holds a value that is not a number")
+    if (np.diff(time) < 0).any():
+        raise CharacterisationError("a waveform's time runs backwards")
+    return time, values
+
+
+def _window(time, values, start, stop):
+    if not start < stop:
+        raise CharacterisationError(f"the window {start:g} to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise CharacterisationError(f"the window {start:g} to {stop:g} s lies outside the waveform's {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return np.concatenate([[start], time[inside], [stop]]), np.concatenate([[ends[0]], values[inside], [ends[1]]])
+
+
+def crossings(time, volts, level, rising):
+    """Every time at which the waveform passes the level in the given sense, interpolated linearly."""
+    time, volts = _checked(time, volts)
+    over = volts - level if rising else level - volts
+    at = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
+    return time[at] + (time[at + 1] - time[at]) * -over[at] / (over[at + 1] - over[at])
+
+
+def integral(time, values, start, stop):
+    time, values = _window(*_checked(time, values), start, stop)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(time)))
+
+
+def settled_mean(time, values, start, stop, tolerance=0.02, floor=0.0):
+    """The time-weighted mean over the window, whose two halves must agree within tolerance (relative) plus floor (absolute)."""
+    middle = (start + stop) / 2
+    halves = [integral(time, values, *ends) / (ends[1] - ends[0]) for ends in ((start, middle), (middle, stop))]
+    if abs(halves[0] - halves[1]) > tolerance * max(map(abs, halves)) + floor:
+        raise CharacterisationError(f"the mean moves from {halves[0]:.4g} to {halves[1]:.4g} between the halves of {start:g} to {stop:g} s, so it has not settled")
+    return (halves[0] + halves[1]) / 2
+
+
+def event_integral(time, values, start, stop, floor, tolerance=0.05):
+    """The integral over the window of what the values carry beyond their standing value, which is taken from the
+    window's last fifth. How far that standing value still moves there must change the result by less than tolerance
+    (relative) plus floor (absolute)."""
+    tail = stop - (stop - start) / 5
+    halves = [integral(time, values, *ends) / (ends[1] - ends[0]) for ends in ((tail, (tail + stop) / 2), ((tail + stop) / 2, stop))]
+    total = integral(time, values, start, stop) - sum(halves) / 2 * (stop - start)
+    doubt = abs(halves[0] - halves[1]) * (stop - start)
+    if doubt > tolerance * abs(total) + floor:
+        raise CharacterisationError(f"the standing value moves from {halves[0]:.4g} to {halves[1]:.4g} at the end of {start:g} to {stop:g} s, "
+                                    f"which puts {doubt:.3g} in doubt against {total:.3g}")
+    return total
+
+
+def level_at(time, volts, at):
+    time, volts = _checked(time, volts)
+    if not time[0] <= at <= time[-1]:
+        raise CharacterisationError(f"{at:g} s lies outside the waveform's {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(at, time, volts))
+
+
+def edge(time, volts, rails, rising, reference, start, stop, thresholds=THRESHOLDS, settle=0.02):
+    """(delay, slew) of an output edge inside the window: from the reference time to the last crossing of the middle
+    threshold, and between the last crossings of the outer ones. The output must end within settle of its rail."""
+    time, volts = _window(*_checked(time, volts), start, stop)
+    low, high = rails
+    swing = high - low
+    target = high if rising else low
+    if abs(volts[-1] - target) > settle * swing:
+        raise CharacterisationError(f"the output ends at {volts[-1]:.4g} V, not within {100 * settle:g}% of {target:g} V")
+    lower, middle, upper = (low + fraction * swing for fraction in (thresholds if rising else thresholds[::-1]))
+    times = [crossings(time, volts, level, rising) for level in (lower, middle, upper)]
+    if not all(len(found) for found in times):
+        raise CharacterisationError(f"the output never crosses {'up' if rising else 'down'} through each threshold between {start:g} and {stop:g} s")
+    return float(times[1][-1] - reference), float(times[2][-1] - times[0][-1])
+
+
+def strays(time, volts, rails, expected, start):
+    """How far, as a share of the swing, the output moves away from the level that it should hold from start on."""
+    time, volts = _checked(time, volts)
+    low, high = rails
+    after = volts[time >= start]
+    if not len(after):
+        raise CharacterisationError(f"the waveform ends before {start:g} s")
+    away = (high - after) if expected else (after - low)
+    return float(max(0.0, away.max()) / (high - low))
+
+
+def ends_at(time, volts, rails, expected, final=0.3):
+    """Whether the output ends within final, as a share of the swing, of the expected rail."""
+    time, volts = _checked(time, volts)
+    return strays(time, volts, rails, expected, time[-1]) < final
+
+
+def bisect(passes, passing, failing, resolution, widenings=8):
+    """(passing, failing) ends of the last bracket, halved until it is no wider than resolution. An end that does not
+    behave as given is moved outward by the bracket's width, which doubles it, at most widenings times in all."""
+    if resolution <= 0:
+        raise CharacterisationError("the resolution of a bisection must be positive")
+    tries = 0
+    for wanted in (True, False):
+        while passes(passing if wanted else failing) != wanted:
+            tries += 1
+            if tries > widenings:
+                raise CharacterisationError(f"no {'passing' if wanted else 'failing'} end was found for the bisection, "
+                                            f"last tried at {passing if wanted else failing:.4g}")
+            width = passing - failing
+            passing, failing = (passing + width, failing) if wanted else (passing, failing - width)
+    while abs(passing - failing) > resolution:
+        middle = (passing + failing) / 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing, failing
+
+
+def greatest(values):
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise CharacterisationError(f"no greatest of {values}")
+    return max(values)
+
+
+def mean(values):
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise CharacterisationError(f"no mean of {values}")
+    return sum(values) / len(values)

@@ -1,0 +1,143 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from erbank.characterise import jobs
+from erbank.characterise.cells import Latch
+from erbank.characterise.config import Corner
+from erbank.characterise.measure import CharacterisationError
+from erbank.characterise.spice import Waves, ramp
+
+CELL = Latch("erbank__lat1_1")
+CORNER = Corner("tt_025C_0v50", "tt", 0.5, 25.0)
+SCALE = jobs.Scale(slew=100e-9, load=4e-15, delay=300e-9, output_slew=100e-9)
+
+
+@dataclasses.dataclass
+class FakeBench:
+    """Stands in for ngspice: respond(inputs, time) gives the output's volts and the sources' power on the time grid."""
+
+    respond: object
+    cell: Latch = CELL
+    corner: Corner = CORNER
+    runs: int = 0
+
+    def run(self, inputs, loads, stop, maximum):
+        self.runs += 1
+        time = np.linspace(0.0, stop, 4001)
+        volts, power = self.respond(inputs, time)
+        return Waves(time, {"q": volts, "power": power})
+
+    def volts(self, waves, pin):
+        return waves["q"]
+
+    def source_power(self, waves, levels):
+        return waves["power"]
+
+
+def moving(time, start, begin, end, length=50e-9):
+    """Volts that move from the rail start to the other one, from begin on, and back at end."""
+    share = np.clip((time - begin) / length, 0, 1) - np.clip((time - end) / length, 0, 1)
+    return 0.5 * (start + (1 - 2 * start) * share)
+
+
+def latch(boundary, glitch_span):
+    """A latch that stores new data moved more than boundary before the enable falls. Data moved later leaves a glitch
+    that shrinks to nothing over glitch_span, so it passes half the swing over the first half of that span."""
+    def respond(inputs, time):
+        (enable_time, _), = inputs[CELL.enable][1]
+        (data_time, _), = inputs[CELL.data][1]
+        old, gap = inputs[CELL.data][0], enable_time - data_time
+        if gap > boundary:
+            return moving(time, old, data_time + 100e-9, np.inf), time * 0
+        depth = max(0.0, 1 - (boundary - gap) / glitch_span)
+        volts = moving(time, old, data_time + 100e-9, data_time + 300e-9)
+        return old * 0.5 + (volts - old * 0.5) * depth, time * 0
+    return respond
+
+
+@pytest.mark.parametrize("rising", [1, 0])
+@pytest.mark.parametrize("boundary", [40e-9, -60e-9])
+def test_setup_and_hold_come_from_one_boundary(rising, boundary):
+    bench = FakeBench(latch(boundary, 20e-9))
+    setup, hold = jobs.constraint(bench, SCALE, rising)
+    resolution = SCALE.delay / 200
+    for row in setup:
+        assert row == pytest.approx([boundary] * 3, abs=resolution)
+        assert all(value >= boundary for value in row)
+    # the glitch stays past half the swing for data moved up to 10 ns after the boundary
+    for row in hold:
+        assert row == pytest.approx([10e-9 - boundary] * 3, abs=resolution)
+        assert all(value >= 10e-9 - boundary - 1e-15 for value in row)
+
+
+def test_a_cell_that_never_stores_fails_the_bisection():
+    bench = FakeBench(latch(1.0, 20e-9))
+    with pytest.raises(CharacterisationError):
+        jobs.constraint(bench, SCALE, 1)
+
+
+def writer(least_one, least_zero):
+    """A latch whose enable pulse writes the data level only when at least as wide as that level's least width."""
+    def respond(inputs, time):
+        rise, fall = inputs[CELL.enable][1][-2:]
+        level = 1 - inputs[CELL.data][0]
+        stored = fall[0] - rise[0] >= (least_one if level else least_zero)
+        return moving(time, 1 - level, fall[0], np.inf) if stored else 0.5 * (1 - level) + 0 * time, time * 0
+    return respond
+
+
+@pytest.mark.parametrize("least_one, least_zero", [(200e-9, 150e-9), (150e-9, 200e-9)])
+def test_pulse_width_is_the_longer_of_the_two_levels(least_one, least_zero):
+    widths = jobs.pulse_width(FakeBench(writer(least_one, least_zero)), SCALE)
+    assert widths == pytest.approx([200e-9] * 3, abs=SCALE.delay / 200)
+
+
+def leaky(watts, wrong=None):
+    """A latch that draws watts[state] in each static state, and shows the wrong output in the state given."""
+    def respond(inputs, time):
+        levels = {pin: np.full(len(time), start, float) for pin, (start, _) in inputs.items()}
+        for pin, (start, edges) in inputs.items():
+            for at, (middle, _) in enumerate(edges):
+                levels[pin][time >= middle] = (start + at + 1) % 2
+        output, stored = np.zeros(len(time)), 0
+        power = np.zeros(len(time))
+        for k in range(len(time)):
+            data, enable = int(levels[CELL.data][k]), int(levels[CELL.enable][k])
+            stored = data if enable else stored
+            output[k] = stored if (data, enable, stored) != wrong else 1 - stored
+            power[k] = watts[data, enable, stored]
+        return 0.5 * output, power
+    return respond
+
+
+STATES = {(0, 1, 0): 4e-12, (1, 1, 1): 3e-12, (1, 0, 1): 3.5e-12, (0, 0, 1): 4.5e-12, (0, 0, 0): 5e-12, (1, 0, 0): 6e-12}
+
+
+def test_leakage_is_found_in_every_static_state():
+    found = jobs.leakage(FakeBench(leaky(STATES)), SCALE)
+    assert found == pytest.approx(STATES)
+
+
+def test_leakage_that_changes_on_a_second_visit_raises():
+    first = leaky(STATES)
+
+    def drifting(inputs, time):
+        volts, power = first(inputs, time)
+        return volts, power * np.where(time > time[-1] / 2, 1.05, 1.0)
+
+    with pytest.raises(CharacterisationError):
+        jobs.leakage(FakeBench(drifting), SCALE)
+
+
+def test_leakage_in_a_state_that_is_not_held_raises():
+    with pytest.raises(CharacterisationError):
+        jobs.leakage(FakeBench(leaky(STATES, wrong=(0, 0, 1))), SCALE)
+
+
+def test_the_grid_centres_on_the_scale():
+    assert SCALE.slews[2] == pytest.approx(SCALE.slew)
+    assert SCALE.loads[2] == pytest.approx(SCALE.load)
+    assert SCALE.constraint_slews == [SCALE.slews[0], SCALE.slews[2], SCALE.slews[4]]
+    assert SCALE.window(SCALE.slew, 9 * SCALE.load) > SCALE.window(SCALE.slew) > ramp(SCALE.slew)
