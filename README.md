@@ -14,7 +14,7 @@ Erbank is a library of low-voltage register-file, latch-array and CAM standard c
 | wwldrv_2, wwldrv_4 | write wordline drivers |
 | camand4_1 | AND of four match lines |
 
-Cell names carry the prefix erbank__ in every view. lat1_1 is the first cell being built, and signoff/pending lists every cell and view that is not built yet.
+Cell names carry the prefix erbank__ in every view. lat1_1 is built and signs off open, and signoff/pending lists every cell and view that is not built yet. doc/manual.rst describes the frame and the cells.
 
 ## Building and testing
 
