@@ -68,7 +68,7 @@ Only lat1_1 is built, so most of the tests and runs named below do not exist yet
      - Two Erbank cells facing each other across VGND. A 0.42 um lvt gate with its top at 0.74 um starts at 0.32 um, so the two lvtn shapes are at most 0.28 um apart, against 0.38 um (lvtn.2). Joined at the rail with the sides offset by one site, they leave a 0.08 um neck. Extended to y = -0.19 um, lvtn comes 0.045 um from an hd gate in the facing row, where lvtn.3a needs 0.18 um.
      - high
      - lvtn is an island from y = 0.19 to 0.97 um, inset 0.26 um at the sides, and every lvt gate lies between y = 0.37 and 0.79 um (0.42 um fingers). Facing islands are then 0.38 um apart.
-     - tests/test_placements.py, with rows facing across VGND at offsets of 0 to 3 sites, Erbank against Erbank and Erbank against the picked kit cells.
+     - tests/test_placements.py, with rows facing across VGND at offsets of 0 to 3 sites, Erbank against Erbank and Erbank against the picked kit cells. Frames planted with the plan's lvtn, stopping 0.14 um above the rail or reaching it, are flagged for lvtn.2 at no offset and for lvtn.1 at a one-site offset, which shows the case on the plan.
    * - S3
      - Two rows sharing VPWR. In the lower row an hd cell ends at x = 0 and an Erbank cell follows, and in the upper row an Erbank cell ends at x = 0 and an hd cell follows. The hd hvtp reaches the cell side and top and Erbank draws none, so the two hvtp areas touch at one point, where the kit needs 0.38 um of width or spacing. A side-by-side pair never shows this, and a routed block shows it only for some placements.
      - medium

@@ -107,6 +107,8 @@ def plan():
     placements["planted:frame"] = ("side", [HVTP_NEIGHBOUR, "planted_frame"], ["N", "N"])
     placements["planted:tall_lvtn"] = ("side", [HVTP_NEIGHBOUR, "planted_tall_lvtn"], ["N", "N"])
     placements["planted:no_hvtp"] = ("diagonal", HVTP_NEIGHBOUR, "planted_no_hvtp", "N", "N")
+    placements["planted:plan_lvtn_gap"] = ("facing", ["planted_plan_gap"] * 2, ["planted_plan_gap"] * 2, 0, "N")
+    placements["planted:plan_lvtn_neck"] = ("facing", ["planted_plan_neck"] * 2, ["planted_plan_neck"] * 2, 1, "N")
     return placements
 
 
@@ -131,7 +133,13 @@ def planted_cells(erbank_cell):
     no_hvtp = gdstk.Cell("planted_no_hvtp")
     hvtp = HD.layers["hvtp"]
     no_hvtp.add(*[p.copy() for p in erbank_cell.polygons if (p.layer, p.datatype) != hvtp])
-    return [frame, tall, no_hvtp]
+
+    # the plan's lvtn, inset 0.19 um, either stopping 0.14 um above the rail or reaching it
+    gap = gdstk.Cell("planted_plan_gap")
+    dataclasses.replace(HD, lvtn_side=190, lvtn_bottom=140, lvtn_top=920).draw(gap, width // HD.site)
+    neck = gdstk.Cell("planted_plan_neck")
+    dataclasses.replace(HD, lvtn_side=190, lvtn_bottom=0, lvtn_top=920).draw(neck, width // HD.site)
+    return [frame, tall, no_hvtp, gap, neck]
 
 
 def kit_root():
@@ -242,6 +250,14 @@ def test_frame_beside_hvtp_is_clean(drc):
 
 def test_planted_tall_lvtn_fails_lvtn_9(drc):
     assert any(marker.startswith("lvtn.9 ") for marker in drc["planted:tall_lvtn"])
+
+
+def test_planted_plan_lvtn_gap_fails_lvtn_2(drc):
+    assert any(marker.startswith("lvtn.2 ") for marker in drc["planted:plan_lvtn_gap"])
+
+
+def test_planted_plan_lvtn_neck_fails_lvtn_1(drc):
+    assert any(marker.startswith("lvtn.1 ") for marker in drc["planted:plan_lvtn_neck"])
 
 
 def test_planted_missing_hvtp_band_fails(drc):
