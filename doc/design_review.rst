@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library, as the Erbank architecture gives it, was reviewed before any design work against the Erbank specification and its locked limits. Every finding comes with a case that fails, worked by hand through the plan. Findings R1 to R9 are those of Design review of the plan, and the plan now carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here.
+The table keeps the findings against the plan of the library (the Erbank architecture). Rows R1 to R9 are the findings of Design review of the plan, each a failing case worked by hand through the plan, and the plan carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here, and S2 and S3 were shown on the plan by the planted placements named below.
 
 Only lat1_1 is built, so most of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
 
