@@ -18,7 +18,7 @@ def main(arguments=None):
     parser.add_argument("--out", required=True, help="Liberty file to write")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice", help="netlist of each cell, {cell} standing for its name")
     parser.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
-    parser.add_argument("--workers", type=int, default=os.cpu_count(), help="ngspice processes at once")
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once, by default one a core this process may use")
     parser.add_argument("cells", nargs="+")
     options = parser.parse_args(arguments)
 
