@@ -33,8 +33,6 @@ COLUMNS = 10
 UPRIGHT = ("N", "FN")
 ROW_FLIPS = (UPRIGHT, ("S", "FS"))
 
-MISSES = {}
-
 
 def outline(cell):
     number, datatype = HD.layers["areaid.sc"]
@@ -229,17 +227,11 @@ def drc(tmp_path_factory):
     return markers(run_deck(gds, folder), boxes)
 
 
-def listed(name):
-    reasons = [reason for cell, reason in MISSES.items() if cell in name.split(":")]
-    marks = [pytest.mark.xfail(strict=True, reason=reasons[0])] if reasons else []
-    return pytest.param(name, marks=marks)
-
-
 def test_abuts_are_listed():
     assert ABUTS, "signoff/erbank.toml has no library.abuts"
 
 
-@pytest.mark.parametrize("case", [listed(name) for name in plan() if not name.startswith("planted:")])
+@pytest.mark.parametrize("case", [name for name in plan() if not name.startswith("planted:")])
 def test_placement_is_clean(drc, case):
     assert drc[case] == []
 

@@ -4,9 +4,10 @@ import re
 import tomllib
 from pathlib import Path
 
+from ..frame import HD
 from .measure import CharacterisationError
 
-HEIGHT_UM = 2.72
+HEIGHT_UM = HD.height / 1000
 
 
 @dataclasses.dataclass(frozen=True)
