@@ -26,8 +26,9 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG)
 
 lib: $(LIB)
 
-build/lib/erbank__%.lib: $(EXTRACTED) $(SOURCES) $(CONFIG)
-	$(PYTHON) -m erbank.characterise --config $(CONFIG) --corner $* --out $@ $(CELLS)
+# one ngspice process for each cell and corner, so both corners are made together
+$(LIB) &: $(EXTRACTED) $(SOURCES) $(CONFIG)
+	$(PYTHON) -m erbank.characterise --config $(CONFIG) $(CORNERS:%=--corner %) --out 'build/lib/erbank__{corner}.lib' $(CELLS)
 
 verilog: $(VERILOG)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps the findings against the plan of the library (the Erbank architecture). Rows R1 to R9 are the findings of Design review of the plan, each a failing case worked by hand through the plan, and the plan carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here, and S2 and S3 were shown on the plan by the planted placements named below.
+The table keeps the findings against the plan of the library (the Erbank architecture). Rows R1 to R9 are the findings of Design review of the plan, each a failing case worked by hand through the plan, and the plan carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here, and S2 and S3 were shown on the plan by the planted placements named below. Rows R10 to R13 are the findings of Review of the changed plan, in Design review of the plan, made after lat1_1 was built.
 
 Only lat1_1 is built, so most of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
 
@@ -74,3 +74,23 @@ Only lat1_1 is built, so most of the tests and runs named below do not exist yet
      - medium
      - An hvtp band 0.38 um high along the top of every Erbank cell (y = 2.34 to 2.72 um), with every p gate at least 0.18 um below it.
      - tests/test_placements.py, with this diagonal placement for every picked kit cell in every flip. A copy of lat1_1 without the band must be flagged for hvtp.1, and is.
+   * - R10
+     - Liberty of ten cells at two corners. Each D pin of a four-bit latch needs its own tables and setup and hold bisection, so lat4_1 and lat4_2 would each cost about 3.6 times lat1_1, and 164 processes a corner would spend 740 core-s loading models. The ten cells would take 21 to 41 minutes on two cores against a 10 minute budget, and CI 65 to 85 minutes.
+     - high
+     - The models load once per cell and corner, every bisection stops at a fixed share of the centre delay, an input edge is measured on every output that it moves in the same run, and the bits of a multi-bit latch bisect their setup and hold in one transient, each with its own data offset. Liberty is budgeted at 13 minutes.
+     - runs/liberty_cost.md, which gives the processes, runs and ngspice seconds of lat1_1 at both corners before and after the change, and the same for a stand-in of four lat1_1 on one GATE, since lat4_1 and lat4_2 are not drawn yet. runs/ci.csv gives the Liberty step of CI on two cores.
+   * - R11
+     - Supply search cost. 158 s x (2,200 / 3,040) x (320 / 400 us) gives 92 s a supply, so one corner of 14 runs takes 21 minutes against 14, and CI reaches 62 minutes even if every other step holds.
+     - medium
+     - Each supply's run ends at its first failed check, and the CI ranges are 0.400 to 0.600 V at tt and 0.500 to 0.700 V at ss, nine supplies each, about 11 minutes a corner. The wide range stays in ``make vmin``.
+     - No test runs yet, because the supply search is not built. The search will record the count and seconds of its runs, and runs/ci.csv its step.
+   * - R12
+     - The race at the CLK rise. WWL falls at the fifth Erbank stage after CLK and WWL_N rises at the sixth, while new write data also leaves lat4_1 at the sixth and is held back only by the hd mux2_1. Between the WWL fall and the WWL_N rise, D falling clears a bit just written 1, and the program never moved D down at that moment, so a block that loses the race passed every check.
+     - medium
+     - Cycle 2 writes the sum 0xFF into R0, an operand, so the adder moves to 0xFF + 0xFF during the write and bit 0 of the write data falls at the next rise. Cycle 3 reads R0 + R1, and a lost race gives 0xFF, 0 in place of 0x00, 1.
+     - No test runs yet, because the supply search is not built. A test of erbank/vmin.py's program table, and a run of the block with the write data path shortened by a patch that must fail cycle 3.
+   * - R13
+     - A read driver of one 0.42 um finger a row on sixteen words. The read is at least 2.8 times lat1_1's D to Q, about 2.6 us at ss against the locked 2 us. A schematic bench of sixteen drivers read a 0 in 2.17 us at ss with one n finger.
+     - high
+     - The n stack of the read inverter is drawn as two parallel fingers that share the RBL drain (1.26 us at ss in the same bench), and the p stack as one (a 1 in 0.48 us at ss).
+     - No test runs yet, because rfbit_1 and rfbit2r_1 are not drawn. The benches bitline_rfbit_1 and bitline_rfbit2r_1 on the extracted cells will cover it.

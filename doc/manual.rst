@@ -69,3 +69,37 @@ erbank__lat1_1 is a positive-level latch: Q follows D while GATE is high and hol
 GATE drives two inverters that make the phases gn and gp. A clocked inverter drives the storage node x to !D while GATE is high. While GATE is low a second clocked inverter, fed from y = !x, closes the loop, so no feedback path is ever ratioed. Q is a separate inverter from x, so a load on Q does not disturb the loop. In each clocked inverter the data device sits next to x and the clock device next to the rail. The schematic is cells/erbank__lat1_1.cdl (16 devices).
 
 The layout (erbank/layout/lat1_1.py) is 14 sites wide (17.517 um2), against 12 sites for the kit's dlxtp_1. From left to right it holds the output inverters, the storage stacks and the gate buffer. In the storage stacks the n and p rows share their clock columns, and D and y cross between the rows. D steps under the x contact from the n device of one column to the p device of the next, and y reaches the other two devices through li1 in the series gap and above the p row. gn and x reach their gates on met1 (two horizontal wires, as in the kit's dlxtp_1), and the gate buffer's rail reaches VPWR through met1 so that gn can cross above the p row on li1. The met1 wires are placed so that each of the D, GATE and Q pins keeps a stretch of li1 where an mcon and its met1 landing clear them by 0.14 um. No block has been routed with the cell yet.
+
+Characterisation
+----------------
+
+The Liberty files lib/erbank__tt_025C_0v50.lib and lib/erbank__ss_025C_0v50.lib are written by ``python -m erbank.characterise`` (``make lib``) from the netlist that ``signoff extract`` writes, with the kit's combined models and the simulator options of signoff/erbank.toml. Each cell is simulated at each corner in one ngspice process, which loads the models once and runs every measurement of the cell in turn. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %, with straight input ramps. The 5 x 5 delay tables are centred on the cell driving four of its own D inputs with the slew that it makes there. Setup, hold and minimum pulse width come from bisections on the stored value over 3 x 3 (or 3) input slews, and every bisection stops at 1/50 of the centre delay. The bits of a multi-bit latch move their D inputs together in the delay runs and bisect in the same transients, each bit with its own D offset.
+
+Energy is stated so that a power tool, which adds an input pin's internal_power to that of every arc that the same edge moves, counts each event once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Counted for
+     - tt centre (fJ, rise / fall)
+   * - D to Q arc
+     - a D edge that moves Q while GATE is high
+     - 0.888 / 1.211
+   * - GATE to Q arc
+     - a GATE rise that moves Q
+     - 1.646 / 1.771
+   * - GATE pin, when D&Q
+     - a GATE edge that leaves Q at 1
+     - 0.632 / 0.895
+   * - GATE pin, when !D&!Q
+     - a GATE edge that leaves Q at 0
+     - 0.668 / 0.890
+   * - D pin, when !GATE&Q
+     - a D edge while the latch holds 1
+     - -0.148 / 0.195
+   * - D pin, when !GATE&!Q
+     - a D edge while the latch holds 0
+     - -0.069 / 0.102
+
+The arc energies leave out the load's C x V^2. At 0.5 V the node between the two off devices of a clocked inverter drifts for milliseconds after D moves with GATE low (about 2.5 ms at tt, 25 C, before the supply power is within 0.2 % of its leakage), so every energy is measured until the supply power has settled at the leakage of the state that follows. The arc tables are measured in a shorter window for their delays, and the tail after that window, found once at the centre of the grid, is added to every point. The supply charge is integrated by ngspice itself (an XSPICE integrator on each supply), so that long time steps in the holds cost no accuracy. A D cycle with GATE low then costs 0.033 fJ with Q at 0 and 0.047 fJ with Q at 1, which is why the input pins' energies are stated for each stored level. The figures above are from the Liberty that ``make lib`` wrote for this commit, and runs/energy_check.md compares them with a separate simulation of whole GATE and D cycles, which agrees within 3.1 % on every cycle and within 1.5 % on every edge.

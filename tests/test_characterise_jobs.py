@@ -27,13 +27,20 @@ class FakeBench:
         self.runs += 1
         time = np.linspace(0.0, stop, 4001)
         volts, power = self.respond(inputs, time)
-        return Waves(time, {"q": volts, "power": power})
+        outputs = volts if isinstance(volts, dict) else {self.cell.outputs[0]: volts}
+        return Waves(time, {**{f"v({pin})": wave for pin, wave in outputs.items()}, "power": power})
 
     def volts(self, waves, pin):
-        return waves["q"]
+        return waves[f"v({pin})"]
 
     def source_power(self, waves, levels):
         return waves["power"]
+
+    def supply_power(self, waves):
+        return waves["power"]
+
+    def supply_energy(self, waves):
+        return np.concatenate([[0.0], np.cumsum((waves["power"][1:] + waves["power"][:-1]) / 2 * np.diff(waves.time))])
 
 
 def moving(time, start, begin, end, length=50e-9):
@@ -46,9 +53,9 @@ def latch(boundary, glitch_span):
     """A latch that stores new data moved more than boundary before the enable falls. Data moved later leaves a glitch
     that shrinks to nothing over glitch_span, so it passes half the swing over the first half of that span."""
     def respond(inputs, time):
-        (enable_time, _), = inputs[CELL.enable][1]
-        (data_time, _), = inputs[CELL.data][1]
-        old, gap = inputs[CELL.data][0], enable_time - data_time
+        (enable_time, _), = inputs["GATE"][1]
+        (data_time, _), = inputs["D"][1]
+        old, gap = inputs["D"][0], enable_time - data_time
         if gap > boundary:
             return moving(time, old, data_time + 100e-9, np.inf), time * 0
         depth = max(0.0, 1 - (boundary - gap) / glitch_span)
@@ -62,7 +69,7 @@ def latch(boundary, glitch_span):
 def test_setup_and_hold_come_from_one_boundary(rising, boundary):
     bench = FakeBench(latch(boundary, 20e-9))
     setup, hold = jobs.constraint(bench, SCALE, rising)
-    resolution = SCALE.delay / 200
+    setup, hold, resolution = setup["D"], hold["D"], SCALE.resolution
     for row in setup:
         assert row == pytest.approx([boundary] * 3, abs=resolution)
         assert all(value >= boundary for value in row)
@@ -81,8 +88,8 @@ def test_a_cell_that_never_stores_fails_the_bisection():
 def writer(least_one, least_zero):
     """A latch whose enable pulse writes the data level only when at least as wide as that level's least width."""
     def respond(inputs, time):
-        rise, fall = inputs[CELL.enable][1][-2:]
-        level = 1 - inputs[CELL.data][0]
+        rise, fall = inputs["GATE"][1][-2:]
+        level = 1 - inputs["D"][0]
         stored = fall[0] - rise[0] >= (least_one if level else least_zero)
         return moving(time, 1 - level, fall[0], np.inf) if stored else 0.5 * (1 - level) + 0 * time, time * 0
     return respond
@@ -91,7 +98,7 @@ def writer(least_one, least_zero):
 @pytest.mark.parametrize("least_one, least_zero", [(200e-9, 150e-9), (150e-9, 200e-9)])
 def test_pulse_width_is_the_longer_of_the_two_levels(least_one, least_zero):
     widths = jobs.pulse_width(FakeBench(writer(least_one, least_zero)), SCALE)
-    assert widths == pytest.approx([200e-9] * 3, abs=SCALE.delay / 200)
+    assert widths == pytest.approx([200e-9] * 3, abs=SCALE.resolution)
 
 
 def leaky(watts, wrong=None):
@@ -104,7 +111,7 @@ def leaky(watts, wrong=None):
         output, stored = np.zeros(len(time)), 0
         power = np.zeros(len(time))
         for k in range(len(time)):
-            data, enable = int(levels[CELL.data][k]), int(levels[CELL.enable][k])
+            data, enable = int(levels["D"][k]), int(levels["GATE"][k])
             stored = data if enable else stored
             output[k] = stored if (data, enable, stored) != wrong else 1 - stored
             power[k] = watts[data, enable, stored]
@@ -116,8 +123,22 @@ STATES = {(0, 1, 0): 4e-12, (1, 1, 1): 3e-12, (1, 0, 1): 3.5e-12, (0, 0, 1): 4.5
 
 
 def test_leakage_is_found_in_every_static_state():
-    found = jobs.leakage(FakeBench(leaky(STATES)), SCALE)
-    assert found == pytest.approx(STATES)
+    sources, supplies = jobs.leakage(FakeBench(leaky(STATES)), SCALE)
+    assert sources == pytest.approx(STATES)
+    assert supplies == pytest.approx(STATES)
+
+
+def test_leakage_that_settles_late_doubles_the_hold():
+    first = leaky(STATES)
+
+    def late(inputs, time):
+        volts, power = first(inputs, time)
+        return volts, power * (1 + 0.05 * np.exp(-time / 1e-3))
+
+    bench = FakeBench(late)
+    sources, _ = jobs.leakage(bench, SCALE)
+    assert sources == pytest.approx(STATES, rel=1e-3)
+    assert bench.runs > 1
 
 
 def test_leakage_that_changes_on_a_second_visit_raises():
@@ -141,3 +162,71 @@ def test_the_grid_centres_on_the_scale():
     assert SCALE.loads[2] == pytest.approx(SCALE.load)
     assert SCALE.constraint_slews == [SCALE.slews[0], SCALE.slews[2], SCALE.slews[4]]
     assert SCALE.window(SCALE.slew, 9 * SCALE.load) > SCALE.window(SCALE.slew) > ramp(SCALE.slew)
+
+
+def bits(boundaries, glitch_span):
+    """latch for several bits that share the enable, each with its own boundary."""
+    def respond(inputs, time):
+        (enable_time, _), = inputs["GATE"][1]
+        found = {}
+        for k, boundary in enumerate(boundaries):
+            (data_time, _), = inputs[f"D{k}"][1]
+            old, gap = inputs[f"D{k}"][0], enable_time - data_time
+            if gap > boundary:
+                found[f"Q{k}"] = moving(time, old, data_time + 100e-9, np.inf)
+                continue
+            depth = max(0.0, 1 - (boundary - gap) / glitch_span)
+            volts = moving(time, old, data_time + 100e-9, data_time + 300e-9)
+            found[f"Q{k}"] = old * 0.5 + (volts - old * 0.5) * depth
+        return found, time * 0
+    return respond
+
+
+@pytest.mark.parametrize("boundaries", [(40e-9, -60e-9), (-60e-9, 40e-9)])
+def test_bits_bisect_together_each_to_its_own_boundary(boundaries):
+    cell = Latch("erbank__lat2", ("D0", "D1"), ("Q0", "Q1"))
+    pair = FakeBench(bits(boundaries, 20e-9), cell=cell)
+    setup, hold = jobs.constraint(pair, SCALE, 1)
+    for pin, boundary in zip(cell.data, boundaries):
+        for row in setup[pin]:
+            assert row == pytest.approx([boundary] * 3, abs=SCALE.resolution)
+        for row in hold[pin]:
+            assert row == pytest.approx([10e-9 - boundary] * 3, abs=SCALE.resolution)
+    single = FakeBench(latch(boundaries[0], 20e-9))
+    jobs.constraint(single, SCALE, 1)
+    assert pair.runs <= 1.5 * single.runs
+
+
+def toggling(leak, spikes, tails, length=20e-6, decay=100e-6):
+    """A latch that draws leak at rest, spikes[(pin, rising)] joules over length at each edge, and, after a data edge
+    with the enable low, a tail that carries tails[rising] joules with 0 stored, twice that with 1, and decays over
+    decay."""
+    def respond(inputs, time):
+        power = np.full(len(time), leak)
+        enable, stored = inputs["GATE"], inputs["D"][0]
+        for pin, (start, edges) in inputs.items():
+            for at, (middle, _) in enumerate(edges):
+                rising = (start + at + 1) % 2
+                power += np.where((time >= middle) & (time < middle + length), spikes[pin, rising] / length, 0.0)
+                enable_level = (enable[0] + sum(1 for edge_time, _ in enable[1] if edge_time <= middle)) % 2
+                if pin == "D" and not enable_level:
+                    power += np.where(time >= middle, (1 + stored) * tails[rising] / decay * np.exp(-(time - middle) / decay), 0.0)
+        return 0.5 * inputs["D"][0] + 0 * time, power
+    return respond
+
+
+def test_data_energy_holds_the_tail_that_settles_after_the_table_window():
+    spikes = {("D", 1): 0.02e-15, ("D", 0): 0.08e-15, ("GATE", 1): 0.6e-15, ("GATE", 0): 0.4e-15}
+    tails = {1: 0.03e-15, 0: 0.1e-15}
+    leak = 4e-12
+    bench = FakeBench(toggling(leak, spikes, tails))
+    found = jobs.input_energy(bench, SCALE, {state: leak for state in STATES})
+    for stored in (0, 1):
+        for fall, rise in found["data"][stored]:
+            assert rise == pytest.approx(0.02e-15 + (1 + stored) * 0.03e-15, rel=0.02)
+            assert fall == pytest.approx(0.08e-15 + (1 + stored) * 0.1e-15, rel=0.02)
+        for fall, rise in found["enable"][stored]:
+            assert rise == pytest.approx(0.6e-15, rel=0.02)
+            assert fall == pytest.approx(0.4e-15, rel=0.02)
+    # the tail lasts far past the window that the delay tables use
+    assert SCALE.window(SCALE.slews[-1]) < 100e-6 / 20

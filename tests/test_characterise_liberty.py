@@ -1,5 +1,6 @@
 import copy
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -23,9 +24,9 @@ def grid(base):
     return [[base * (1 + 0.1 * row + 0.02 * column) for column in range(5)] for row in range(5)]
 
 
-def arc(delay):
-    """Tables as the jobs give them, [fall, rise] of each kind."""
-    return {"delay": [grid(delay), grid(delay * 1.2)], "slew": [grid(80e-9), grid(110e-9)], "energy": [grid(1e-15), grid(1.3e-15)]}
+def arc(delay, energy=1e-15):
+    """Tables as the jobs give them, [fall, rise] of each kind, delay and slew for each output."""
+    return {"delay": {"Q": [grid(delay), grid(delay * 1.2)]}, "slew": {"Q": [grid(80e-9), grid(110e-9)]}, "energy": [grid(energy), grid(energy * 1.3)]}
 
 
 def results():
@@ -35,11 +36,13 @@ def results():
         "capacitance": {"D": [1.1e-15, 1.3e-15], "GATE": [1.2e-15]},
         "data_arc": arc(250e-9),
         "enable_arc": arc(350e-9),
-        "constraint_rise": (setup, [[-value for value in row] for row in setup]),
-        "constraint_fall": ([[value + 50e-9 for value in row] for row in setup], [[-value - 40e-9 for value in row] for row in setup]),
+        "tails": {"data_arc": [0.0, 0.0], "enable_arc": [0.0, 0.0]},
+        "constraint_rise": ({"D": setup}, {"D": [[-value for value in row] for row in setup]}),
+        "constraint_fall": ({"D": [[value + 50e-9 for value in row] for row in setup]}, {"D": [[-value - 40e-9 for value in row] for row in setup]}),
         "pulse": [200e-9, 250e-9, 900e-9],
         "leakage": {(0, 1, 0): 4e-12, (1, 1, 1): 3e-12, (1, 0, 1): 3.5e-12, (0, 0, 1): 4.5e-12, (0, 0, 0): 5e-12, (1, 0, 0): 6e-12},
-        "input_energy": {"D": [[0.1e-15, -0.05e-15]] * 5, "GATE": [[0.8e-15, 0.6e-15]] * 5},
+        "input_energy": {"data": {0: [[0.1e-15, -0.05e-15]] * 5, 1: [[0.2e-15, -0.15e-15]] * 5},
+                         "enable": {0: [[0.8e-15, 0.6e-15]] * 5, 1: [[0.9e-15, 0.65e-15]] * 5}},
     }
 
 
@@ -141,7 +144,78 @@ def test_pulse_width_capacitance_and_leakage():
     assert float(cell.attributes["cell_leakage_power"][0]) == pytest.approx(26 / 6, rel=1e-4)
 
 
-@pytest.mark.parametrize("key", ["pulse", "leakage", "constraint_fall", "enable_arc", "input_energy"])
+# energy as a power tool sums it
+
+def holds(when, state):
+    """Whether a Liberty when string is true in the state, a {pin: 0 or 1}."""
+    operators = {"!": "not", "&": "and", "|": "or", "(": "(", ")": ")"}
+    words = re.findall(r"[A-Za-z_]\w*|[!&|()]", when)
+    return eval(" ".join(operators[word] if word in operators else str(bool(state[word])) for word in words), {"__builtins__": {}})
+
+
+def counted(cell, related, rising, state, moves):
+    """What a power tool takes from the Liberty for one edge of the related pin in the state before it, in fJ: the pin's
+    own energy where its when holds, and the arc's energy for each output edge that it moves, at the tables' centre."""
+    edge = "rise" if rising else "fall"
+    total = 0.0
+    for group in pin(cell, related).all("internal_power"):
+        if "when" not in group.attributes or holds(group.attributes["when"][0], state):
+            total += table(group, f"{edge}_power")[0][2]
+    for output, output_rising in moves.items():
+        group, = [entry for entry in pin(cell, output).all("internal_power") if entry.attributes["related_pin"] == [related]]
+        total += table(group, f"{'rise' if output_rising else 'fall'}_power")[2][2]
+    return total
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_an_enable_edge_that_moves_the_output_is_counted_once(stored):
+    _, cell = cell_group()
+    before = {"D": 1 - stored, "GATE": 0, "Q": stored}
+    arc_energy = results()["enable_arc"]["energy"][1 - stored][2][2] / 1e-15
+    assert counted(cell, "GATE", 1, before, {"Q": 1 - stored}) == pytest.approx(arc_energy)
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_enable_edges_that_leave_the_output_take_the_pin_energy(stored):
+    _, cell = cell_group()
+    energies = results()["input_energy"]["enable"][stored][0]
+    assert counted(cell, "GATE", 1, {"D": stored, "GATE": 0, "Q": stored}, {}) == pytest.approx(energies[1] / 1e-15)
+    assert counted(cell, "GATE", 0, {"D": stored, "GATE": 1, "Q": stored}, {}) == pytest.approx(energies[0] / 1e-15)
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_data_energy_counts_only_while_the_enable_is_low(stored):
+    _, cell = cell_group()
+    fall, rise = (value / 1e-15 for value in results()["input_energy"]["data"][stored][0])
+    assert counted(cell, "D", 1, {"D": 0, "GATE": 0, "Q": stored}, {}) == pytest.approx(rise)
+    assert counted(cell, "D", 0, {"D": 1, "GATE": 0, "Q": stored}, {}) == pytest.approx(fall)
+    arc_energy = results()["data_arc"]["energy"][1][2][2] / 1e-15
+    assert counted(cell, "D", 1, {"D": 0, "GATE": 1, "Q": 0}, {"Q": 1}) == pytest.approx(arc_energy)
+
+
+def test_the_sum_finds_an_enable_edge_counted_twice():
+    cell, = liberty.read((CASES / "lat1_1_counted_twice.lib").read_text()).all("cell")
+    arc, = [entry for entry in pin(cell, "Q").all("internal_power") if entry.attributes["related_pin"] == ["GATE"]]
+    twice = counted(cell, "GATE", 1, {"D": 1, "GATE": 0, "Q": 0}, {"Q": 1})
+    assert twice == pytest.approx(table(arc, "rise_power")[2][2] + table(pin(cell, "GATE").all("internal_power")[0], "rise_power")[0][2])
+    assert twice > 1.2 * table(arc, "rise_power")[2][2]
+
+
+def test_tails_are_added_to_every_point_of_the_arc_energy():
+    result = copy.deepcopy(results())
+    result["tails"] = {"data_arc": [0.0, 0.0], "enable_arc": [0.2e-15, -0.1e-15]}
+    cell, = liberty.read(written(result)).all("cell")
+    arc, = [entry for entry in pin(cell, "Q").all("internal_power") if entry.attributes["related_pin"] == ["GATE"]]
+    assert table(arc, "fall_power")[4][1] == pytest.approx(grid(1e-15)[4][1] / 1e-15 + 0.2)
+    assert table(arc, "rise_power")[0][3] == pytest.approx(grid(1.3e-15)[0][3] / 1e-15 - 0.1)
+
+
+def test_a_latch_of_several_bits_is_refused():
+    with pytest.raises(CharacterisationError):
+        liberty.write(CORNER, [(Latch("erbank__lat4_1", ("D0", "D1"), ("Q0", "Q1")), "netlist.spice", 6.44, results())])
+
+
+@pytest.mark.parametrize("key", ["pulse", "leakage", "constraint_fall", "enable_arc", "input_energy", "tails"])
 def test_a_missing_table_fails(key):
     result = results()
     del result[key]
@@ -152,7 +226,7 @@ def test_a_missing_table_fails(key):
 @pytest.mark.parametrize("hole", [None, math.nan, math.inf])
 def test_a_table_with_a_hole_fails(hole):
     result = copy.deepcopy(results())
-    result["data_arc"]["slew"][1][3][4] = hole
+    result["data_arc"]["slew"]["Q"][1][3][4] = hole
     with pytest.raises(CharacterisationError):
         written(result)
 

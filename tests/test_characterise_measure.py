@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from erbank.characterise.measure import (CharacterisationError, bisect, crossings, edge, ends_at, event_integral, greatest, level_at, mean,
+from erbank.characterise.measure import (CharacterisationError, NotSettled, bisect, bisect_together, settled_energy, crossings, edge, ends_at, event_energy, greatest, least, level_at, mean,
                                          settled_mean, strays)
 
 RAILS = (0.0, 0.5)
@@ -86,25 +86,64 @@ def test_an_output_must_end_within_two_percent_of_its_rail(end, settled):
 
 # charge, energy and leakage
 
-def test_event_integral_takes_away_the_standing_value():
+def cumulative(time, values):
+    return np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))])
+
+
+def test_event_energy_takes_away_the_standing_power():
     time = np.linspace(0.0, 10.0, 10001)
     values = 2.0 + np.where((time > 1.0) & (time < 2.0), 3.0, 0.0)
-    assert event_integral(time, values, 0.5, 9.5, 1e-9) == pytest.approx(3.0, abs=0.005)
+    assert event_energy(time, cumulative(time, values), 0.5, 9.5, 1e-9) == pytest.approx(3.0, abs=0.005)
 
 
 @pytest.mark.parametrize("drift, settled", [(0.047, True), (0.049, False)])
-def test_event_integral_needs_a_settled_end(drift, settled):
+def test_event_energy_needs_a_settled_end(drift, settled):
     time = np.linspace(0.0, 10.0, 10001)
     window = (0.0, 10.0)
     tail = window[1] - (window[1] - window[0]) / 5
-    # the standing value climbs over the last fifth so that drift is in doubt, against an event near 0.96
+    # the standing power climbs over the last fifth so that drift is in doubt, against an event near 0.96
     slope = drift * 1.0 / ((window[1] - window[0]) * (window[1] - tail) / 2)
-    values = np.where((time > 1.0) & (time < 2.0), 1.0, 0.0) + slope * np.clip(time - tail, 0, None)
+    energy = cumulative(time, np.where((time > 1.0) & (time < 2.0), 1.0, 0.0) + slope * np.clip(time - tail, 0, None))
     if settled:
-        event_integral(time, values, *window, floor=0.0)
+        event_energy(time, energy, *window, floor=0.0)
     else:
         with pytest.raises(CharacterisationError):
-            event_integral(time, values, *window, floor=0.0)
+            event_energy(time, energy, *window, floor=0.0)
+
+
+def tailed(decay, standing=1.0, stop=100.0):
+    """A unit event at time 1 with a tail of energy 2 that decays over decay, above a standing power."""
+    time = np.linspace(0.0, stop, 100001)
+    power = standing + np.where((time > 1.0) & (time < 1.5), 2.0, 0.0) + np.where(time > 1.0, 2.0 / decay * np.exp(-(time - 1.0) / decay), 0.0)
+    return time, cumulative(time, power)
+
+
+def test_settled_energy_holds_the_whole_tail():
+    energy, end = settled_energy(*tailed(5.0), 0.5, 100.0, 1.0)
+    assert energy == pytest.approx(3.0, rel=0.01)
+    assert 20.0 < end < 50.0
+
+
+@pytest.mark.parametrize("decay, settled", [(7.0, True), (9.0, False)])
+def test_settled_energy_ends_before_the_window_middle(decay, settled):
+    # a tail of 2 / decay * exp(-t / decay) falls to 0.2 % of the standing power 35 after the event for decay 7
+    # and 43 after it for decay 9, past the middle of the window at 40.25
+    if settled:
+        settled_energy(*tailed(decay), 0.5, 80.0, 1.0)
+    else:
+        with pytest.raises(NotSettled):
+            settled_energy(*tailed(decay), 0.5, 80.0, 1.0)
+
+
+@pytest.mark.parametrize("standing", [0.0, -1.0, math.nan])
+def test_settled_energy_needs_a_positive_standing_power(standing):
+    with pytest.raises(CharacterisationError):
+        settled_energy(*tailed(5.0), 0.5, 100.0, standing)
+
+
+def test_settled_energy_fails_outside_the_wave():
+    with pytest.raises(CharacterisationError):
+        settled_energy(*tailed(5.0), 0.5, 120.0, 1.0)
 
 
 def test_leakage_is_the_mean_over_the_window():
@@ -199,3 +238,39 @@ def test_greatest_and_mean_in_any_order(values):
 def test_picking_from_nothing_or_no_number_raises(pick, values):
     with pytest.raises(CharacterisationError):
         pick(values)
+
+
+@pytest.mark.parametrize("bounds", [(3.0, -2.0), (-2.0, 3.0)])
+def test_bisections_together_each_find_their_own_boundary(bounds):
+    trials = []
+
+    def passes(points):
+        trials.append(points)
+        return [point > bound for point, bound in zip(points, bounds)]
+
+    found = bisect_together(passes, [10.0, 10.0], [-10.0, -10.0], 0.01)
+    for (passing, failing), bound in zip(found, bounds):
+        assert failing <= bound < passing and passing - failing <= 0.01
+    assert len(trials) <= 2 + math.ceil(math.log2(20 / 0.01))
+
+
+def test_bisections_together_widen_a_wrong_end():
+    (passing, failing), = bisect_together(lambda points: [points[0] > 30.0], [10.0], [-10.0], 0.01)
+    assert failing <= 30.0 < passing
+
+
+@pytest.mark.parametrize("outcomes", [[], [True, True, True]])
+def test_bisections_together_refuse_a_trial_of_the_wrong_length(outcomes):
+    with pytest.raises(CharacterisationError):
+        bisect_together(lambda points: outcomes, [10.0, 10.0], [-10.0, -10.0], 0.01)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
+def test_least_in_either_order(values):
+    assert least(values) == 1.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.nan]])
+def test_no_least_of_nothing(values):
+    with pytest.raises(CharacterisationError):
+        least(values)

@@ -1,3 +1,7 @@
+import re
+import tomllib
+from pathlib import Path
+
 import gdstk
 import pytest
 
@@ -68,3 +72,25 @@ def test_width_off_the_site_grid_fails():
     HD.box(cell, "outline", 0, 0, 930, HD.height)
     with pytest.raises(ValueError, match="unithd grid"):
         lef.write(cell, lef.pin_directions(CDL, "erbank__probe_1"))
+
+
+def test_pending_area_rows_hold_the_lef_size():
+    """signoff prints the area stretch rows at the layout's bounding box, so the pending rows are kept on the LEF SIZE:
+    a row for every built cell over its stretch area, with its sites and area, and none for a cell within it."""
+    limits = tomllib.loads(Path("signoff/erbank.limits.toml").read_text())
+    rows = dict(line.split(None, 1) for line in Path("signoff/pending").read_text().splitlines() if line.startswith("stretch:area_"))
+    built = 0
+    for row in limits["spec"]:
+        path = Path(f"lef/erbank__{row['name'].removeprefix('area_')}.lef")
+        if not (row.get("stretch") and row["name"].startswith("area_") and path.is_file()):
+            continue
+        built += 1
+        width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", path.read_text()).groups())
+        assert height * 1000 == HD.height
+        reason = rows.get(f"stretch:{row['name']}")
+        if width * height <= row["max"]:
+            assert reason is None
+        else:
+            assert f"{round(width * 1000 / HD.site)} sites ({width * height:.3f} um2)" in reason
+            assert f"{row['max']} um2" in reason
+    assert built

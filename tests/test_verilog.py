@@ -17,7 +17,7 @@ def specify(text):
 def test_delays_are_the_middle_of_their_tables():
     result = results()
     block = specify(fill(MODEL.read_text(), written(result)))
-    data, enable = result["data_arc"]["delay"], result["enable_arc"]["delay"]
+    data, enable = result["data_arc"]["delay"]["Q"], result["enable_arc"]["delay"]["Q"]
     assert f"(D +=> Q) = ({data[1][2][2] * 1e9:.3f}, {data[0][2][2] * 1e9:.3f});" in block
     assert f"(posedge GATE => (Q +: D)) = ({enable[1][2][2] * 1e9:.3f}, {enable[0][2][2] * 1e9:.3f});" in block
 
@@ -25,7 +25,7 @@ def test_delays_are_the_middle_of_their_tables():
 def test_setup_hold_and_width_are_the_middle_of_their_tables():
     result = results()
     block = specify(fill(MODEL.read_text(), written(result)))
-    (setup_rise, hold_rise), (setup_fall, hold_fall) = result["constraint_rise"], result["constraint_fall"]
+    (setup_rise, hold_rise), (setup_fall, hold_fall) = ([table["D"] for table in result[key]] for key in ("constraint_rise", "constraint_fall"))
     assert f"$setuphold(negedge GATE, posedge D, {setup_rise[1][1] * 1e9:.3f}, {hold_rise[1][1] * 1e9:.3f}, notifier);" in block
     assert f"$setuphold(negedge GATE, negedge D, {setup_fall[1][1] * 1e9:.3f}, {hold_fall[1][1] * 1e9:.3f}, notifier);" in block
     assert f"$width(posedge GATE, {result['pulse'][1] * 1e9:.3f}, 0, notifier);" in block

@@ -49,10 +49,10 @@ module erbank__lat1_1 (
 
     specify
         (D +=> Q) = (268.380, 329.630);
-        (posedge GATE => (Q +: D)) = (387.920, 417.120);
-        $width(posedge GATE, 241.780, 0, notifier);
-        $setuphold(negedge GATE, posedge D, -22.586, 29.179, notifier);
-        $setuphold(negedge GATE, negedge D, 147.390, -141.620, notifier);
+        (posedge GATE => (Q +: D)) = (387.920, 417.130);
+        $width(posedge GATE, 245.520, 0, notifier);
+        $setuphold(negedge GATE, posedge D, -21.242, 31.133, notifier);
+        $setuphold(negedge GATE, negedge D, 151.970, -138.780, notifier);
     endspecify
 
 endmodule

@@ -14,8 +14,8 @@ from .pool import characterise
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m erbank.characterise", description="Characterise cells in ngspice and write a corner's Liberty.")
     parser.add_argument("--config", required=True, help="signoff configuration, such as signoff/erbank.toml")
-    parser.add_argument("--corner", required=True, help="corner name from the configuration")
-    parser.add_argument("--out", required=True, help="Liberty file to write")
+    parser.add_argument("--corner", required=True, action="append", help="corner name from the configuration, once for each corner")
+    parser.add_argument("--out", required=True, help="Liberty file to write, {corner} standing for the corner's name")
     parser.add_argument("--netlist", default="build/extracted/{cell}.spice", help="netlist of each cell, {cell} standing for its name")
     parser.add_argument("--work", default="build/characterise", help="folder of the ngspice runs")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once, by default one a core this process may use")
@@ -25,24 +25,29 @@ def main(arguments=None):
     started = time.monotonic()
     try:
         setup = read_setup(options.config)
-        corner = setup.corner(options.corner)
+        corners = [setup.corner(name) for name in options.corner]
+        if len(corners) > 1 and "{corner}" not in options.out:
+            raise CharacterisationError(f"--out {options.out} names no {{corner}}, so {len(corners)} corners would write one file")
         cells = [known_cell(name) for name in options.cells]
         netlists = {cell.name: options.netlist.replace("{cell}", cell.name) for cell in cells}
         for path in netlists.values():
             if not (setup.root / path).is_file():
                 raise CharacterisationError(f"there is no netlist {path}")
         widths = {cell.name: lef_width(setup, cell.name) for cell in cells}
-        results, records = characterise(cells, corner, {name: setup.root / path for name, path in netlists.items()},
+        results, records = characterise(cells, corners, {name: setup.root / path for name, path in netlists.items()},
                                         setup.options, setup.root / options.work, options.workers)
-        text = liberty.write(corner, [(cell, netlists[cell.name], widths[cell.name], results[cell.name]) for cell in cells])
+        texts = {corner.name: liberty.write(corner, [(cell, netlists[cell.name], widths[cell.name], results[corner.name, cell.name]) for cell in cells])
+                 for corner in corners}
     except CharacterisationError as error:
         print(f"erbank.characterise: {error}", file=sys.stderr)
         return 1
-    out = Path(options.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    print(f"{corner.name}: {len(records)} ngspice processes, {sum(record.runs for record in records)} runs, "
-          f"{time.monotonic() - started:.0f} s; wrote {out}")
+    for corner in corners:
+        out = Path(options.out.replace("{corner}", corner.name))
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(texts[corner.name])
+        print(f"{corner.name}: {len(cells)} ngspice processes, {sum(record.runs for record in records[corner.name])} runs, "
+              f"{sum(record.cpu for record in records[corner.name]):.0f} s of ngspice; wrote {out}")
+    print(f"{time.monotonic() - started:.0f} s")
     return 0
 
 

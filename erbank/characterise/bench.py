@@ -7,6 +7,7 @@ from .spice import Session, pwl, read_waves
 
 POWER = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
+SCALE = 1e12
 
 
 def subckt_ports(path, cell):
@@ -42,13 +43,24 @@ def deck(cell, corner, netlist, options, ports, job):
                       *(f"v{node(port)} {node(port)} 0 {volts:g}" for port, volts in supplies(corner).items()),
                       *(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs),
                       *(f"c{node(pin)} {node(pin)} 0 1f" for pin in cell.outputs),
+                      *meters(corner),
                       ".end", ""])
+
+
+def meters(corner):
+    """A charge meter on each supply: the source's current, scaled by SCALE, integrated by ngspice itself. Its
+    energy stays exact however long the time steps grow, where a sum over the saved current points does not."""
+    lines = [f".model erbank_meter int(gain=1 out_ic=0 out_lower_limit=-1e9 out_upper_limit=1e9)"]
+    for port in POWER:
+        lines += [f"hmeter_{node(port)} meter_{node(port)} 0 v{node(port)} {SCALE:g}",
+                  f"ameter_{node(port)} meter_{node(port)} charge_{node(port)} erbank_meter"]
+    return lines
 
 
 class Bench:
     """The cell in one ngspice session at one corner: a source on every input and supply, a capacitor on every output."""
 
-    def __init__(self, folder, cell, corner, netlist, options, minutes=20):
+    def __init__(self, folder, cell, corner, netlist, options, minutes=60):
         self.cell, self.corner, self.folder = cell, corner, Path(folder)
         self.ports = subckt_ports(netlist, cell.name)
         signals = [*cell.inputs, *cell.outputs]
@@ -58,7 +70,8 @@ class Bench:
             raise CharacterisationError(f"the ports of {cell.name} in {netlist} are {' '.join(self.ports)}; "
                                         f"unknown: {' '.join(strangers) or 'none'}, missing: {' '.join(missing) or 'none'}")
         self.supplies = supplies(corner)
-        self.vectors = [*(f"v({node(pin)})" for pin in signals), *(f"i(v{node(port)})" for port in [*cell.inputs, *self.supplies])]
+        self.vectors = [*(f"v({node(pin)})" for pin in signals), *(f"i(v{node(port)})" for port in [*cell.inputs, *self.supplies]),
+                        *(f"v(charge_{node(port)})" for port in POWER)]
         self.session = Session(self.folder, deck(cell, corner, netlist, options, self.ports, self.folder.name), minutes)
         try:
             self.session.run([f"save {' '.join(self.vectors)}"])
@@ -94,6 +107,10 @@ class Bench:
 
     def supply_power(self, waves):
         return sum(volts * self.amperes(waves, port) for port, volts in self.supplies.items())
+
+    def supply_energy(self, waves):
+        """What the supplies have delivered since time 0, from the charge meters."""
+        return -sum(self.supplies[port] * waves[f"v(charge_{node(port)})"] for port in POWER) / SCALE
 
     def source_power(self, waves, levels):
         """What every source delivers, supplies and inputs held at the given levels alike."""

@@ -5,20 +5,24 @@ from .measure import CharacterisationError
 
 @dataclasses.dataclass(frozen=True)
 class Latch:
-    """A positive-level latch: output follows data while enable is high."""
+    """Positive-level latch bits that share one enable: each output follows its data input while the enable is high."""
 
     name: str
-    data: str = "D"
+    data: tuple = ("D",)
+    outputs: tuple = ("Q",)
     enable: str = "GATE"
-    output: str = "Q"
+
+    def __post_init__(self):
+        if not self.data or len(self.data) != len(self.outputs):
+            raise CharacterisationError(f"{self.name} needs one output for each data input, got {self.data} and {self.outputs}")
 
     @property
     def inputs(self):
-        return (self.data, self.enable)
+        return (*self.data, self.enable)
 
     @property
-    def outputs(self):
-        return (self.output,)
+    def bits(self):
+        return tuple(zip(self.data, self.outputs))
 
 
 CELLS = {cell.name: cell for cell in [Latch("erbank__lat1_1")]}

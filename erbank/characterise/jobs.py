@@ -1,6 +1,9 @@
 import dataclasses
 
-from .measure import CharacterisationError, bisect, edge, ends_at, event_integral, greatest, level_at, mean, settled_mean, strays
+import numpy as np
+
+from .measure import (CharacterisationError, NotSettled, bisect_together, edge, ends_at, event_energy, greatest, level_at, mean,
+                      settled_energy, settled_mean, strays)
 from .spice import ramp
 
 FACTORS = (1 / 9, 1 / 3, 1, 3, 9)
@@ -11,6 +14,11 @@ SWEEPS = 8
 CHARGE_FLOOR = 1e-19
 ENERGY_FLOOR = 1e-18
 GLITCH = 0.5
+RESOLUTION = 1 / 50
+STEPS = 40
+DECISION_STEPS = 10
+HOLD_CAPACITANCE = 40e-15
+DOUBLINGS = 4
 
 
 def rounded(value, digits=4):
@@ -19,12 +27,14 @@ def rounded(value, digits=4):
 
 @dataclasses.dataclass(frozen=True)
 class Scale:
-    """The grid's centre and the times that runs are laid out by: the centre delay and output slew."""
+    """The grid's centre and the times that runs are laid out by: the centre delay and output slew, and the supply
+    power at rest, which sets how long a state is held to settle."""
 
     slew: float
     load: float
     delay: float
     output_slew: float
+    rest: float = 5e-12
 
     @property
     def slews(self):
@@ -42,17 +52,29 @@ class Scale:
     def quick(self):
         return self.slews[0]
 
+    @property
+    def resolution(self):
+        """Where every bisection stops, a fixed share of the centre delay."""
+        return self.delay * RESOLUTION
+
     def window(self, slew, load=0.0):
         """Time from an input edge's middle until its output has settled, with room for slow loads."""
         return ramp(slew) + 4 * (self.delay + self.output_slew) * max(1.0, load / self.load)
 
-    def step(self, load=0.0):
-        """The longest time step, a fortieth of the fastest output edge at the load."""
-        return min(self.delay, self.output_slew) * max(1.0, load / self.load) ** 0.5 / 40
+    def step(self, load=0.0, steps=STEPS):
+        """The longest time step, a share of the fastest output edge at the load. A run that only decides whether a
+        level was stored takes DECISION_STEPS, where a measured delay or slew would move by several percent."""
+        return min(self.delay, self.output_slew) * max(1.0, load / self.load) ** 0.5 / steps
+
+    def hold(self, vdd):
+        """How long a state is first held for its supply current to settle: the time that the power at rest takes to
+        move HOLD_CAPACITANCE through the supply. Inner nodes that a state leaves floating drift for that long."""
+        return rounded(HOLD_CAPACITANCE * vdd ** 2 / self.rest, 2)
 
 
 class Sequence:
-    """Input edges laid one after another, each given the time that it needs to settle."""
+    """Input edges laid one after another, each given the time that it needs to settle. The data inputs of every bit
+    move together."""
 
     def __init__(self, cell, scale, start, lead=None):
         self.cell, self.scale = cell, scale
@@ -60,14 +82,15 @@ class Sequence:
         self.edges = {pin: [] for pin in start}
         self.now = scale.window(scale.quick) if lead is None else lead
 
-    def toggle(self, pin, slew, load=0.0, after=None, middle=None):
-        """Toggle the pin, its edge's middle at the given time or as soon as the last edge has settled. Returns the
-        edge's (middle, start, end of its window), the window ending where the next edge may start."""
+    def toggle(self, pins, slew, load=0.0, after=None, middle=None):
+        """Toggle the pins, their edges' middles at the given time or as soon as the last edge has settled. Returns
+        the edge's (middle, start, end of its window), the window ending where the next edge may start."""
         middle = self.now + ramp(slew) / 2 if middle is None else middle
         if middle - ramp(slew) / 2 < 0:
-            raise CharacterisationError(f"an edge of {pin} would start before time 0")
-        self.edges[pin].append((middle, slew))
-        self.levels[pin] = 1 - self.levels[pin]
+            raise CharacterisationError(f"an edge of {pins} would start before time 0")
+        for pin in ((pins,) if isinstance(pins, str) else pins):
+            self.edges[pin].append((middle, slew))
+            self.levels[pin] = 1 - self.levels[pin]
         self.now = middle + (after if after is not None else self.scale.window(slew, load))
         return middle, middle - ramp(slew) / 2, self.now
 
@@ -75,19 +98,32 @@ class Sequence:
         return {pin: (self.starts[pin], self.edges[pin]) for pin in self.starts}
 
 
+def _start(cell, data, enable):
+    return {**{pin: data for pin in cell.data}, cell.enable: enable}
+
+
+def _loads(cell, load):
+    return {pin: load for pin in cell.outputs}
+
+
 def _charge_capacitance(bench, waves, pin, window):
     _, start, stop = window
-    return abs(event_integral(waves.time, bench.amperes(waves, pin), start, stop, CHARGE_FLOOR)) / bench.corner.vdd
+    return abs(event_energy(waves.time, _cumulative(waves.time, bench.amperes(waves, pin)), start, stop, CHARGE_FLOOR)) / bench.corner.vdd
+
+
+def _cumulative(time, values):
+    return np.concatenate([[0.0], np.cumsum((values[1:] + values[:-1]) / 2 * np.diff(time))])
 
 
 def _energy(bench, waves, window):
     _, start, stop = window
-    return event_integral(waves.time, bench.supply_power(waves), start, stop, ENERGY_FLOOR)
+    return event_energy(waves.time, bench.supply_energy(waves), start, stop, ENERGY_FLOOR)
 
 
-def _output_edge(bench, waves, window, rising):
+def _output_edges(bench, waves, window, rising):
+    """(delay, slew) on every output of the cell."""
     middle, start, stop = window
-    return edge(waves.time, bench.volts(waves, bench.cell.output), (0.0, bench.corner.vdd), rising, middle, start, stop)
+    return [edge(waves.time, bench.volts(waves, pin), (0.0, bench.corner.vdd), rising, middle, start, stop) for pin in bench.cell.outputs]
 
 
 # centre
@@ -95,24 +131,28 @@ def _output_edge(bench, waves, window, rising):
 def capacitances(bench, scale, slew):
     """Charge over swing of each input, in every state that it can switch in: {pin: [farads]}."""
     cell = bench.cell
-    run = Sequence(cell, scale, {cell.data: 0, cell.enable: 1})
-    found = {cell.data: [], cell.enable: []}
-    for pin in [cell.data, cell.data, cell.enable, cell.enable, cell.enable, cell.data, cell.enable, cell.enable, cell.data, cell.enable]:
-        found[pin].append(run.toggle(pin, slew, scale.load))
-    waves = bench.run(run.inputs(), {cell.output: scale.load}, run.now, scale.step())
+    run = Sequence(cell, scale, _start(cell, 0, 1))
+    found = {pin: [] for pin in cell.inputs}
+    for pins in [cell.data, cell.data, cell.enable, cell.enable, cell.enable, cell.data, cell.enable, cell.enable, cell.data, cell.enable]:
+        window = run.toggle(pins, slew, scale.load)
+        for pin in ((pins,) if isinstance(pins, str) else pins):
+            found[pin].append(window)
+    waves = bench.run(run.inputs(), _loads(cell, scale.load), run.now, scale.step())
     return {pin: [_charge_capacitance(bench, waves, pin, window) for window in windows] for pin, windows in found.items()}
 
 
 def data_edges(bench, scale, slew, load):
-    """((delay, slew, energy) of the output rising, the same falling), as data toggles with enable high. Each edge has
-    its own run from the operating point, because an inner node that the state leaves floating takes milliseconds to
-    settle and moves the output slew by several percent meanwhile."""
+    """((delays, slews, energy) of the outputs rising, the same falling), as the data inputs toggle together with the
+    enable high; delays and slews a list over the bits, energy that of the whole cell. Each edge has its own run from
+    the operating point, because an inner node that the state leaves floating takes milliseconds to settle and moves
+    the output slew by several percent meanwhile."""
     cell, found = bench.cell, []
     for rising in (1, 0):
-        run = Sequence(cell, scale, {cell.data: 1 - rising, cell.enable: 1}, lead=ramp(scale.quick))
+        run = Sequence(cell, scale, _start(cell, 1 - rising, 1), lead=ramp(scale.quick))
         window = run.toggle(cell.data, slew, load)
-        waves = bench.run(run.inputs(), {cell.output: load}, run.now, scale.step(load))
-        found.append((*_output_edge(bench, waves, window, rising), _energy(bench, waves, window)))
+        waves = bench.run(run.inputs(), _loads(cell, load), run.now, scale.step(load))
+        delays, slews = zip(*_output_edges(bench, waves, window, rising))
+        found.append((list(delays), list(slews), _energy(bench, waves, window), waves))
     return found
 
 
@@ -122,97 +162,158 @@ def centre(bench):
     scale = Scale(FIRST_SLEW, 4e-15, 2e-6, 2e-6)
     for _ in range(SWEEPS):
         found = capacitances(bench, scale, slew)
-        wanted = FANOUT * mean(found[cell.data])
+        wanted = FANOUT * mean(value for pin in cell.data for value in found[pin])
         edges = data_edges(bench, scale, slew, wanted)
-        output_slew = mean(edge_slew for _, edge_slew, _ in edges)
-        scale = Scale(slew, wanted, greatest(delay for delay, _, _ in edges), output_slew)
+        output_slew = mean(value for _, slews, _, _ in edges for value in slews)
+        scale = Scale(slew, wanted, greatest(value for delays, _, _, _ in edges for value in delays), output_slew)
         if load and abs(output_slew / slew - 1) < 0.01 and abs(wanted / load - 1) < 0.01:
-            return Scale(rounded(output_slew), rounded(wanted), scale.delay, output_slew), found
+            waves = edges[-1][3]
+            rest = settled_mean(waves.time, bench.supply_power(waves), waves.time[-1] * 0.9, waves.time[-1], tolerance=0.5)
+            return Scale(rounded(output_slew), rounded(wanted), scale.delay, output_slew, rounded(rest)), found
         slew, load = output_slew, wanted
     raise CharacterisationError(f"the centre slew of {cell.name} did not settle in {SWEEPS} sweeps; last {slew:.4g} s at {load:.4g} F")
 
 
 # delay, slew and energy tables
 
+def _tables(cell):
+    return {kind: {pin: [[[None] * 5 for _ in range(5)] for _ in range(2)] for pin in cell.outputs} for kind in ("delay", "slew")} | \
+        {"energy": [[[None] * 5 for _ in range(5)] for _ in range(2)]}
+
+
+def _store(tables, cell, rising, row, column, delays, slews, energy):
+    for pin, delay, slew in zip(cell.outputs, delays, slews):
+        tables["delay"][pin][rising][row][column] = delay
+        tables["slew"][pin][rising][row][column] = slew
+    tables["energy"][rising][row][column] = energy
+
+
 def data_arc(bench, scale):
-    """Tables of the data-to-output arc over the grid, as [edge][slew][load] for delay, slew and energy."""
-    tables = {kind: [[[None] * 5 for _ in range(5)] for _ in range(2)] for kind in ("delay", "slew", "energy")}
+    """Tables of the data-to-output arcs over the grid: delay and slew as {output: [edge][slew][load]}, and the
+    energy of the whole cell, beyond the loads' charge, as [edge][slew][load], before any tail is added."""
+    cell, tables = bench.cell, _tables(bench.cell)
     for row, slew in enumerate(scale.slews):
         for column, load in enumerate(scale.loads):
-            for rising, (delay, out_slew, energy) in zip((1, 0), data_edges(bench, scale, slew, load)):
-                _store(tables, rising, row, column, delay, out_slew, internal(bench, energy, load, rising))
+            for rising, (delays, slews, energy, _) in zip((1, 0), data_edges(bench, scale, slew, load)):
+                _store(tables, cell, rising, row, column, delays, slews, internal(bench, energy, load, rising))
     return tables
 
 
-def enable_arc(bench, scale):
-    """The same for the enable rising while data differs from the stored value."""
+def enable_run(bench, scale, slew, load, hold=None):
+    """The enable rising while every data input differs from its stored value, once storing 1 and once 0: [(rising,
+    delays, slews, window)] and the waves. With hold, each state is held that long and the time steps grow with it."""
     cell = bench.cell
-    tables = {kind: [[[None] * 5 for _ in range(5)] for _ in range(2)] for kind in ("delay", "slew", "energy")}
+    run = Sequence(cell, scale, _start(cell, 0, 1))
+    windows = []
+    for rising in (1, 0):
+        run.toggle(cell.enable, scale.quick, after=hold)
+        run.toggle(cell.data, scale.quick, after=hold)
+        windows.append((rising, run.toggle(cell.enable, slew, load, after=hold)))
+    waves = bench.run(run.inputs(), _loads(cell, load), run.now, hold / 100 if hold else scale.step(load))
+    return [(rising, *zip(*_output_edges(bench, waves, window, rising)), window) for rising, window in windows], waves
+
+
+def enable_arc(bench, scale):
+    """The same as data_arc for the enable rising while data differs from the stored value."""
+    cell, tables = bench.cell, _tables(bench.cell)
     for row, slew in enumerate(scale.slews):
         for column, load in enumerate(scale.loads):
-            run = Sequence(cell, scale, {cell.data: 0, cell.enable: 1})
-            windows = []
-            for rising in (1, 0):
-                run.toggle(cell.enable, scale.quick)
-                run.toggle(cell.data, scale.quick)
-                windows.append((rising, run.toggle(cell.enable, slew, load)))
-            waves = bench.run(run.inputs(), {cell.output: load}, run.now, scale.step(load))
-            for rising, window in windows:
-                delay, out_slew = _output_edge(bench, waves, window, rising)
-                _store(tables, rising, row, column, delay, out_slew, internal(bench, _energy(bench, waves, window), load, rising))
+            edges, waves = enable_run(bench, scale, slew, load)
+            for rising, delays, slews, window in edges:
+                _store(tables, cell, rising, row, column, delays, slews, internal(bench, _energy(bench, waves, window), load, rising))
     return tables
 
 
 def internal(bench, energy, load, rising):
-    """What the supplies gave beyond charging the load, which they do only on a rising output."""
-    return energy - load * bench.corner.vdd ** 2 * rising
+    """What the supplies gave beyond charging the loads, which they do only on a rising output."""
+    return energy - len(bench.cell.outputs) * load * bench.corner.vdd ** 2 * rising
 
 
-def _store(tables, rising, row, column, delay, slew, energy):
-    tables["delay"][rising][row][column] = delay
-    tables["slew"][rising][row][column] = slew
-    tables["energy"][rising][row][column] = energy
+# energy that settles slowly
+
+def _settled(bench, hold, build, standings):
+    """(energies, hold) of the events that build lays out with a given hold, each measured until the supply power
+    settles at the standing power of the state that follows it. The hold doubles until every event settles within
+    half of it."""
+    for _ in range(DOUBLINGS + 1):
+        windows, waves = build(hold)
+        try:
+            return [settled_energy(waves.time, bench.supply_energy(waves), start, stop, standing)[0]
+                    for (start, stop), standing in zip(windows, standings)], hold
+        except NotSettled:
+            hold *= 2
+    raise CharacterisationError(f"the supply power of {bench.cell.name} did not settle within {hold / 2:g} s of an edge")
 
 
-def input_energy(bench, scale):
-    """Energy from the supplies as each input toggles with the output standing, the mean over both stored levels:
-    {pin: [[fall, rise] per slew]}."""
+def input_energy(bench, scale, supply_leakage):
+    """Energy from the supplies as each input toggles with the outputs standing, for each stored level:
+    {"data": {stored: [[fall, rise] per slew]}, "enable": the same}, the data inputs moving together. Every edge is
+    held until the supply power has settled at the leakage of the state that follows, because inner nodes that the
+    enable leaves floating drift for milliseconds after the data moves."""
     cell = bench.cell
-    found = {cell.data: [], cell.enable: []}
+    found, hold = {role: {0: [], 1: []} for role in ("data", "enable")}, scale.hold(bench.corner.vdd)
     for slew in scale.slews:
-        energies = {(pin, rising): [] for pin in found for rising in (0, 1)}
         for stored in (0, 1):
-            run = Sequence(cell, scale, {cell.data: stored, cell.enable: 1}, lead=ramp(scale.quick))
-            run.toggle(cell.enable, scale.quick)
-            windows = [(pin, 1 - run.levels[pin], run.toggle(pin, slew)) for pin in (cell.data, cell.data, cell.enable, cell.enable)]
-            waves = bench.run(run.inputs(), {cell.output: scale.load}, run.now, scale.step())
-            for pin, rising, window in windows:
-                energies[pin, rising].append(_energy(bench, waves, window))
-        for pin in found:
-            found[pin].append([mean(energies[pin, 0]), mean(energies[pin, 1])])
+            events = [("data", 1 - stored, (1 - stored, 0, stored)), ("data", stored, (stored, 0, stored)),
+                      ("enable", 1, (stored, 1, stored)), ("enable", 0, (stored, 0, stored))]
+
+            def build(length, slew=slew, stored=stored):
+                run = Sequence(cell, scale, _start(cell, stored, 1), lead=ramp(scale.quick))
+                run.toggle(cell.enable, scale.quick, after=length)
+                windows = [run.toggle(cell.data if role == "data" else cell.enable, slew, after=length)[1:] for role, _, _ in events]
+                return windows, bench.run(run.inputs(), _loads(cell, scale.load), run.now, length / 100)
+
+            values, hold = _settled(bench, hold, build, [supply_leakage[state] for _, _, state in events])
+            energies = {(role, rising): value for (role, rising, _), value in zip(events, values)}
+            for role in found:
+                found[role][stored].append([energies[role, 0], energies[role, 1]])
+    return found
+
+
+def tails(bench, scale, supply_leakage, data_table, enable_table):
+    """What each arc's energy gains between the end of its table window and the settling of the supply power, found
+    at the grid's centre and added to every point of the table: {"data_arc": [fall, rise], "enable_arc": [fall, rise]}."""
+    cell, load, slew = bench.cell, scale.load, scale.slew
+    high, low = (1, 1, 1), (0, 1, 0)
+
+    def data_build(length):
+        run = Sequence(cell, scale, _start(cell, 0, 1), lead=length)
+        windows = [run.toggle(cell.data, slew, load, after=length)[1:] for _ in (1, 0)]
+        return windows, bench.run(run.inputs(), _loads(cell, load), run.now, length / 100)
+
+    def enable_build(length):
+        edges, waves = enable_run(bench, scale, slew, load, hold=length)
+        return [window[1:] for *_, window in edges], waves
+
+    found = {}
+    for key, build, table in (("data_arc", data_build, data_table), ("enable_arc", enable_build, enable_table)):
+        (rise, fall), _ = _settled(bench, scale.hold(bench.corner.vdd), build, [supply_leakage[high], supply_leakage[low]])
+        found[key] = [internal(bench, fall, load, 0) - table[0][2][2], internal(bench, rise, load, 1) - table[1][2][2]]
     return found
 
 
 # setup, hold and pulse width
 
-def race(bench, scale, rising, enable_slew, data_slew, gap):
-    """(whether the new level is stored, how far the output strayed from the old level as a share of the swing) when
-    data moves gap before the enable falls, or after it where gap is negative. The run starts at the operating point
-    with enable high, so it needs no time to settle first. The output has the lightest load, where a glitch shows most."""
+def race(bench, scale, rising, enable_slew, data_slew, gaps):
+    """[(whether the new level is stored, how far the output strayed from the old level as a share of the swing)] of
+    every bit, when its data moves its gap before the enable falls, or after it where the gap is negative. The run
+    starts at the operating point with enable high, so it needs no time to settle first. The outputs have the
+    lightest load, where a glitch shows most."""
     cell, load = bench.cell, scale.loads[0]
-    shift = ramp(scale.quick) - min(gap - ramp(enable_slew) / 2, -ramp(data_slew) / 2)
-    enable_time, data_time = gap + shift, shift
-    stop = max(enable_time, data_time) + scale.window(max(enable_slew, data_slew))
-    inputs = {cell.enable: (1, [(enable_time, enable_slew)]), cell.data: (1 - rising, [(data_time, data_slew)])}
-    waves = bench.run(inputs, {cell.output: load}, stop, scale.step())
-    volts, rails = bench.volts(waves, cell.output), (0.0, bench.corner.vdd)
-    return ends_at(waves.time, volts, rails, rising), strays(waves.time, volts, rails, 1 - rising, 0.0)
+    enable_time = ramp(scale.quick) + max(ramp(data_slew) / 2 + max(gaps), ramp(enable_slew) / 2)
+    data_times = [enable_time - gap for gap in gaps]
+    stop = max(enable_time, *data_times) + scale.window(max(enable_slew, data_slew))
+    inputs = {cell.enable: (1, [(enable_time, enable_slew)]), **{pin: (1 - rising, [(time, data_slew)]) for pin, time in zip(cell.data, data_times)}}
+    waves = bench.run(inputs, _loads(cell, load), stop, scale.step(steps=DECISION_STEPS))
+    rails = (0.0, bench.corner.vdd)
+    return [(ends_at(waves.time, bench.volts(waves, pin), rails, rising), strays(waves.time, bench.volts(waves, pin), rails, 1 - rising, 0.0))
+            for pin in cell.outputs]
 
 
 def _guess(table, i, j, enable_ramps, data_ramps, resolution, delay):
     """(a likely boundary, the half width of a bracket about it) from the points already found, which lie before
     (i, j) in the table. The bracket widens in the bisection if the guess is wrong."""
-    margin = 8 * resolution
+    margin = 4 * resolution
     if (i, j) == (0, 0):
         return 0.0, enable_ramps[0] / 2 + data_ramps[0] / 2 + 3 * delay
     if j and i:
@@ -226,79 +327,113 @@ def _guess(table, i, j, enable_ramps, data_ramps, resolution, delay):
 
 
 def constraint(bench, scale, rising):
-    """(setup, hold) tables, [enable slew][data slew], for one edge of data against the enable's fall: the least time
-    before the fall at which the new level is stored, and the least time after it at which the old level stays with no
-    glitch past half the swing. Both come from the same bisection on the stored value, since data moving a hold
-    after the fall is data moving minus that hold before it."""
-    slews = scale.constraint_slews
-    ramps, resolution = [ramp(slew) for slew in slews], scale.delay / 200
-    setup, hold = [[None] * len(slews) for _ in slews], [[None] * len(slews) for _ in slews]
+    """(setup, hold) tables, {data pin: [enable slew][data slew]}, for one edge of data against the enable's fall: the
+    least time before the fall at which the new level is stored, and the least time after it at which the old level
+    stays with no glitch past half the swing. Both come from bisections on the stored value, since data moving a hold
+    after the fall is data moving minus that hold before it. Every bit bisects in the same runs, each with its own
+    data offset."""
+    cell, slews, resolution = bench.cell, scale.constraint_slews, scale.resolution
+    ramps, bits = [ramp(slew) for slew in slews], range(len(cell.data))
+    setup = {pin: [[None] * len(slews) for _ in slews] for pin in cell.data}
+    hold = {pin: [[None] * len(slews) for _ in slews] for pin in cell.data}
     for i, enable_slew in enumerate(slews):
         for j, data_slew in enumerate(slews):
             seen = {}
 
-            def outcome(gap):
-                if gap not in seen:
-                    seen[gap] = race(bench, scale, rising, enable_slew, data_slew, gap)
-                return seen[gap]
+            def outcome(gaps):
+                key = tuple(gaps)
+                if key not in seen:
+                    seen[key] = race(bench, scale, rising, enable_slew, data_slew, gaps)
+                return seen[key]
 
-            def kept(gap):
-                return not outcome(gap)[0] and outcome(gap)[1] < GLITCH
+            guesses = [_guess(setup[pin], i, j, ramps, ramps, resolution, scale.delay) for pin in cell.data]
+            brackets = bisect_together(lambda gaps: [stored for stored, _ in outcome(gaps)],
+                                       [guess + spread for guess, spread in guesses], [guess - spread for guess, spread in guesses], resolution)
+            failing = [low for _, low in brackets]
+            done = [not stored and stray < GLITCH for stored, stray in outcome(failing)]
+            if not all(done):
 
-            guess, spread = _guess(setup, i, j, ramps, ramps, resolution, scale.delay)
-            setup[i][j], failing = bisect(lambda gap: outcome(gap)[0], guess + spread, guess - spread, resolution)
-            hold[i][j] = -(failing if kept(failing) else bisect(kept, failing - 8 * resolution, failing, resolution)[0])
+                # a bit that already keeps its old level at its setup's failing end stands still at that end
+                def kept(gaps):
+                    return [gap <= failing[k] if done[k] else not stored and stray < GLITCH
+                            for k, (gap, (stored, stray)) in enumerate(zip(gaps, outcome(gaps)))]
+
+                ends = bisect_together(kept, [point - (0.0 if done[k] else 8 * resolution) for k, point in enumerate(failing)],
+                                       [point + (resolution / 2 if done[k] else 0.0) for k, point in enumerate(failing)], resolution)
+                failing = [passing for passing, _ in ends]
+            for k in bits:
+                setup[cell.data[k]][i][j] = brackets[k][0]
+                hold[cell.data[k]][i][j] = -failing[k]
     return setup, hold
 
 
 def pulse(bench, scale, slew, level, width):
-    """Whether an enable pulse of the width, between its edges' middles, writes the data level into the output with the
-    lightest load."""
+    """Whether an enable pulse of the width, between its edges' middles, writes the data level into every output, each
+    with the lightest load."""
     cell = bench.cell
-    run = Sequence(cell, scale, {cell.data: 1 - level, cell.enable: 1}, lead=ramp(scale.quick))
+    run = Sequence(cell, scale, _start(cell, 1 - level, 1), lead=ramp(scale.quick))
     run.toggle(cell.enable, scale.quick)
     run.toggle(cell.data, scale.quick)
     middle, _, _ = run.toggle(cell.enable, slew)
     run.toggle(cell.enable, slew, middle=middle + width)
-    waves = bench.run(run.inputs(), {cell.output: scale.loads[0]}, run.now, scale.step())
-    return ends_at(waves.time, bench.volts(waves, cell.output), (0.0, bench.corner.vdd), level)
+    waves = bench.run(run.inputs(), _loads(cell, scale.loads[0]), run.now, scale.step(steps=DECISION_STEPS))
+    return all(ends_at(waves.time, bench.volts(waves, pin), (0.0, bench.corner.vdd), level) for pin in cell.outputs)
 
 
 def pulse_width(bench, scale):
     """[enable slew] of the shortest high pulse that writes either level, the longer of the two."""
-    resolution, found = scale.delay / 200, []
+    resolution, found = scale.resolution, []
     for slew in scale.constraint_slews:
         widths = []
         for level in (1, 0):
             passing, failing = (ramp(slew) + 4 * scale.delay, resolution) if not widths else (widths[0] * 1.25, widths[0] * 0.75)
-            widths.append(bisect(lambda width: pulse(bench, scale, slew, level, width), passing, failing, resolution)[0])
+            (width, _), = bisect_together(lambda points: [pulse(bench, scale, slew, level, points[0])], [passing], [failing], resolution)
+            widths.append(width)
         found.append(greatest(widths))
     return found
 
 
 # leakage
 
-def leakage(bench, scale, length=2e-3):
-    """{(data, enable, output): watts from every source}, each state held for length."""
+def leakage(bench, scale):
+    """({(data, enable, output): watts from every source}, the same from the supplies alone), every bit alike, each
+    state held until its power has settled. The hold starts at the scale's and doubles while any state still drifts."""
     cell = bench.cell
-    run = Sequence(cell, scale, {cell.data: 0, cell.enable: 1}, lead=length)
+    length = scale.hold(bench.corner.vdd)
+    for _ in range(DOUBLINGS + 1):
+        try:
+            return _leakage_run(bench, scale, length)
+        except NotSettled:
+            length *= 2
+    raise CharacterisationError(f"the leakage of {cell.name} did not settle in holds of {length / 2:g} s")
+
+
+def _leakage_run(bench, scale, length):
+    cell = bench.cell
+    run = Sequence(cell, scale, _start(cell, 0, 1), lead=length)
     held, output = [], 0
-    for pin in (cell.data, cell.enable, cell.data, cell.enable, cell.enable, cell.data, None):
-        output = run.levels[cell.data] if run.levels[cell.enable] else output
-        held.append(((run.levels[cell.data], run.levels[cell.enable], output), run.now))
-        if pin:
-            run.toggle(pin, scale.quick, after=length)
-    waves = bench.run(run.inputs(), {cell.output: scale.load}, run.now, length / 50)
-    found = {}
+    for pins in (cell.data, cell.enable, cell.data, cell.enable, cell.enable, cell.data, None):
+        data, enable = run.levels[cell.data[0]], run.levels[cell.enable]
+        output = data if enable else output
+        held.append(((data, enable, output), run.now))
+        if pins:
+            run.toggle(pins, scale.quick, after=length)
+    waves = bench.run(run.inputs(), _loads(cell, scale.load), run.now, length / 50)
+    sources, supplies = {}, {}
     for state, end in held:
-        volts = level_at(waves.time, bench.volts(waves, cell.output), end - length / 8)
-        if abs(volts - state[2] * bench.corner.vdd) > 0.1 * bench.corner.vdd:
-            raise CharacterisationError(f"{cell.name} shows {volts:.3g} V on {cell.output} in the state (data, enable, output) {state}")
-        power = bench.source_power(waves, dict(zip((cell.data, cell.enable), state[:2])))
-        watts = settled_mean(waves.time, power, end - length / 4, end, tolerance=0.03)
-        # a state met twice must show the same leakage, whatever came before it
-        if abs(found.setdefault(state, watts) - watts) > 0.03 * max(abs(watts), abs(found[state])):
-            raise CharacterisationError(f"{cell.name} leaks {found[state]:.4g} W and then {watts:.4g} W in the state {state}")
-    if len(found) != 6:
-        raise CharacterisationError(f"the leakage run reached {len(found)} static states of {cell.name}, not 6")
-    return found
+        for pin in cell.outputs:
+            volts = level_at(waves.time, bench.volts(waves, pin), end - length / 8)
+            if abs(volts - state[2] * bench.corner.vdd) > 0.1 * bench.corner.vdd:
+                raise CharacterisationError(f"{cell.name} shows {volts:.3g} V on {pin} in the state (data, enable, output) {state}")
+        levels = {**{pin: state[0] for pin in cell.data}, cell.enable: state[1]}
+        for found, power in ((sources, bench.source_power(waves, levels)), (supplies, bench.supply_power(waves))):
+            try:
+                watts = settled_mean(waves.time, power, end - length / 4, end, tolerance=0.001)
+            except CharacterisationError as error:
+                raise NotSettled(str(error)) from None
+            # a state met twice must show the same leakage, whatever came before it
+            if abs(found.setdefault(state, watts) - watts) > 0.03 * max(abs(watts), abs(found[state])):
+                raise CharacterisationError(f"{cell.name} leaks {found[state]:.4g} W and then {watts:.4g} W in the state {state}")
+    if len(sources) != 6:
+        raise CharacterisationError(f"the leakage run reached {len(sources)} static states of {cell.name}, not 6")
+    return sources, supplies

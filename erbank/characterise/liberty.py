@@ -34,8 +34,12 @@ def _table(kind, template, rows, scale, indent):
 
 
 def _when(cell, state):
-    names = (cell.data, cell.enable, cell.output)
+    names = (cell.data[0], cell.enable, cell.outputs[0])
     return "&".join(name if level else f"!{name}" for name, level in zip(names, state))
+
+
+def _with_tail(table, tail):
+    return [[[value + tail[rising] for value in row] for row in table[rising]] for rising in (0, 1)]
 
 
 def write(corner, entries):
@@ -98,64 +102,71 @@ def _templates(cell, scale):
 
 
 def _cell(cell, corner, width, result):
-    missing = [key for key in ("scale", "capacitance", "data_arc", "enable_arc", "constraint_rise", "constraint_fall",
+    missing = [key for key in ("scale", "capacitance", "data_arc", "enable_arc", "tails", "constraint_rise", "constraint_fall",
                                "pulse", "leakage", "input_energy") if result.get(key) is None]
     if missing:
         raise CharacterisationError(f"the results of {cell.name} at {corner.name} lack {', '.join(missing)}")
+    if len(cell.data) != 1:
+        raise CharacterisationError(f"{cell.name} has {len(cell.data)} bits, and the Liberty writer describes single latches only")
     prefix, leakage, loads = cell.name.removeprefix("erbank__"), result["leakage"], result["scale"].loads
+    data, output = cell.data[0], cell.outputs[0]
     lines = [f'    cell ("{cell.name}") {{',
              f"        area : {_number(width * HEIGHT_UM, 6)};",
              f"        cell_leakage_power : {_number(mean(leakage.values()) / PW)};"]
     for state in sorted(leakage, reverse=True):
         lines += ["        leakage_power () {", f'            when : "{_when(cell, state)}";', f"            value : {_number(leakage[state] / PW)};", "        }"]
-    lines += ['        latch ("IQ", "IQ_N") {', f'            data_in : "{cell.data}";', f'            enable : "{cell.enable}";', "        }"]
+    lines += ['        latch ("IQ", "IQ_N") {', f'            data_in : "{data}";', f'            enable : "{cell.enable}";', "        }"]
     for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
         lines += [f'            related_bias_pin : "{bias}";'] if bias else ['            physical_connection : "device_layer";']
         lines += ["        }"]
-    lines += _input(cell, cell.data, result, prefix)
+    lines += _input(cell, data, result, prefix)
     lines += _input(cell, cell.enable, result, prefix)
-    lines += [f'        pin ("{cell.output}") {{',
+    lines += [f'        pin ("{output}") {{',
               '            direction : "output";',
               '            function : "IQ";',
               f"            max_capacitance : {_number(loads[-1] / FF)};",
               '            related_power_pin : "VPWR";',
               '            related_ground_pin : "VGND";']
-    for related, key, sense, kind in ((cell.data, "data_arc", "positive_unate", "combinational"), (cell.enable, "enable_arc", "non_unate", "rising_edge")):
+    for related, key, sense, kind in ((data, "data_arc", "positive_unate", "combinational"), (cell.enable, "enable_arc", "non_unate", "rising_edge")):
         tables = result[key]
         lines += ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";', f'                timing_type : "{kind}";']
         for form, table in (("cell_{}", "delay"), ("{}_transition", "slew")):
             for rising, edge in ((1, "rise"), (0, "fall")):
-                lines += _table(form.format(edge), f"{prefix}_delay", tables[table][rising], NS, " " * 16)
+                lines += _table(form.format(edge), f"{prefix}_delay", tables[table][output][rising], NS, " " * 16)
         lines += ["            }"]
-    for related, key in ((cell.data, "data_arc"), (cell.enable, "enable_arc")):
+    for related, key in ((data, "data_arc"), (cell.enable, "enable_arc")):
+        energy = _with_tail(result[key]["energy"], result["tails"][key])
         lines += ["            internal_power () {", f'                related_pin : "{related}";']
         for rising, edge in ((1, "rise"), (0, "fall")):
-            lines += _table(f"{edge}_power", f"{prefix}_energy", result[key]["energy"][rising], FJ, " " * 16)
+            lines += _table(f"{edge}_power", f"{prefix}_energy", energy[rising], FJ, " " * 16)
         lines += ["            }"]
     return lines + ["        }", "    }"]
 
 
 def _input(cell, pin, result, prefix):
+    role, data, output = "enable" if pin == cell.enable else "data", cell.data[0], cell.outputs[0]
     lines = [f'        pin ("{pin}") {{',
              '            direction : "input";',
              f'            clock : "{"true" if pin == cell.enable else "false"}";',
              f"            capacitance : {_number(mean(result['capacitance'][pin]) / FF)};",
              f"            max_transition : {_number(result['scale'].slews[-1] / NS)};",
              '            related_power_pin : "VPWR";',
-             '            related_ground_pin : "VGND";',
-             "            internal_power () {"]
-    if pin == cell.data:
-        lines += [f'                when : "!{cell.enable}";']
-    energies = result["input_energy"][pin]
-    for edge, at in (("rise", 1), ("fall", 0)):
-        lines += _table(f"{edge}_power", f"{prefix}_input_energy", [pair[at] for pair in energies], FJ, " " * 16)
-    lines += ["            }"]
-    if pin == cell.data:
+             '            related_ground_pin : "VGND";']
+    # an enable edge that moves the output is counted once, in the enable-to-output arc
+    for stored in (0, 1):
+        held = output if stored else f"!{output}"
+        when = f"!{cell.enable}&{held}" if role == "data" else f"{data if stored else '!' + data}&{held}"
+        lines += ["            internal_power () {", f'                when : "{when}";']
+        energies = result["input_energy"][role][stored]
+        for edge, at in (("rise", 1), ("fall", 0)):
+            lines += _table(f"{edge}_power", f"{prefix}_input_energy", [pair[at] for pair in energies], FJ, " " * 16)
+        lines += ["            }"]
+    if role == "data":
         for at, kind in enumerate(("setup", "hold")):
             lines += ["            timing () {", f'                related_pin : "{cell.enable}";', f'                timing_type : "{kind}_falling";']
             for edge in ("rise", "fall"):
-                lines += _table(f"{edge}_constraint", f"{prefix}_constraint", result[f"constraint_{edge}"][at], NS, " " * 16)
+                lines += _table(f"{edge}_constraint", f"{prefix}_constraint", result[f"constraint_{edge}"][at][pin], NS, " " * 16)
             lines += ["            }"]
     else:
         lines += ["            timing () {", f'                related_pin : "{pin}";', '                timing_type : "min_pulse_width";']

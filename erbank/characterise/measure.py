@@ -52,18 +52,44 @@ def settled_mean(time, values, start, stop, tolerance=0.02, floor=0.0):
     return (halves[0] + halves[1]) / 2
 
 
-def event_integral(time, values, start, stop, floor, tolerance=0.05):
-    """The integral over the window of what the values carry beyond their standing value, which is taken from the
-    window's last fifth. How far that standing value still moves there must change the result by less than tolerance
-    (relative) plus floor (absolute)."""
+class NotSettled(CharacterisationError):
+    pass
+
+
+def _slope(time, energy, start, stop):
+    return float(np.diff(np.interp([start, stop], time, energy))[0] / (stop - start))
+
+
+def event_energy(time, energy, start, stop, floor, tolerance=0.05):
+    """What a cumulative energy gains over the window beyond its standing rate, which is taken from the window's last
+    fifth. How far that rate still moves there must change the result by less than tolerance (relative) plus floor
+    (absolute)."""
+    time, energy = _window(*_checked(time, energy), start, stop)
     tail = stop - (stop - start) / 5
-    halves = [integral(time, values, *ends) / (ends[1] - ends[0]) for ends in ((tail, (tail + stop) / 2), ((tail + stop) / 2, stop))]
-    total = integral(time, values, start, stop) - sum(halves) / 2 * (stop - start)
-    doubt = abs(halves[0] - halves[1]) * (stop - start)
+    rates = [_slope(time, energy, *ends) for ends in ((tail, (tail + stop) / 2), ((tail + stop) / 2, stop))]
+    total = energy[-1] - energy[0] - sum(rates) / 2 * (stop - start)
+    doubt = abs(rates[0] - rates[1]) * (stop - start)
     if doubt > tolerance * abs(total) + floor:
-        raise CharacterisationError(f"the standing value moves from {halves[0]:.4g} to {halves[1]:.4g} at the end of {start:g} to {stop:g} s, "
-                                    f"which puts {doubt:.3g} in doubt against {total:.3g}")
-    return total
+        raise CharacterisationError(f"the standing power moves from {rates[0]:.4g} to {rates[1]:.4g} W at the end of {start:g} to {stop:g} s, "
+                                    f"which puts {doubt:.3g} J in doubt against {total:.3g} J")
+    return float(total)
+
+
+def settled_energy(time, energy, start, stop, standing, tolerance=0.002, pieces=64):
+    """(energy, end) of an event that starts at start: what a cumulative energy gains beyond the standing power up to
+    the end of the window, which is where the power last strays from standing by more than tolerance (relative), found
+    over pieces equal parts of start to stop. An end past the window's middle means that the window was too short."""
+    time, energy = _window(*_checked(time, energy), start, stop)
+    if not standing > 0:
+        raise CharacterisationError(f"the standing power {standing!r} W is not positive")
+    edges = np.linspace(start, stop, pieces + 1)
+    power = np.diff(np.interp(edges, time, energy)) / np.diff(edges)
+    astray = np.flatnonzero(np.abs(power - standing) > tolerance * standing)
+    end = edges[astray[-1] + 1] if len(astray) else edges[1]
+    if end > (start + stop) / 2:
+        raise NotSettled(f"the supply power is still {power[astray[-1]]:.5g} W against a settled {standing:.5g} W at {end:g} s, "
+                         f"past the middle of {start:g} to {stop:g} s")
+    return float(np.interp(end, time, energy) - energy[0] - standing * (end - start)), float(end)
 
 
 def level_at(time, volts, at):
@@ -127,6 +153,52 @@ def bisect(passes, passing, failing, resolution, widenings=8):
         else:
             failing = middle
     return passing, failing
+
+
+def bisect_together(passes, passing, failing, resolution, widenings=8):
+    """bisect for several brackets at once: passes takes a list of points, one a bracket, and gives a list of
+    outcomes, so that one simulation can try every bit of a cell. Returns the (passing, failing) ends of each."""
+    if resolution <= 0:
+        raise CharacterisationError("the resolution of a bisection must be positive")
+    passing, failing = list(passing), list(failing)
+    if len(passing) != len(failing) or not passing:
+        raise CharacterisationError("the bisection needs as many passing ends as failing ends")
+    for wanted in (True, False):
+        for _ in range(widenings + 1):
+            points = passing if wanted else failing
+            wrong = [k for k, outcome in enumerate(_outcomes(passes, points)) if outcome != wanted]
+            if not wrong:
+                break
+            for k in wrong:
+                width = passing[k] - failing[k]
+                passing[k], failing[k] = (passing[k] + width, failing[k]) if wanted else (passing[k], failing[k] - width)
+        else:
+            raise CharacterisationError(f"no {'passing' if wanted else 'failing'} end was found for the bisection, "
+                                        f"last tried at {', '.join(f'{point:.4g}' for point in points)}")
+    while max(abs(high - low) for high, low in zip(passing, failing)) > resolution:
+        middles = [(high + low) / 2 for high, low in zip(passing, failing)]
+        for k, outcome in enumerate(_outcomes(passes, middles)):
+            if abs(passing[k] - failing[k]) <= resolution:
+                continue
+            if outcome:
+                passing[k] = middles[k]
+            else:
+                failing[k] = middles[k]
+    return list(zip(passing, failing))
+
+
+def _outcomes(passes, points):
+    found = list(passes(points))
+    if len(found) != len(points):
+        raise CharacterisationError(f"a trial of {len(points)} points gave {len(found)} outcomes")
+    return found
+
+
+def least(values):
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise CharacterisationError(f"no least of {values}")
+    return min(values)
 
 
 def greatest(values):

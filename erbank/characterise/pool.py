@@ -8,15 +8,7 @@ from . import jobs
 from .bench import Bench
 from .measure import CharacterisationError
 
-STAGED = {
-    "data_arc": jobs.data_arc,
-    "enable_arc": jobs.enable_arc,
-    "constraint_rise": lambda bench, scale: jobs.constraint(bench, scale, 1),
-    "constraint_fall": lambda bench, scale: jobs.constraint(bench, scale, 0),
-    "pulse": jobs.pulse_width,
-    "leakage": jobs.leakage,
-    "input_energy": jobs.input_energy,
-}
+BISECTION = ("constraint_rise", "constraint_fall", "pulse")
 
 
 @dataclasses.dataclass
@@ -24,19 +16,44 @@ class Record:
     job: str
     runs: int = 0
     seconds: float = 0.0
+    cpu: float = 0.0
 
 
-def _job(name, cell, corner, netlist, options, folder, work):
-    started, record = time.monotonic(), Record(f"{cell.name}.{name}")
-    with Bench(Path(folder) / record.job, cell, corner, netlist, options) as bench:
-        try:
-            value = work(bench)
-        except CharacterisationError as error:
-            raise CharacterisationError(f"{corner.name} {record.job}: {error}") from None
-        finally:
-            record.runs, record.seconds = bench.runs, time.monotonic() - started
-            print(f"{corner.name} {record.job}: {record.runs} runs in {record.seconds:.1f} s", flush=True)
-    return value, record
+def _measure(bench, timed):
+    """Every measurement of one cell at one corner, in order, on one bench."""
+    scale, capacitance = timed("centre", jobs.centre, bench)
+    sources, supplies = timed("leakage", jobs.leakage, bench, scale)
+    data = timed("data_arc", jobs.data_arc, bench, scale)
+    enable = timed("enable_arc", jobs.enable_arc, bench, scale)
+    return {"scale": scale, "capacitance": capacitance, "leakage": sources, "supply_leakage": supplies, "data_arc": data, "enable_arc": enable,
+            "tails": timed("tails", jobs.tails, bench, scale, supplies, data["energy"], enable["energy"]),
+            "input_energy": timed("input_energy", jobs.input_energy, bench, scale, supplies),
+            "constraint_rise": timed("constraint_rise", jobs.constraint, bench, scale, 1),
+            "constraint_fall": timed("constraint_fall", jobs.constraint, bench, scale, 0),
+            "pulse": timed("pulse", jobs.pulse_width, bench, scale)}
+
+
+def _cell(cell, corner, netlist, options, folder):
+    """(results, records) of one cell at one corner: one ngspice process, which loads the models once."""
+    records, started = [], time.monotonic()
+    with Bench(Path(folder) / corner.name / cell.name, cell, corner, netlist, options) as bench:
+        session = bench.session
+        records.append(Record(f"{cell.name}.load", 0, session.load_seconds, session.load_cpu))
+
+        def timed(name, work, *arguments):
+            runs, begun, cpu = bench.runs, time.monotonic(), session.cpu()
+            try:
+                value = work(*arguments)
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{corner.name} {cell.name}.{name}: {error}") from None
+            records.append(Record(f"{cell.name}.{name}", bench.runs - runs, time.monotonic() - begun, session.cpu() - cpu))
+            print(f"{corner.name} {cell.name}.{name}: {records[-1].runs} runs in {records[-1].seconds:.1f} s", flush=True)
+            return value
+
+        results = _measure(bench, timed)
+    print(f"{corner.name} {cell.name}: {sum(record.runs for record in records)} runs in {time.monotonic() - started:.1f} s, "
+          f"{sum(record.cpu for record in records):.1f} s of ngspice", flush=True)
+    return results, records
 
 
 def _each(pool, tasks):
@@ -55,26 +72,18 @@ def _each(pool, tasks):
     return found
 
 
-def characterise(cells, corner, netlists, options, folder, workers):
-    """{cell name: results} of every cell at the corner, and the records of its ngspice jobs. netlists maps each
-    cell's name to its netlist. Each job is one ngspice process in its own folder."""
-    folder = Path(folder) / corner.name
-    records = []
+def characterise(cells, corners, netlists, options, folder, workers):
+    """{(corner name, cell name): results} of every cell at every corner, and {corner name: records of its jobs}.
+    netlists maps each cell's name to its netlist. Each cell and corner is one ngspice process in its own folder."""
+    folder = Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        centres = _each(pool, [(cell.name, lambda cell=cell: _job("centre", cell, corner, netlists[cell.name], options, folder, jobs.centre))
-                               for cell in cells])
-        results = {}
-        for cell in cells:
-            (scale, capacitance), record = centres[cell.name]
-            records.append(record)
-            results[cell.name] = {"scale": scale, "capacitance": capacitance}
-        tasks = [((cell.name, name), lambda cell=cell, name=name, work=work: _job(name, cell, corner, netlists[cell.name], options, folder,
-                                                                                    lambda bench: work(bench, results[bench.cell.name]["scale"])))
-                 for cell in cells for name, work in STAGED.items()]
-        for (cell_name, name), (value, record) in sorted(_each(pool, tasks).items()):
-            results[cell_name][name] = value
-            records.append(record)
-    if any(set(STAGED) - set(found) for found in results.values()):
-        raise CharacterisationError("a job's results are missing")
-    (folder / "records.json").write_text(json.dumps([dataclasses.asdict(record) for record in records], indent=1) + "\n")
+        found = _each(pool, [((corner.name, cell.name), lambda cell=cell, corner=corner: _cell(cell, corner, netlists[cell.name], options, folder))
+                             for corner in corners for cell in cells])
+    results, records = {}, {corner.name: [] for corner in corners}
+    for (corner_name, cell_name), (value, cell_records) in sorted(found.items()):
+        results[corner_name, cell_name] = value
+        records[corner_name] += cell_records
+    for corner_name, corner_records in records.items():
+        (folder / corner_name).mkdir(parents=True, exist_ok=True)
+        (folder / corner_name / "records.json").write_text(json.dumps([dataclasses.asdict(record) for record in corner_records], indent=1) + "\n")
     return results, records

@@ -100,11 +100,13 @@ class Session:
             raise CharacterisationError(f"ngspice can't be started: {error}") from None
         self.lines = queue.Queue()
         threading.Thread(target=self._read, daemon=True).start()
+        started = time.monotonic()
         try:
             self.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
         except CharacterisationError:
             self.close()
             raise
+        self.load_seconds, self.load_cpu = time.monotonic() - started, self.cpu()
 
     def _read(self):
         for line in self.process.stdout:
@@ -142,6 +144,14 @@ class Session:
         if trouble:
             raise CharacterisationError(f"ngspice says: {trouble[0].strip()}; see {self.folder / 'ngspice.log'}")
         return answer
+
+    def cpu(self):
+        """Seconds of processor time that the ngspice process has used so far."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            raise CharacterisationError("the processor time of ngspice can't be read") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         if self.log.closed:

@@ -1,3 +1,7 @@
 # Runs
 
 runs/ holds short reports of the runs that the documents quote, and each report names the command that made it. runs/ci.csv is written by .ci/run, which gives every step of its last run (install, cells, lib, verilog, signoff and pytest) a row with the seconds taken and the count of ngspice runs. The two-core figures that the documents quote come from `taskset -c 0,1 bash .ci/run`.
+
+runs/energy_check.md compares the supply energy of erbank__lat1_1 over GATE and D cycles with the sum that a power tool takes from the typical Liberty.
+
+runs/liberty_cost.md gives the processes, runs and processor seconds of the Liberty step for each cell and corner, before and after the characteriser loaded the models once a cell, with a projection for the ten cells.
