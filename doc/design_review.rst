@@ -38,7 +38,7 @@ Only lat1_1 is built, so most of the tests and runs named below do not exist yet
      - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
      - high
      - The CI search range is 0.400 to 0.700 V (13 supplies and one repeat a corner). The bench exits at once at ff with a printed reason, and `make vmin` judges ff. Setup and hold use 3 x 3 grids, and each step is budgeted as its run count times measured seconds.
-     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With lat1_1 alone the run takes about 3 minutes, 128 s of it Liberty. The block, search and later cells are not in it yet.
+     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With lat1_1 alone the run takes about 4 minutes, 118 s of it Liberty (both corners in one step since the characteriser runs one ngspice process a cell and corner). The block, search and later cells are not in it yet.
    * - R6
      - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
      - low
