@@ -1,5 +1,5 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-CELLS := erbank__lat1_1
+CELLS := erbank__lat1_1 erbank__lat4_1
 CORNERS := tt_025C_0v50 ss_025C_0v50
 CONFIG := signoff/erbank.toml
 
@@ -8,14 +8,17 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/erbank__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
-SOURCES := $(wildcard erbank/*.py erbank/*/*.py)
+DATASHEETS := $(CELLS:%=doc/cells/%.rst)
+VALUES := build/signoff/erbank/spec/values.csv
+LAYOUT_SOURCES := erbank/frame.py $(wildcard erbank/layout/*.py)
+CHARACTERISER := $(wildcard erbank/characterise/*.py)
 
-.PHONY: all cells lib verilog views signoff test check clean
+.PHONY: all cells lib verilog views signoff datasheets test check clean
 all: signoff
 
 cells: $(GDS) $(LEF) $(EXTRACTED)
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(LAYOUT_SOURCES)
 	$(PYTHON) -m erbank.layout $* build/gds
 
 build/lef/%.lef: build/gds/%.gds erbank/lef.py erbank/frame.py
@@ -27,7 +30,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG)
 lib: $(LIB)
 
 # one ngspice process for each cell and corner, so both corners are made together
-$(LIB) &: $(EXTRACTED) $(SOURCES) $(CONFIG)
+$(LIB) &: $(EXTRACTED) $(CHARACTERISER) erbank/frame.py $(CONFIG)
 	$(PYTHON) -m erbank.characterise --config $(CONFIG) $(CORNERS:%=--corner %) --out 'build/lib/erbank__{corner}.lib' $(CELLS)
 
 verilog: $(VERILOG)
@@ -43,6 +46,12 @@ views: cells lib verilog
 
 signoff: cells lib verilog
 	signoff run $(CONFIG)
+
+# from the committed Liberty and the margins of the last sign-off run, which make signoff leaves
+datasheets: $(DATASHEETS)
+
+doc/cells/%.rst: $(CORNERS:%=lib/erbank__%.lib) $(VALUES) erbank/datasheet.py
+	$(PYTHON) -m erbank.datasheet $* --liberty $(CORNERS:%=lib/erbank__%.lib) --values $(VALUES) --out $@
 
 test:
 	$(PYTHON) -m pytest -q tests

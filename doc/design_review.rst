@@ -3,7 +3,7 @@ Design review
 
 The table keeps the findings against the plan of the library (the Erbank architecture). Rows R1 to R9 are the findings of Design review of the plan, each a failing case worked by hand through the plan, and the plan carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here, and S2 and S3 were shown on the plan by the planted placements named below. Rows R10 to R13 are the findings of Review of the changed plan, in Design review of the plan, made after lat1_1 was built.
 
-Only lat1_1 is built, so most of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
+Only lat1_1 and lat4_1 are built, so many of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ Only lat1_1 is built, so most of the tests and runs named below do not exist yet
      - Cell minimum supply of 450 mV. If it must also meet the 0.5 V timing rows, a write and a read at ss, 0.45 V each take about 1 us, and every storage cell fails.
      - high
      - The minimum supply is set by the margins alone: a hold noise margin of 20 % of that supply, a write and a read that complete within the block's 40 us phase, a settled bitline within 10 % of its rail and a logic noise margin of 20 %.
-     - No test runs yet. The vmin_CELL benches, with a case just above and one just below a cell's minimum.
+     - The vmin_CELL benches of lat1_1 and lat4_1 in signoff's spec check (325 mV and 350 mV at ss, 250 mV or lower at tt), and tests/test_benches_search.py, with a case just above and one just below a cell's minimum. The other cells' benches are not built yet.
    * - R5
      - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
      - high
@@ -43,7 +43,7 @@ Only lat1_1 is built, so most of the tests and runs named below do not exist yet
      - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
      - low
      - Width targets of 30 and 28 sites, as stretch rows.
-     - No test runs yet. signoff's CELL.area_um2 against the stretch rows area_lat4_1 and area_rdsel4_1, once the two cells exist.
+     - signoff's CELL.area_um2 against the stretch row area_lat4_1: lat4_1 was drawn in 35 sites, so the 30-site row is missed and stands in signoff/pending. rdsel4_1 is not drawn yet.
    * - R7
      - blocks/allcells as first listed holds no rfbit2r_1 and no wwldrv_2, so signoff's routed check fails on those two cells.
      - medium
@@ -53,7 +53,7 @@ Only lat1_1 is built, so most of the tests and runs named below do not exist yet
      - An Erbank cell beside any hd cell. The hd hvtp reaches the shared side from y = 1.25 um, so the process rule lvtn.9 (0.38 um from lvtn to hvtp) fails for an lvtn top above 0.92 um. The deck that signoff runs does not hold lvtn.9 as a layer spacing.
      - medium
      - The plan capped the lvtn top at 0.92 um with a 0.19 um side inset. S2 replaces this with an island whose corner at x = 0.26, y = 0.97 um lies 0.382 um from the hd hvtp corner at x = 0, y = 1.25 um. A project DRC test runs the lvtn rules of the kit's sky130A.lydrc on every cell and on signoff's abutment array.
-     - tests/test_placements.py runs the lvtn, hvtp, implant, npc and well rules of the kit's sky130A.lydrc on lat1_1 beside itself and beside every kit cell that erbank/abuts.py picks, in every flip. A planted frame with its lvtn top at 1.0 um must be flagged for lvtn.9, and is.
+     - tests/test_placements.py runs the lvtn, hvtp, implant, npc and well rules of the kit's sky130A.lydrc on every Erbank cell beside itself and beside every kit cell that erbank/abuts.py picks, in every flip. A planted frame with its lvtn top at 1.0 um must be flagged for lvtn.9, and is. tests/test_lvtn.py runs the lvtn rules (lvtn.3a, 3b, 4b, 9 and 13 among them) on every cell alone and on signoff's abutment array, and copies of lat1_1 with the island drawn up to 1.0 um and 0.975 um beside inv_1 must be flagged for lvtn.9, and are.
    * - R9
      - rfbit_1 on a 32-bit word at ss, 0.5 V. WWL_N lags WWL by about 0.57 us, and while it lags the input pfet is still on and the feedback nfet still off, so data that falls after WWL falls overwrites a stored 0. A hold measured with ideal complementary inputs understates this by up to 0.5 us.
      - medium
@@ -78,7 +78,7 @@ Only lat1_1 is built, so most of the tests and runs named below do not exist yet
      - Liberty of ten cells at two corners. Each D pin of a four-bit latch needs its own tables and setup and hold bisection, so lat4_1 and lat4_2 would each cost about 3.6 times lat1_1, and 164 processes a corner would spend 740 core-s loading models. The ten cells would take 21 to 41 minutes on two cores against a 10 minute budget, and CI 65 to 85 minutes.
      - high
      - The models load once per cell and corner, every bisection stops at a fixed share of the centre delay, an input edge is measured on every output that it moves in the same run, and the bits of a multi-bit latch bisect their setup and hold in one transient, each with its own data offset. Liberty is budgeted at 13 minutes.
-     - runs/liberty_cost.md, which gives the processes, runs and ngspice seconds of lat1_1 at both corners before and after the change, and the same for a stand-in of four lat1_1 on one GATE, since lat4_1 and lat4_2 are not drawn yet. runs/ci.csv gives the Liberty step of CI on two cores.
+     - runs/liberty_cost.md, which gives the processes, runs and ngspice seconds of lat1_1 and lat4_1 at both corners, before and after the change, and a projection for the ten cells of about 24 minutes on two cores, over the budget. Shared D edges and bisections were tried and dropped, because the D edges of several bits at once move gn and gp, and signoff's arcs check failed lat4_1's setup by 6 % to 9 % and a slew by 5 %. GATE edges are still measured on every output in one run. runs/ci.csv gives the Liberty step of CI on two cores.
    * - R11
      - Supply search cost. 158 s x (2,200 / 3,040) x (320 / 400 us) gives 92 s a supply, so one corner of 14 runs takes 21 minutes against 14, and CI reaches 62 minutes even if every other step holds.
      - medium

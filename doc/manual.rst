@@ -70,10 +70,63 @@ GATE drives two inverters that make the phases gn and gp. A clocked inverter dri
 
 The layout (erbank/layout/lat1_1.py) is 14 sites wide (17.517 um2), against 12 sites for the kit's dlxtp_1. From left to right it holds the output inverters, the storage stacks and the gate buffer. In the storage stacks the n and p rows share their clock columns, and D and y cross between the rows. D steps under the x contact from the n device of one column to the p device of the next, and y reaches the other two devices through li1 in the series gap and above the p row. gn and x reach their gates on met1 (two horizontal wires, as in the kit's dlxtp_1), and the gate buffer's rail reaches VPWR through met1 so that gn can cross above the p row on li1. The met1 wires are placed so that each of the D, GATE and Q pins keeps a stretch of li1 where an mcon and its met1 landing clear them by 0.14 um. No block has been routed with the cell yet.
 
+lat4_1
+------
+
+erbank__lat4_1 is four positive-level latches that share one gate buffer: each Qk follows Dk while GATE is high, and every bit holds while GATE is low. The kit has no multi-bit latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D0 to D3
+     - input
+     - data of bits 0 to 3
+   * - GATE
+     - input
+     - transparent while high, shared by the four bits
+   * - Q0 to Q3
+     - output
+     - stored data of bits 0 to 3
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+The gate buffer (GATE to gn to gp) is drawn once, and each bit is lat1_1's storage, with the data device of each clocked inverter next to x, loop inverter y = !x and a separate output inverter for Qk. The schematic is cells/erbank__lat4_1.cdl (52 devices).
+
+The layout (erbank/layout/lat4_1.py) is 35 sites wide (43.792 um2), against 30 sites for the stretch target and four dlxtp_1 at 48 sites. The four bits stand side by side at 3.62 um pitch with the buffer at the right. gn and gp run along the whole cell on two met1 lines, at y 0.38 to 0.61 um and 2.11 to 2.34 um, and each bit taps them through li lanes from its clock pads. Ten drains have a single device in their row (Q0 to Q3, y0 to y3, gn and gp), which forces five diffusion strips, and the two x gates of each bit sit at its ends, so the 30-site target was not reached. Every pin keeps a stretch of li where an mcon and its met1 landing clear the cell's met1.
+
+A GATE edge moves every output, so the GATE arcs of the four bits are measured in the same runs, and each GATE arc carries a quarter of the whole cell's energy. A GATE edge that moves every output is then counted exactly, and one that moves a single output is counted with a quarter of the buffer's energy. The D arcs, setup and hold are measured one bit at a time, with the other bits holding, because the D edges of several bits at once couple into gn and gp through the clocked inverters' gates. With the four D inputs moving together, the setup times came out at least 6 % (tt) and 9 % (ss) shorter and a Q slew 5 % faster than with one bit moving, and signoff's arcs check failed them. Bits 1 to 3 start their bisections from bit 0's boundary.
+
+Margin benches
+--------------
+
+Every storage cell has three margin benches, run by ``signoff`` on the extracted netlist at tt and ss (erbank/benches, ``python -m erbank.benches BENCH CELL``). Their figures are judged by the rows of signoff/erbank.limits.toml and stated in each cell's datasheet in doc/cells/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Method
+     - Figure
+   * - hold_CELL
+     - The loop is cut at the storage node x in a copy of the netlist, so that the clocked inverters drive x and the loop and output inverters sense a separate node. With GATE low, each half's transfer curve is swept at DC for both D levels, and the smaller lobe of the butterfly (the largest square) gives the margin of the worst bit. The tt row is also run in 30 mismatch samples.
+     - snm_pct, of the supply
+   * - write_CELL
+     - GATE pulses of a bisected width write 1 over a stored 0 and then 0 over it, with D set one input slew before the pulse. A write passes when x and Q end within 10 % of their rails after GATE has fallen. The input slew and load are the centre of the cell's delay tables at that corner.
+     - pulse_ns, judged at ss
+   * - vmin_CELL
+     - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us GATE pulse (the proof block's phase) must write both levels. The scan stops at the first supply that fails.
+     - vmin_mv, the lowest supply from which every higher one passes
+
+At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
+
 Characterisation
 ----------------
 
-The Liberty files lib/erbank__tt_025C_0v50.lib and lib/erbank__ss_025C_0v50.lib are written by ``python -m erbank.characterise`` (``make lib``) from the netlist that ``signoff extract`` writes, with the kit's combined models and the simulator options of signoff/erbank.toml. Each cell is simulated at each corner in one ngspice process, which loads the models once and runs every measurement of the cell in turn. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %, with straight input ramps. The 5 x 5 delay tables are centred on the cell driving four of its own D inputs with the slew that it makes there. Setup, hold and minimum pulse width come from bisections on the stored value over 3 x 3 (or 3) input slews, and every bisection stops at 1/50 of the centre delay. The bits of a multi-bit latch move their D inputs together in the delay runs and bisect in the same transients, each bit with its own D offset.
+The Liberty files lib/erbank__tt_025C_0v50.lib and lib/erbank__ss_025C_0v50.lib are written by ``python -m erbank.characterise`` (``make lib``) from the netlist that ``signoff extract`` writes, with the kit's combined models and the simulator options of signoff/erbank.toml. Each cell is simulated at each corner in one ngspice process, which loads the models once and runs every measurement of the cell in turn. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %, with straight input ramps. The 5 x 5 delay tables are centred on the cell driving four of its own D inputs with the slew that it makes there. Setup, hold and minimum pulse width come from bisections on the stored value over 3 x 3 (or 3) input slews, and every bisection stops at 1/50 of the centre delay. A GATE edge of a multi-bit latch is measured on every output in the same run, while each D input is measured and bisected with the other bits holding.
 
 Energy is stated so that a power tool, which adds an input pin's internal_power to that of every arc that the same edge moves, counts each event once.
 

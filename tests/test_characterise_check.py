@@ -41,7 +41,7 @@ def stated():
     library = liberty.read(LIBRARY.read_text())
     template, = [group for group in library.all("lu_table_template") if group.names == ["lat1_1_delay"]]
     slews, loads = ([float(word) for word in template.attributes[key][0].split(",")] for key in ("index_1", "index_2"))
-    cell, = library.all("cell")
+    cell, = [group for group in library.all("cell") if group.names == ["erbank__lat1_1"]]
     pins = {group.names[0]: group for group in cell.all("pin")}
     timing, = [group for group in pins["Q"].all("timing") if group.attributes["related_pin"] == ["GATE"]]
     delays = {edge: timing.all(f"cell_{edge}")[0].values()[2][2] * 1e-9 for edge in ("rise", "fall")}

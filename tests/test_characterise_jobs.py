@@ -170,8 +170,12 @@ def bits(boundaries, glitch_span):
         (enable_time, _), = inputs["GATE"][1]
         found = {}
         for k, boundary in enumerate(boundaries):
-            (data_time, _), = inputs[f"D{k}"][1]
-            old, gap = inputs[f"D{k}"][0], enable_time - data_time
+            old, edges = inputs[f"D{k}"]
+            if not edges:
+                found[f"Q{k}"] = 0.5 * old + 0 * time
+                continue
+            (data_time, _), = edges
+            gap = enable_time - data_time
             if gap > boundary:
                 found[f"Q{k}"] = moving(time, old, data_time + 100e-9, np.inf)
                 continue
@@ -182,19 +186,25 @@ def bits(boundaries, glitch_span):
     return respond
 
 
-@pytest.mark.parametrize("boundaries", [(40e-9, -60e-9), (-60e-9, 40e-9)])
-def test_bits_bisect_together_each_to_its_own_boundary(boundaries):
+@pytest.mark.parametrize("boundaries", [(40e-9, 45e-9), (45e-9, 40e-9), (40e-9, -60e-9)])
+def test_each_bit_bisects_alone_to_its_own_boundary(boundaries):
     cell = Latch("erbank__lat2", ("D0", "D1"), ("Q0", "Q1"))
     pair = FakeBench(bits(boundaries, 20e-9), cell=cell)
     setup, hold = jobs.constraint(pair, SCALE, 1)
     for pin, boundary in zip(cell.data, boundaries):
         for row in setup[pin]:
             assert row == pytest.approx([boundary] * 3, abs=SCALE.resolution)
+            assert all(value >= boundary for value in row)
         for row in hold[pin]:
             assert row == pytest.approx([10e-9 - boundary] * 3, abs=SCALE.resolution)
-    single = FakeBench(latch(boundaries[0], 20e-9))
+
+
+def test_a_later_bit_near_the_first_costs_fewer_runs():
+    cell = Latch("erbank__lat2", ("D0", "D1"), ("Q0", "Q1"))
+    pair, single = FakeBench(bits((40e-9, 42e-9), 20e-9), cell=cell), FakeBench(latch(40e-9, 20e-9))
+    jobs.constraint(pair, SCALE, 1)
     jobs.constraint(single, SCALE, 1)
-    assert pair.runs <= 1.5 * single.runs
+    assert pair.runs - single.runs < single.runs
 
 
 def toggling(leak, spikes, tails, length=20e-6, decay=100e-6):

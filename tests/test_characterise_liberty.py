@@ -26,7 +26,7 @@ def grid(base):
 
 def arc(delay, energy=1e-15):
     """Tables as the jobs give them, [fall, rise] of each kind, delay and slew for each output."""
-    return {"delay": {"Q": [grid(delay), grid(delay * 1.2)]}, "slew": {"Q": [grid(80e-9), grid(110e-9)]}, "energy": [grid(energy), grid(energy * 1.3)]}
+    return {"delay": {"Q": [grid(delay), grid(delay * 1.2)]}, "slew": {"Q": [grid(80e-9), grid(110e-9)]}, "energy": {"Q": [grid(energy), grid(energy * 1.3)]}}
 
 
 def results():
@@ -171,7 +171,7 @@ def counted(cell, related, rising, state, moves):
 def test_an_enable_edge_that_moves_the_output_is_counted_once(stored):
     _, cell = cell_group()
     before = {"D": 1 - stored, "GATE": 0, "Q": stored}
-    arc_energy = results()["enable_arc"]["energy"][1 - stored][2][2] / 1e-15
+    arc_energy = results()["enable_arc"]["energy"]["Q"][1 - stored][2][2] / 1e-15
     assert counted(cell, "GATE", 1, before, {"Q": 1 - stored}) == pytest.approx(arc_energy)
 
 
@@ -189,7 +189,7 @@ def test_data_energy_counts_only_while_the_enable_is_low(stored):
     fall, rise = (value / 1e-15 for value in results()["input_energy"]["data"][stored][0])
     assert counted(cell, "D", 1, {"D": 0, "GATE": 0, "Q": stored}, {}) == pytest.approx(rise)
     assert counted(cell, "D", 0, {"D": 1, "GATE": 0, "Q": stored}, {}) == pytest.approx(fall)
-    arc_energy = results()["data_arc"]["energy"][1][2][2] / 1e-15
+    arc_energy = results()["data_arc"]["energy"]["Q"][1][2][2] / 1e-15
     assert counted(cell, "D", 1, {"D": 0, "GATE": 1, "Q": 0}, {"Q": 1}) == pytest.approx(arc_energy)
 
 
@@ -210,9 +210,50 @@ def test_tails_are_added_to_every_point_of_the_arc_energy():
     assert table(arc, "rise_power")[0][3] == pytest.approx(grid(1.3e-15)[0][3] / 1e-15 - 0.1)
 
 
-def test_a_latch_of_several_bits_is_refused():
-    with pytest.raises(CharacterisationError):
-        liberty.write(CORNER, [(Latch("erbank__lat4_1", ("D0", "D1"), ("Q0", "Q1")), "netlist.spice", 6.44, results())])
+PAIR = Latch("erbank__lat2_1", ("D0", "D1"), ("Q0", "Q1"))
+
+
+def pair_results():
+    """results() for two bits that share their runs: per-pin capacitance and constraints, tables for each output."""
+    result = copy.deepcopy(results())
+    result["capacitance"] = {"D0": [1.1e-15], "D1": [1.3e-15], "GATE": [2.4e-15]}
+    for key in ("data_arc", "enable_arc"):
+        for kind in ("delay", "slew", "energy"):
+            result[key][kind] = {"Q0": result[key][kind]["Q"], "Q1": [[[value * 1.1 for value in row] for row in table] for table in result[key][kind]["Q"]]}
+    for key in ("constraint_rise", "constraint_fall"):
+        result[key] = tuple({"D0": table["D"], "D1": table["D"]} for table in result[key])
+    return result
+
+
+def pair_cell():
+    cell, = liberty.read(liberty.write(CORNER, [(PAIR, "netlist.spice", 9.2, pair_results())])).all("cell")
+    return cell
+
+
+def test_each_bit_has_its_latch_pins_and_arcs():
+    cell = pair_cell()
+    assert [group.attributes for group in cell.all("latch")] == [{"data_in": ["D0"], "enable": ["GATE"]}, {"data_in": ["D1"], "enable": ["GATE"]}]
+    assert [pin(cell, name).attributes["function"] for name in ("Q0", "Q1")] == [["IQ0"], ["IQ1"]]
+    assert table(timing(pin(cell, "Q1"), "D1", "combinational"), "cell_fall")[2][3] == pytest.approx(1.1 * 250 * (1 + 0.2 + 0.06), rel=1e-4)
+    assert float(pin(cell, "D1").attributes["capacitance"][0]) == pytest.approx(1.3)
+    assert table(timing(pin(cell, "D1"), "GATE", "setup_falling"), "rise_constraint")[2][0] == pytest.approx(20)
+
+
+def test_shared_runs_split_their_energy_among_the_bits():
+    cell = pair_cell()
+    arc, = [entry for entry in pin(cell, "Q1").all("internal_power") if entry.attributes["related_pin"] == ["GATE"]]
+    assert table(arc, "rise_power")[2][2] == pytest.approx(1.1 * grid(1.3e-15)[2][2] / 1e-15 / 2)
+    arc, = [entry for entry in pin(cell, "Q1").all("internal_power") if entry.attributes["related_pin"] == ["D1"]]
+    assert table(arc, "rise_power")[2][2] == pytest.approx(1.1 * grid(1.3e-15)[2][2] / 1e-15)
+    held, = [entry for entry in pin(cell, "D0").all("internal_power") if entry.attributes["when"] == ["!GATE&Q0"]]
+    assert table(held, "fall_power")[0][0] == pytest.approx(0.2 / 2)
+
+
+@pytest.mark.parametrize("state, energy", [({"D0": 1, "Q0": 1, "D1": 1, "Q1": 1}, 0.65), ({"D0": 0, "Q0": 0, "D1": 0, "Q1": 0}, 0.6),
+                                           ({"D0": 1, "Q0": 1, "D1": 0, "Q1": 0}, 0.625), ({"D0": 0, "Q0": 0, "D1": 1, "Q1": 1}, 0.625),
+                                           ({"D0": 1, "Q0": 0, "D1": 1, "Q1": 1}, 0.0)])
+def test_the_enable_energy_is_counted_once_in_every_held_state(state, energy):
+    assert counted(pair_cell(), "GATE", 1, {**state, "GATE": 0}, {}) == pytest.approx(energy)
 
 
 @pytest.mark.parametrize("key", ["pulse", "leakage", "constraint_fall", "enable_arc", "input_energy", "tails"])

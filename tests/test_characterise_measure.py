@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from erbank.characterise.measure import (CharacterisationError, NotSettled, bisect, bisect_together, settled_energy, crossings, edge, ends_at, event_energy, greatest, least, level_at, mean,
+from erbank.characterise.measure import (CharacterisationError, NotSettled, bisect, settled_energy, crossings, edge, ends_at, event_energy, greatest, level_at, mean,
                                          settled_mean, strays)
 
 RAILS = (0.0, 0.5)
@@ -238,39 +238,3 @@ def test_greatest_and_mean_in_any_order(values):
 def test_picking_from_nothing_or_no_number_raises(pick, values):
     with pytest.raises(CharacterisationError):
         pick(values)
-
-
-@pytest.mark.parametrize("bounds", [(3.0, -2.0), (-2.0, 3.0)])
-def test_bisections_together_each_find_their_own_boundary(bounds):
-    trials = []
-
-    def passes(points):
-        trials.append(points)
-        return [point > bound for point, bound in zip(points, bounds)]
-
-    found = bisect_together(passes, [10.0, 10.0], [-10.0, -10.0], 0.01)
-    for (passing, failing), bound in zip(found, bounds):
-        assert failing <= bound < passing and passing - failing <= 0.01
-    assert len(trials) <= 2 + math.ceil(math.log2(20 / 0.01))
-
-
-def test_bisections_together_widen_a_wrong_end():
-    (passing, failing), = bisect_together(lambda points: [points[0] > 30.0], [10.0], [-10.0], 0.01)
-    assert failing <= 30.0 < passing
-
-
-@pytest.mark.parametrize("outcomes", [[], [True, True, True]])
-def test_bisections_together_refuse_a_trial_of_the_wrong_length(outcomes):
-    with pytest.raises(CharacterisationError):
-        bisect_together(lambda points: outcomes, [10.0, 10.0], [-10.0, -10.0], 0.01)
-
-
-@pytest.mark.parametrize("values", [[1.0, 2.0], [2.0, 1.0]])
-def test_least_in_either_order(values):
-    assert least(values) == 1.0
-
-
-@pytest.mark.parametrize("values", [[], [1.0, math.nan]])
-def test_no_least_of_nothing(values):
-    with pytest.raises(CharacterisationError):
-        least(values)

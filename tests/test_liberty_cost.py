@@ -12,17 +12,19 @@ JOBS = {"load": 8.0, "centre": 3.0, "leakage": 0.5, "data_arc": 12.0, "enable_ar
         "constraint_rise": 14.0, "constraint_fall": 15.0, "pulse": 21.0}
 
 
-def records(folder, scale):
+def records(folder, scale, four=4.0):
+    """Records of lat1_1 and of lat4_1, whose jobs take four times as long."""
     for corner in ("tt_025C_0v50", "ss_025C_0v50"):
         (folder / corner).mkdir()
-        rows = [{"job": f"erbank__lat1_1.{job}", "runs": 1, "seconds": seconds, "cpu": seconds * scale} for job, seconds in JOBS.items()]
+        rows = [{"job": f"erbank__{cell}.{job}", "runs": 1, "seconds": seconds, "cpu": seconds * scale * (factor if job != "load" else 1)}
+                for cell, factor in (("lat1_1", 1.0), ("lat4_1", four)) for job, seconds in JOBS.items()]
         (folder / corner / "records.json").write_text(json.dumps(rows))
     return str(folder / "{corner}" / "records.json")
 
 
 class Options:
     def __init__(self, path):
-        self.lat1_1 = path
+        self.records = path
 
 
 def totals(capsys):
@@ -37,11 +39,13 @@ def test_lat1_1_is_its_own_measurement(tmp_path, capsys):
     assert float(row.split()[2]) == pytest.approx(2 * sum(JOBS.values()), abs=0.5)
 
 
-def test_a_cell_four_times_larger_costs_four_times_the_runs(tmp_path, capsys):
+def test_measured_cells_stand_for_themselves_and_scale_by_size(tmp_path, capsys):
     liberty_cost.project(Options(records(tmp_path, 1.0)))
     rows = {line.split()[0]: float(line.split()[2]) for line in capsys.readouterr().out.splitlines()[1:-2]}
     runs = sum(JOBS.values()) - JOBS["load"]
-    assert rows["lat4_1"] == pytest.approx(2 * (JOBS["load"] + runs * 52 / 16), abs=0.5)
+    assert rows["lat4_1"] == pytest.approx(2 * (JOBS["load"] + 4 * runs), abs=0.5)
+    assert rows["lat4_2"] == pytest.approx(2 * (JOBS["load"] + 4 * runs * 60 / 52), abs=0.5)
+    assert rows["wwldrv_4"] > rows["wwldrv_2"]
 
 
 def test_slower_runs_cost_more(tmp_path, capsys):
@@ -53,7 +57,7 @@ def test_slower_runs_cost_more(tmp_path, capsys):
     assert found[0] > found[1]
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "no lat4_1"])
 def test_missing_or_garbled_records_fail(tmp_path, damage):
     path = records(tmp_path, 1.0)
     target = Path(path.replace("{corner}", "ss_025C_0v50"))
@@ -61,7 +65,9 @@ def test_missing_or_garbled_records_fail(tmp_path, damage):
         target.unlink()
     elif damage == "garbled":
         target.write_text(target.read_text()[:40])
-    else:
+    elif damage == "short":
         target.write_text(json.dumps(json.loads(target.read_text())[:-1]))
+    else:
+        target.write_text(json.dumps([row for row in json.loads(target.read_text()) if "lat4_1" not in row["job"]]))
     with pytest.raises((OSError, ValueError, KeyError)):
         liberty_cost.project(Options(path))

@@ -28,7 +28,8 @@ NEEDED = ("lvtn.2", "lvtn.3a", "lvtn.9", "hvtp.1", "hvtp.2", "hvtp.4", "nsdm.1",
 
 HEIGHT = HD.height / 1000
 SITE = HD.site / 1000
-PITCH = 40.0
+# each placement owns a square of this side about its origin, wider than a lat4_1 pair (32.2 um)
+PITCH = 80.0
 COLUMNS = 10
 UPRIGHT = ("N", "FN")
 ROW_FLIPS = (UPRIGHT, ("S", "FS"))

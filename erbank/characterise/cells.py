@@ -25,7 +25,7 @@ class Latch:
         return tuple(zip(self.data, self.outputs))
 
 
-CELLS = {cell.name: cell for cell in [Latch("erbank__lat1_1")]}
+CELLS = {cell.name: cell for cell in [Latch("erbank__lat1_1"), Latch("erbank__lat4_1", ("D0", "D1", "D2", "D3"), ("Q0", "Q1", "Q2", "Q3"))]}
 
 
 def cell(name):

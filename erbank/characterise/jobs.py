@@ -2,8 +2,8 @@ import dataclasses
 
 import numpy as np
 
-from .measure import (CharacterisationError, NotSettled, bisect_together, edge, ends_at, event_energy, greatest, level_at, mean,
-                      settled_energy, settled_mean, strays)
+from .measure import (CharacterisationError, NotSettled, bisect, edge, ends_at, event_energy, greatest, level_at, mean, settled_energy,
+                      settled_mean, strays)
 from .spice import ramp
 
 FACTORS = (1 / 9, 1 / 3, 1, 3, 9)
@@ -141,19 +141,26 @@ def capacitances(bench, scale, slew):
     return {pin: [_charge_capacitance(bench, waves, pin, window) for window in windows] for pin, windows in found.items()}
 
 
-def data_edges(bench, scale, slew, load):
-    """((delays, slews, energy) of the outputs rising, the same falling), as the data inputs toggle together with the
-    enable high; delays and slews a list over the bits, energy that of the whole cell. Each edge has its own run from
-    the operating point, because an inner node that the state leaves floating takes milliseconds to settle and moves
-    the output slew by several percent meanwhile."""
+def data_runs(bench, scale, slew, load, pins):
+    """[(rising, window, waves)] of the outputs rising and then falling, each in its own run from the operating point,
+    as the data pins toggle with the enable high and every other bit holds the level that they start from. Each edge
+    has its own run because an inner node that the state leaves floating takes milliseconds to settle and moves the
+    output slew by several percent meanwhile."""
     cell, found = bench.cell, []
     for rising in (1, 0):
         run = Sequence(cell, scale, _start(cell, 1 - rising, 1), lead=ramp(scale.quick))
-        window = run.toggle(cell.data, slew, load)
-        waves = bench.run(run.inputs(), _loads(cell, load), run.now, scale.step(load))
-        delays, slews = zip(*_output_edges(bench, waves, window, rising))
-        found.append((list(delays), list(slews), _energy(bench, waves, window), waves))
+        window = run.toggle(pins, slew, load)
+        found.append((rising, window, bench.run(run.inputs(), _loads(cell, load), run.now, scale.step(load))))
     return found
+
+
+def data_edges(bench, scale, slew, load, pin):
+    """((delay, slew, energy) of the bit's output rising, the same falling) as its one data input toggles. Data edges
+    of several bits at once would move gn and gp through the clocked inverters' gates and change each other's slews
+    by up to 5 %."""
+    output = bench.cell.outputs[bench.cell.data.index(pin)]
+    return [(*edge(waves.time, bench.volts(waves, output), (0.0, bench.corner.vdd), rising, *window), _energy(bench, waves, window))
+            for rising, window, waves in data_runs(bench, scale, slew, load, pin)]
 
 
 def centre(bench):
@@ -162,12 +169,12 @@ def centre(bench):
     scale = Scale(FIRST_SLEW, 4e-15, 2e-6, 2e-6)
     for _ in range(SWEEPS):
         found = capacitances(bench, scale, slew)
-        wanted = FANOUT * mean(value for pin in cell.data for value in found[pin])
-        edges = data_edges(bench, scale, slew, wanted)
-        output_slew = mean(value for _, slews, _, _ in edges for value in slews)
-        scale = Scale(slew, wanted, greatest(value for delays, _, _, _ in edges for value in delays), output_slew)
+        wanted = FANOUT * mean(found[cell.data[0]])
+        edges = data_edges(bench, scale, slew, wanted, cell.data[0])
+        output_slew = mean(edge_slew for _, edge_slew, _ in edges)
+        scale = Scale(slew, wanted, greatest(delay for delay, _, _ in edges), output_slew)
         if load and abs(output_slew / slew - 1) < 0.01 and abs(wanted / load - 1) < 0.01:
-            waves = edges[-1][3]
+            waves = data_runs(bench, scale, slew, wanted, cell.data[0])[-1][2]
             rest = settled_mean(waves.time, bench.supply_power(waves), waves.time[-1] * 0.9, waves.time[-1], tolerance=0.5)
             return Scale(rounded(output_slew), rounded(wanted), scale.delay, output_slew, rounded(rest)), found
         slew, load = output_slew, wanted
@@ -176,26 +183,21 @@ def centre(bench):
 
 # delay, slew and energy tables
 
-def _tables(cell):
-    return {kind: {pin: [[[None] * 5 for _ in range(5)] for _ in range(2)] for pin in cell.outputs} for kind in ("delay", "slew")} | \
-        {"energy": [[[None] * 5 for _ in range(5)] for _ in range(2)]}
-
-
-def _store(tables, cell, rising, row, column, delays, slews, energy):
-    for pin, delay, slew in zip(cell.outputs, delays, slews):
-        tables["delay"][pin][rising][row][column] = delay
-        tables["slew"][pin][rising][row][column] = slew
-    tables["energy"][rising][row][column] = energy
+def _grid():
+    return [[[None] * 5 for _ in range(5)] for _ in range(2)]
 
 
 def data_arc(bench, scale):
-    """Tables of the data-to-output arcs over the grid: delay and slew as {output: [edge][slew][load]}, and the
-    energy of the whole cell, beyond the loads' charge, as [edge][slew][load], before any tail is added."""
-    cell, tables = bench.cell, _tables(bench.cell)
-    for row, slew in enumerate(scale.slews):
-        for column, load in enumerate(scale.loads):
-            for rising, (delays, slews, energy, _) in zip((1, 0), data_edges(bench, scale, slew, load)):
-                _store(tables, cell, rising, row, column, delays, slews, internal(bench, energy, load, rising))
+    """Tables of each data-to-output arc over the grid, as {kind: {output: [edge][slew][load]}} for delay, slew and
+    the cell's energy beyond the load's charge, before any tail is added."""
+    cell = bench.cell
+    tables = {kind: {pin: _grid() for pin in cell.outputs} for kind in ("delay", "slew", "energy")}
+    for pin, output in cell.bits:
+        for row, slew in enumerate(scale.slews):
+            for column, load in enumerate(scale.loads):
+                for rising, (delay, edge_slew, energy) in zip((1, 0), data_edges(bench, scale, slew, load, pin)):
+                    for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", internal(bench, energy, load, rising, 1))):
+                        tables[kind][output][rising][row][column] = value
     return tables
 
 
@@ -214,19 +216,25 @@ def enable_run(bench, scale, slew, load, hold=None):
 
 
 def enable_arc(bench, scale):
-    """The same as data_arc for the enable rising while data differs from the stored value."""
-    cell, tables = bench.cell, _tables(bench.cell)
+    """The same as data_arc for the enable rising while every data input differs from its stored value, each output
+    measured in the same run; the energy, of the whole cell, is the same for every output."""
+    cell = bench.cell
+    tables = {kind: {pin: _grid() for pin in cell.outputs} for kind in ("delay", "slew", "energy")}
     for row, slew in enumerate(scale.slews):
         for column, load in enumerate(scale.loads):
             edges, waves = enable_run(bench, scale, slew, load)
             for rising, delays, slews, window in edges:
-                _store(tables, cell, rising, row, column, delays, slews, internal(bench, _energy(bench, waves, window), load, rising))
+                energy = internal(bench, _energy(bench, waves, window), load, rising, len(cell.outputs))
+                for output, delay, edge_slew in zip(cell.outputs, delays, slews):
+                    for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", energy)):
+                        tables[kind][output][rising][row][column] = value
     return tables
 
 
-def internal(bench, energy, load, rising):
-    """What the supplies gave beyond charging the loads, which they do only on a rising output."""
-    return energy - len(bench.cell.outputs) * load * bench.corner.vdd ** 2 * rising
+def internal(bench, energy, load, rising, outputs):
+    """What the supplies gave beyond charging the loads of the outputs that moved, which they do only on a rising
+    output."""
+    return energy - outputs * load * bench.corner.vdd ** 2 * rising
 
 
 # energy that settles slowly
@@ -270,11 +278,13 @@ def input_energy(bench, scale, supply_leakage):
     return found
 
 
-def tails(bench, scale, supply_leakage, data_table, enable_table):
+def tails(bench, scale, supply_leakage, enable_table):
     """What each arc's energy gains between the end of its table window and the settling of the supply power, found
-    at the grid's centre and added to every point of the table: {"data_arc": [fall, rise], "enable_arc": [fall, rise]}."""
-    cell, load, slew = bench.cell, scale.load, scale.slew
-    high, low = (1, 1, 1), (0, 1, 0)
+    at the grid's centre and added to every point of the table: {"data_arc": [fall, rise], "enable_arc": [fall, rise]}.
+    The data tail is found with every bit moving, in states whose leakage is known, and shared among the bits, because
+    it is the relaxation of nodes inside each bit."""
+    cell, load, slew, bits = bench.cell, scale.load, scale.slew, len(bench.cell.outputs)
+    standings = [supply_leakage[1, 1, 1], supply_leakage[0, 1, 0]]
 
     def data_build(length):
         run = Sequence(cell, scale, _start(cell, 0, 1), lead=length)
@@ -285,29 +295,31 @@ def tails(bench, scale, supply_leakage, data_table, enable_table):
         edges, waves = enable_run(bench, scale, slew, load, hold=length)
         return [window[1:] for *_, window in edges], waves
 
-    found = {}
-    for key, build, table in (("data_arc", data_build, data_table), ("enable_arc", enable_build, enable_table)):
-        (rise, fall), _ = _settled(bench, scale.hold(bench.corner.vdd), build, [supply_leakage[high], supply_leakage[low]])
-        found[key] = [internal(bench, fall, load, 0) - table[0][2][2], internal(bench, rise, load, 1) - table[1][2][2]]
+    hold = scale.hold(bench.corner.vdd)
+    (rise, fall), _ = _settled(bench, hold, data_build, standings)
+    short = {rising: internal(bench, _energy(bench, waves, window), load, rising, bits) for rising, window, waves in data_runs(bench, scale, slew, load, cell.data)}
+    found = {"data_arc": [(internal(bench, fall, load, 0, bits) - short[0]) / bits, (internal(bench, rise, load, 1, bits) - short[1]) / bits]}
+    (rise, fall), _ = _settled(bench, hold, enable_build, standings)
+    output = cell.outputs[0]
+    found["enable_arc"] = [internal(bench, fall, load, 0, bits) - enable_table[output][0][2][2], internal(bench, rise, load, 1, bits) - enable_table[output][1][2][2]]
     return found
 
 
 # setup, hold and pulse width
 
-def race(bench, scale, rising, enable_slew, data_slew, gaps):
-    """[(whether the new level is stored, how far the output strayed from the old level as a share of the swing)] of
-    every bit, when its data moves its gap before the enable falls, or after it where the gap is negative. The run
-    starts at the operating point with enable high, so it needs no time to settle first. The outputs have the
-    lightest load, where a glitch shows most."""
+def race(bench, scale, rising, enable_slew, data_slew, pin, gap):
+    """(whether the new level is stored, how far the output strayed from the old level as a share of the swing) of
+    one bit, when its data moves gap before the enable falls, or after it where the gap is negative, and every other
+    bit holds the old level. The run starts at the operating point with enable high, so it needs no time to settle
+    first. The output has the lightest load, where a glitch shows most."""
     cell, load = bench.cell, scale.loads[0]
-    enable_time = ramp(scale.quick) + max(ramp(data_slew) / 2 + max(gaps), ramp(enable_slew) / 2)
-    data_times = [enable_time - gap for gap in gaps]
-    stop = max(enable_time, *data_times) + scale.window(max(enable_slew, data_slew))
-    inputs = {cell.enable: (1, [(enable_time, enable_slew)]), **{pin: (1 - rising, [(time, data_slew)]) for pin, time in zip(cell.data, data_times)}}
+    enable_time = ramp(scale.quick) + max(ramp(data_slew) / 2 + gap, ramp(enable_slew) / 2)
+    stop = max(enable_time, enable_time - gap) + scale.window(max(enable_slew, data_slew))
+    inputs = {**{data: (1 - rising, []) for data in cell.data}, cell.enable: (1, [(enable_time, enable_slew)])}
+    inputs[pin] = (1 - rising, [(enable_time - gap, data_slew)])
     waves = bench.run(inputs, _loads(cell, load), stop, scale.step(steps=DECISION_STEPS))
-    rails = (0.0, bench.corner.vdd)
-    return [(ends_at(waves.time, bench.volts(waves, pin), rails, rising), strays(waves.time, bench.volts(waves, pin), rails, 1 - rising, 0.0))
-            for pin in cell.outputs]
+    volts, rails = bench.volts(waves, cell.outputs[cell.data.index(pin)]), (0.0, bench.corner.vdd)
+    return ends_at(waves.time, volts, rails, rising), strays(waves.time, volts, rails, 1 - rising, 0.0)
 
 
 def _guess(table, i, j, enable_ramps, data_ramps, resolution, delay):
@@ -329,41 +341,35 @@ def _guess(table, i, j, enable_ramps, data_ramps, resolution, delay):
 def constraint(bench, scale, rising):
     """(setup, hold) tables, {data pin: [enable slew][data slew]}, for one edge of data against the enable's fall: the
     least time before the fall at which the new level is stored, and the least time after it at which the old level
-    stays with no glitch past half the swing. Both come from bisections on the stored value, since data moving a hold
-    after the fall is data moving minus that hold before it. Every bit bisects in the same runs, each with its own
-    data offset."""
+    stays with no glitch past half the swing. Both come from one bisection on the stored value, since data moving a
+    hold after the fall is data moving minus that hold before it. Each bit bisects alone, because the data edges of
+    several bits at once slow gn and gp and move the boundary by 6 % to 9 %."""
     cell, slews, resolution = bench.cell, scale.constraint_slews, scale.resolution
-    ramps, bits = [ramp(slew) for slew in slews], range(len(cell.data))
+    ramps = [ramp(slew) for slew in slews]
     setup = {pin: [[None] * len(slews) for _ in slews] for pin in cell.data}
     hold = {pin: [[None] * len(slews) for _ in slews] for pin in cell.data}
-    for i, enable_slew in enumerate(slews):
-        for j, data_slew in enumerate(slews):
-            seen = {}
+    for pin in cell.data:
+        first = cell.data[0]
+        for i, enable_slew in enumerate(slews):
+            for j, data_slew in enumerate(slews):
+                seen = {}
 
-            def outcome(gaps):
-                key = tuple(gaps)
-                if key not in seen:
-                    seen[key] = race(bench, scale, rising, enable_slew, data_slew, gaps)
-                return seen[key]
+                def outcome(gap):
+                    if gap not in seen:
+                        seen[gap] = race(bench, scale, rising, enable_slew, data_slew, pin, gap)
+                    return seen[gap]
 
-            guesses = [_guess(setup[pin], i, j, ramps, ramps, resolution, scale.delay) for pin in cell.data]
-            brackets = bisect_together(lambda gaps: [stored for stored, _ in outcome(gaps)],
-                                       [guess + spread for guess, spread in guesses], [guess - spread for guess, spread in guesses], resolution)
-            failing = [low for _, low in brackets]
-            done = [not stored and stray < GLITCH for stored, stray in outcome(failing)]
-            if not all(done):
+                def kept(gap):
+                    return not outcome(gap)[0] and outcome(gap)[1] < GLITCH
 
-                # a bit that already keeps its old level at its setup's failing end stands still at that end
-                def kept(gaps):
-                    return [gap <= failing[k] if done[k] else not stored and stray < GLITCH
-                            for k, (gap, (stored, stray)) in enumerate(zip(gaps, outcome(gaps)))]
-
-                ends = bisect_together(kept, [point - (0.0 if done[k] else 8 * resolution) for k, point in enumerate(failing)],
-                                       [point + (resolution / 2 if done[k] else 0.0) for k, point in enumerate(failing)], resolution)
-                failing = [passing for passing, _ in ends]
-            for k in bits:
-                setup[cell.data[k]][i][j] = brackets[k][0]
-                hold[cell.data[k]][i][j] = -failing[k]
+                # a later bit tries the first one's boundary in a bracket of one resolution, which the bisection
+                # widens where the bit differs
+                if pin == first:
+                    guess, spread = _guess(setup[pin], i, j, ramps, ramps, resolution, scale.delay)
+                else:
+                    guess, spread = setup[first][i][j], resolution / 2
+                setup[pin][i][j], failing = bisect(lambda gap: outcome(gap)[0], guess + spread, guess - spread, resolution)
+                hold[pin][i][j] = -(failing if kept(failing) else bisect(kept, failing - 8 * resolution, failing, resolution)[0])
     return setup, hold
 
 
@@ -387,8 +393,7 @@ def pulse_width(bench, scale):
         widths = []
         for level in (1, 0):
             passing, failing = (ramp(slew) + 4 * scale.delay, resolution) if not widths else (widths[0] * 1.25, widths[0] * 0.75)
-            (width, _), = bisect_together(lambda points: [pulse(bench, scale, slew, level, points[0])], [passing], [failing], resolution)
-            widths.append(width)
+            widths.append(bisect(lambda width: pulse(bench, scale, slew, level, width), passing, failing, resolution)[0])
         found.append(greatest(widths))
     return found
 

@@ -33,9 +33,23 @@ def _table(kind, template, rows, scale, indent):
     return lines
 
 
+def _level(pin, level):
+    return pin if level else f"!{pin}"
+
+
 def _when(cell, state):
-    names = (cell.data[0], cell.enable, cell.outputs[0])
-    return "&".join(name if level else f"!{name}" for name, level in zip(names, state))
+    """A uniform state (data, enable, output), every bit alike."""
+    data, enable, output = state
+    return "&".join([*(_level(pin, data) for pin in cell.data), _level(cell.enable, enable), *(_level(pin, output) for pin in cell.outputs)])
+
+
+def _held(cell, stored):
+    """Every bit holding the stored level on both its input and its output."""
+    return "&".join(f"{_level(data, stored)}&{_level(output, stored)}" for data, output in cell.bits)
+
+
+def _state_names(cell):
+    return [("IQ", "IQ_N")] if len(cell.bits) == 1 else [(f"IQ{bit}", f"IQ{bit}_N") for bit in range(len(cell.bits))]
 
 
 def _with_tail(table, tail):
@@ -106,28 +120,35 @@ def _cell(cell, corner, width, result):
                                "pulse", "leakage", "input_energy") if result.get(key) is None]
     if missing:
         raise CharacterisationError(f"the results of {cell.name} at {corner.name} lack {', '.join(missing)}")
-    if len(cell.data) != 1:
-        raise CharacterisationError(f"{cell.name} has {len(cell.data)} bits, and the Liberty writer describes single latches only")
     prefix, leakage, loads = cell.name.removeprefix("erbank__"), result["leakage"], result["scale"].loads
-    data, output = cell.data[0], cell.outputs[0]
     lines = [f'    cell ("{cell.name}") {{',
              f"        area : {_number(width * HEIGHT_UM, 6)};",
              f"        cell_leakage_power : {_number(mean(leakage.values()) / PW)};"]
     for state in sorted(leakage, reverse=True):
         lines += ["        leakage_power () {", f'            when : "{_when(cell, state)}";', f"            value : {_number(leakage[state] / PW)};", "        }"]
-    lines += ['        latch ("IQ", "IQ_N") {', f'            data_in : "{data}";', f'            enable : "{cell.enable}";', "        }"]
+    for (data, _), (state, inverse) in zip(cell.bits, _state_names(cell)):
+        lines += [f'        latch ("{state}", "{inverse}") {{', f'            data_in : "{data}";', f'            enable : "{cell.enable}";', "        }"]
     for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
         lines += [f'            related_bias_pin : "{bias}";'] if bias else ['            physical_connection : "device_layer";']
         lines += ["        }"]
-    lines += _input(cell, data, result, prefix)
+    for data, output in cell.bits:
+        lines += _input(cell, data, result, prefix)
     lines += _input(cell, cell.enable, result, prefix)
-    lines += [f'        pin ("{output}") {{',
-              '            direction : "output";',
-              '            function : "IQ";',
-              f"            max_capacitance : {_number(loads[-1] / FF)};",
-              '            related_power_pin : "VPWR";',
-              '            related_ground_pin : "VGND";']
+    for (data, output), (state, _) in zip(cell.bits, _state_names(cell)):
+        lines += _output(cell, data, output, state, result, prefix)
+    return lines + ["    }"]
+
+
+def _output(cell, data, output, state, result, prefix):
+    """An output pin with its arcs. An enable edge moves every bit at once, so each enable arc takes its share of the
+    cell's energy."""
+    lines = [f'        pin ("{output}") {{',
+             '            direction : "output";',
+             f'            function : "{state}";',
+             f"            max_capacitance : {_number(result['scale'].loads[-1] / FF)};",
+             '            related_power_pin : "VPWR";',
+             '            related_ground_pin : "VGND";']
     for related, key, sense, kind in ((data, "data_arc", "positive_unate", "combinational"), (cell.enable, "enable_arc", "non_unate", "rising_edge")):
         tables = result[key]
         lines += ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";', f'                timing_type : "{kind}";']
@@ -135,17 +156,17 @@ def _cell(cell, corner, width, result):
             for rising, edge in ((1, "rise"), (0, "fall")):
                 lines += _table(form.format(edge), f"{prefix}_delay", tables[table][output][rising], NS, " " * 16)
         lines += ["            }"]
-    for related, key in ((data, "data_arc"), (cell.enable, "enable_arc")):
-        energy = _with_tail(result[key]["energy"], result["tails"][key])
+    for related, key, share in ((data, "data_arc", 1), (cell.enable, "enable_arc", len(cell.bits))):
+        energy = _with_tail(result[key]["energy"][output], result["tails"][key])
         lines += ["            internal_power () {", f'                related_pin : "{related}";']
         for rising, edge in ((1, "rise"), (0, "fall")):
-            lines += _table(f"{edge}_power", f"{prefix}_energy", energy[rising], FJ, " " * 16)
+            lines += _table(f"{edge}_power", f"{prefix}_energy", [[value / share for value in row] for row in energy[rising]], FJ, " " * 16)
         lines += ["            }"]
-    return lines + ["        }", "    }"]
+    return lines + ["        }"]
 
 
 def _input(cell, pin, result, prefix):
-    role, data, output = "enable" if pin == cell.enable else "data", cell.data[0], cell.outputs[0]
+    role = "enable" if pin == cell.enable else "data"
     lines = [f'        pin ("{pin}") {{',
              '            direction : "input";',
              f'            clock : "{"true" if pin == cell.enable else "false"}";',
@@ -153,14 +174,23 @@ def _input(cell, pin, result, prefix):
              f"            max_transition : {_number(result['scale'].slews[-1] / NS)};",
              '            related_power_pin : "VPWR";',
              '            related_ground_pin : "VGND";']
-    # an enable edge that moves the output is counted once, in the enable-to-output arc
-    for stored in (0, 1):
-        held = output if stored else f"!{output}"
-        when = f"!{cell.enable}&{held}" if role == "data" else f"{data if stored else '!' + data}&{held}"
+
+    # an enable edge that moves an output is counted in the enable-to-output arcs, and the data inputs' runs move every
+    # bit at once, so each data pin takes its share
+    energies = result["input_energy"][role]
+    if role == "data":
+        output = cell.outputs[cell.data.index(pin)]
+        groups = [(f"!{cell.enable}&{_level(output, stored)}", energies[stored], len(cell.bits)) for stored in (0, 1)]
+    else:
+        groups = [(_held(cell, stored), energies[stored], 1) for stored in (0, 1)]
+        if len(cell.bits) > 1:
+            equal = "&".join(f"({data}&{output}|!{data}&!{output})" for data, output in cell.bits)
+            mixed = [[mean(pair) for pair in zip(*rows)] for rows in zip(energies[0], energies[1])]
+            groups.append((f"{equal}&!({_held(cell, 0)})&!({_held(cell, 1)})", mixed, 1))
+    for when, table, share in groups:
         lines += ["            internal_power () {", f'                when : "{when}";']
-        energies = result["input_energy"][role][stored]
         for edge, at in (("rise", 1), ("fall", 0)):
-            lines += _table(f"{edge}_power", f"{prefix}_input_energy", [pair[at] for pair in energies], FJ, " " * 16)
+            lines += _table(f"{edge}_power", f"{prefix}_input_energy", [pair[at] / share for pair in table], FJ, " " * 16)
         lines += ["            }"]
     if role == "data":
         for at, kind in enumerate(("setup", "hold")):

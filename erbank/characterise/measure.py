@@ -155,52 +155,6 @@ def bisect(passes, passing, failing, resolution, widenings=8):
     return passing, failing
 
 
-def bisect_together(passes, passing, failing, resolution, widenings=8):
-    """bisect for several brackets at once: passes takes a list of points, one a bracket, and gives a list of
-    outcomes, so that one simulation can try every bit of a cell. Returns the (passing, failing) ends of each."""
-    if resolution <= 0:
-        raise CharacterisationError("the resolution of a bisection must be positive")
-    passing, failing = list(passing), list(failing)
-    if len(passing) != len(failing) or not passing:
-        raise CharacterisationError("the bisection needs as many passing ends as failing ends")
-    for wanted in (True, False):
-        for _ in range(widenings + 1):
-            points = passing if wanted else failing
-            wrong = [k for k, outcome in enumerate(_outcomes(passes, points)) if outcome != wanted]
-            if not wrong:
-                break
-            for k in wrong:
-                width = passing[k] - failing[k]
-                passing[k], failing[k] = (passing[k] + width, failing[k]) if wanted else (passing[k], failing[k] - width)
-        else:
-            raise CharacterisationError(f"no {'passing' if wanted else 'failing'} end was found for the bisection, "
-                                        f"last tried at {', '.join(f'{point:.4g}' for point in points)}")
-    while max(abs(high - low) for high, low in zip(passing, failing)) > resolution:
-        middles = [(high + low) / 2 for high, low in zip(passing, failing)]
-        for k, outcome in enumerate(_outcomes(passes, middles)):
-            if abs(passing[k] - failing[k]) <= resolution:
-                continue
-            if outcome:
-                passing[k] = middles[k]
-            else:
-                failing[k] = middles[k]
-    return list(zip(passing, failing))
-
-
-def _outcomes(passes, points):
-    found = list(passes(points))
-    if len(found) != len(points):
-        raise CharacterisationError(f"a trial of {len(points)} points gave {len(found)} outcomes")
-    return found
-
-
-def least(values):
-    values = list(values)
-    if not values or not all(math.isfinite(value) for value in values):
-        raise CharacterisationError(f"no least of {values}")
-    return min(values)
-
-
 def greatest(values):
     values = list(values)
     if not values or not all(math.isfinite(value) for value in values):

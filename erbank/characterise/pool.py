@@ -26,7 +26,7 @@ def _measure(bench, timed):
     data = timed("data_arc", jobs.data_arc, bench, scale)
     enable = timed("enable_arc", jobs.enable_arc, bench, scale)
     return {"scale": scale, "capacitance": capacitance, "leakage": sources, "supply_leakage": supplies, "data_arc": data, "enable_arc": enable,
-            "tails": timed("tails", jobs.tails, bench, scale, supplies, data["energy"], enable["energy"]),
+            "tails": timed("tails", jobs.tails, bench, scale, supplies, enable["energy"]),
             "input_energy": timed("input_energy", jobs.input_energy, bench, scale, supplies),
             "constraint_rise": timed("constraint_rise", jobs.constraint, bench, scale, 1),
             "constraint_fall": timed("constraint_fall", jobs.constraint, bench, scale, 0),

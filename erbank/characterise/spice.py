@@ -26,15 +26,15 @@ class Waves:
         return self.values[name]
 
 
-def read_waves(path, names, stop):
-    """The columns that wrdata wrote, with a single time column and a header of vector names."""
+def read_columns(path, scale, names):
+    """(the scale, {name: values}) from a file that ngspice's wrdata wrote with one scale column and vector names."""
     path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"ngspice wrote no {path.name}")
     lines = path.read_text(errors="replace").split("\n")
     header = lines[0].split()
-    if header != ["time", *names]:
-        raise CharacterisationError(f"{path.name} has the columns {' '.join(header) or 'none'}, not time {' '.join(names)}")
+    if header != [scale, *names]:
+        raise CharacterisationError(f"{path.name} has the columns {' '.join(header) or 'none'}, not {scale} {' '.join(names)}")
     rows = [line.split() for line in lines[1:] if line.strip()]
     if len(rows) < 2 or any(len(row) != len(header) for row in rows):
         raise CharacterisationError(f"{path.name} has {len(rows)} rows, or rows of the wrong length")
@@ -42,13 +42,21 @@ def read_waves(path, names, stop):
         data = np.array(rows, float).T
     except ValueError as error:
         raise CharacterisationError(f"{path.name} holds a word that is not a number: {error}") from None
-    if not np.isfinite(data).all() or (np.diff(data[0]) < 0).any():
-        raise CharacterisationError(f"{path.name} holds a value that is not finite, or a time that runs backwards")
-    if data[0, -1] < stop * (1 - 1e-6):
-        raise CharacterisationError(f"{path.name} ends at {data[0, -1]:g} s, short of {stop:g} s")
+    if not np.isfinite(data).all():
+        raise CharacterisationError(f"{path.name} holds a value that is not finite")
+    return data[0], dict(zip(names, data[1:]))
+
+
+def read_waves(path, names, stop):
+    """The columns that wrdata wrote, with a single time column and a header of vector names."""
+    time, values = read_columns(path, "time", names)
+    if (np.diff(time) < 0).any():
+        raise CharacterisationError(f"{Path(path).name} holds a time that runs backwards")
+    if time[-1] < stop * (1 - 1e-6):
+        raise CharacterisationError(f"{Path(path).name} ends at {time[-1]:g} s, short of {stop:g} s")
     # wrdata prints nine digits, so the last row lands only near the stop time
-    data[0, -1] = max(data[0, -1], stop)
-    return Waves(data[0], dict(zip(names, data[1:])))
+    time[-1] = max(time[-1], stop)
+    return Waves(time, values)
 
 
 def ramp(slew):

@@ -1,3 +1,5 @@
+import copy
+
 import gdstk
 
 from ..frame import HD
@@ -10,16 +12,24 @@ class Canvas:
         self.frame = frame
         self.cell = gdstk.Cell(name)
         self.width = frame.draw(self.cell, sites)
+        self.origin = 0
+
+    def shifted(self, dx):
+        """The same cell, drawn with x measured from dx, for cells built from repeated parts."""
+        view = copy.copy(self)
+        view.origin = self.origin + dx
+        return view
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = x0 + self.origin, x1 + self.origin
         self.frame.box(self.cell, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
     def polygon(self, layer, points):
-        self.frame.polygon(self.cell, layer, points)
+        self.frame.polygon(self.cell, layer, [(x + self.origin, y) for x, y in points])
 
     def pin(self, name, x0, y0, x1, y1):
         self.box("li.pin", x0, y0, x1, y1)
-        self.frame.label(self.cell, "li.label", name, (x0 + x1) // 2, (y0 + y1) // 2)
+        self.frame.label(self.cell, "li.label", name, self.origin + (x0 + x1) // 2, (y0 + y1) // 2)
 
     # devices and contacts
 

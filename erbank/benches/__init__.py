@@ -1,0 +1,5 @@
+from ..characterise.measure import CharacterisationError
+
+
+class BenchError(CharacterisationError):
+    pass

@@ -14,7 +14,7 @@ Erbank is a library of low-voltage register-file, latch-array and CAM standard c
 | wwldrv_2, wwldrv_4 | write wordline drivers |
 | camand4_1 | AND of four match lines |
 
-Cell names carry the prefix erbank__ in every view. lat1_1 is built and signs off open, and signoff/pending lists every cell and view that is not built yet. doc/manual.rst describes the frame and the cells.
+Cell names carry the prefix erbank__ in every view. lat1_1 and lat4_1 are built, and signoff/pending lists every cell and view that is not built yet and every figure that is not met. doc/manual.rst describes the frame and the cells, and doc/cells/ holds a datasheet for each built cell.
 
 ## Building and testing
 
@@ -25,6 +25,7 @@ On a fresh machine, from the repository root:
 | `make` | builds every cell (layout, LEF, extraction, Liberty and Verilog) and signs the library off with `signoff run signoff/erbank.toml` |
 | `make check` | the same sign-off, then every pytest test in tests/ |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed views |
+| `make datasheets` | writes doc/cells/ from the committed Liberty and the margins of the last `make signoff` |
 
 `make check` is the test command. The CI script .ci/run installs what the build uses (missing apt packages, and a Python venv in .venv with `pip install -e ".[test]"`) and then runs `make check` as its separate targets, in order `make cells`, `lib`, `verilog`, `signoff` and `test`. It fails when any step fails, prints signoff/pending at the end, and writes each step's seconds and ngspice runs to runs/ci.csv.
 

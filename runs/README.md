@@ -5,3 +5,5 @@ runs/ holds short reports of the runs that the documents quote, and each report 
 runs/energy_check.md compares the supply energy of erbank__lat1_1 over GATE and D cycles with the sum that a power tool takes from the typical Liberty.
 
 runs/liberty_cost.md gives the processes, runs and processor seconds of the Liberty step for each cell and corner, before and after the characteriser loaded the models once a cell, with a projection for the ten cells.
+
+runs/snm_check.md compares the hold noise margin of erbank__lat1_1 from the butterfly of the hold bench with the margin found by noise sources in the closed loop.
