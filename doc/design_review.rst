@@ -38,7 +38,7 @@ Only lat1_1 and lat4_1 are built, so many of the tests and runs named below do n
      - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
      - high
      - The CI search range is 0.400 to 0.700 V (13 supplies and one repeat a corner). The bench exits at once at ff with a printed reason, and `make vmin` judges ff. Setup and hold use 3 x 3 grids, and each step is budgeted as its run count times measured seconds.
-     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With lat1_1 alone the run takes about 4 minutes, 118 s of it Liberty (both corners in one step since the characteriser runs one ngspice process a cell and corner). The block, search and later cells are not in it yet.
+     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With lat1_1 and lat4_1 the run takes about 28 minutes, 889 s of it Liberty and 509 s sign-off, of which the spec check with its 60 mismatch samples takes 412 s. The block, search and later cells are not in it yet.
    * - R6
      - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
      - low
@@ -78,7 +78,7 @@ Only lat1_1 and lat4_1 are built, so many of the tests and runs named below do n
      - Liberty of ten cells at two corners. Each D pin of a four-bit latch needs its own tables and setup and hold bisection, so lat4_1 and lat4_2 would each cost about 3.6 times lat1_1, and 164 processes a corner would spend 740 core-s loading models. The ten cells would take 21 to 41 minutes on two cores against a 10 minute budget, and CI 65 to 85 minutes.
      - high
      - The models load once per cell and corner, every bisection stops at a fixed share of the centre delay, an input edge is measured on every output that it moves in the same run, and the bits of a multi-bit latch bisect their setup and hold in one transient, each with its own data offset. Liberty is budgeted at 13 minutes.
-     - runs/liberty_cost.md, which gives the processes, runs and ngspice seconds of lat1_1 and lat4_1 at both corners, before and after the change, and a projection for the ten cells of about 24 minutes on two cores, over the budget. Shared D edges and bisections were tried and dropped, because the D edges of several bits at once move gn and gp, and signoff's arcs check failed lat4_1's setup by 6 % to 9 % and a slew by 5 %. GATE edges are still measured on every output in one run. runs/ci.csv gives the Liberty step of CI on two cores.
+     - runs/liberty_cost.md, which gives the processes, runs and ngspice seconds of lat1_1 and lat4_1 at both corners, before and after the change, and a projection for the ten cells of about 38.5 minutes on two cores, 25 minutes over the budget. Shared D edges and bisections were tried and dropped, because the D edges of several bits at once move gn and gp, and signoff's arcs check failed lat4_1's setup by 6 % to 9 % and a slew by 5 %. GATE edges are still measured on every output in one run. runs/ci.csv gives the Liberty step of CI on two cores.
    * - R11
      - Supply search cost. 158 s x (2,200 / 3,040) x (320 / 400 us) gives 92 s a supply, so one corner of 14 runs takes 21 minutes against 14, and CI reaches 62 minutes even if every other step holds.
      - medium
