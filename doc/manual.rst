@@ -100,6 +100,37 @@ The layout (erbank/layout/lat4_1.py) is 35 sites wide (43.792 um2), against 30 s
 
 A GATE edge moves every output, so the GATE arcs of the four bits are measured in the same runs, and each GATE arc carries a quarter of the whole cell's energy. A GATE edge that moves every output is then counted exactly, and one that moves a single output is counted with a quarter of the buffer's energy. The D arcs, setup and hold are measured one bit at a time, with the other bits holding, because the D edges of several bits at once couple into gn and gp through the clocked inverters' gates. With the four D inputs moving together, the setup times came out at least 6 % (tt) and 9 % (ss) shorter and a Q slew 5 % faster than with one bit moving, and signoff's arcs check failed them. Bits 1 to 3 start their bisections from bit 0's boundary.
 
+rfbit_1 and rfbit2r_1
+---------------------
+
+erbank__rfbit_1 is a register-file bit with one write port and one read port, and erbank__rfbit2r_1 adds a second read port. The bit is written from D while WWL is high and WWL_N low, and each read port drives its shared bitline with RBL = D while its RWL is high and RWL_N low, and floats it otherwise. Exactly one driver on a bitline may be enabled at a time, because the bitline has no keeper.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - write data
+   * - WWL, WWL_N
+     - input
+     - write word line and its complement, switched together
+   * - RWL, RWL_N (RWL0, RWL0_N, RWL1, RWL1_N)
+     - input
+     - read word line of each port and its complement, switched together
+   * - RBL (RBL0, RBL1)
+     - three-state output
+     - read bitline of each port
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+The storage is lat1_1's with no gate buffer and no Q: the input clocked inverter drives x = !D while WWL is high, the feedback clocked inverter closes the loop while WWL is low, and y = !x. Each read port is a tri-state inverter from x with its enable devices (RWL on the n side, RWL_N on the p side) next to RBL and its data devices next to the rails, so an off driver shows the bitline only the drains of two off enable devices. The n stack is drawn as two fingers that share the RBL drain and the p stack as one (design review finding R13). The schematics are cells/erbank__rfbit_1.cdl (16 devices) and cells/erbank__rfbit2r_1.cdl (22 devices), with each read n finger written as its own pair of devices.
+
+rfbit_1 is 11 sites wide (13.763 um2) and rfbit2r_1 14 sites (17.517 um2), against stretch targets of 8 and 10. With the lvtn island's side inset and its gate enclosure, the outer n gates sit 0.515 um from each side, so the nine n gates of rfbit_1 need 4.19 um and the thirteen of rfbit2r_1 5.77 um before any wiring. From left to right a cell holds the loop inverter, the read ports and the storage. x runs on a met1 line at y 0.38 to 0.61 um and y on one at 2.11 to 2.34 um. Two poly bridges below the VGND rail join the lone read finger's x gate to the loop inverter's x gate and the two RWL gates of a port. The cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and the planted fault that swaps the read stack's enable and data gates is caught by lvs. Their Liberty, Verilog and margin benches are not written yet (signoff/pending).
+
 Margin benches
 --------------
 
