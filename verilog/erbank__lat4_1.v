@@ -58,7 +58,7 @@ module erbank__lat4_1 (
 
     // a timing violation leaves every stored value unknown
     always @(notifier)
-        stored = 4'bxxxx;
+        stored = {4{1'bx}};
 
     assign Q0 = powered ? stored[0] : 1'bx;
     assign Q1 = powered ? stored[1] : 1'bx;

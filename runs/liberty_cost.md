@@ -6,8 +6,8 @@ The characteriser's cost was measured on erbank__lat1_1 at tt_025C_0v50 and ss_0
 
 Before, at commit 212b849 (one process a job, eight jobs a cell and corner, the corners one after another as `make lib` ran them):
 
-    taskset -c 0,1 .venv/bin/python -m erbank.characterise --config signoff/erbank.toml --corner tt_025C_0v50 --out /tmp/before/erbank__tt_025C_0v50.lib --work /tmp/before/work erbank__lat1_1
-    taskset -c 0,1 .venv/bin/python -m erbank.characterise --config signoff/erbank.toml --corner ss_025C_0v50 --out /tmp/before/erbank__ss_025C_0v50.lib --work /tmp/before/work erbank__lat1_1
+    taskset -c 0,1 .venv/bin/python -m erbank.characterise --config signoff/erbank.toml --corner tt_025C_0v50 --out build/before/erbank__tt_025C_0v50.lib --work build/before/work erbank__lat1_1
+    taskset -c 0,1 .venv/bin/python -m erbank.characterise --config signoff/erbank.toml --corner ss_025C_0v50 --out build/before/erbank__ss_025C_0v50.lib --work build/before/work erbank__lat1_1
 
 Each was timed by /usr/bin/time, and the model loading of one process was timed on its own by starting `ngspice -p` on a job's deck and quitting at once (10.7 s and 11.3 s wall, 9.4 s and 10.6 s user).
 
@@ -17,7 +17,7 @@ After, the Liberty step of `.ci/run` on a clean clone of commit edeaf52 under `t
 
 The stand-in below was measured at commit d314cf8, before lat4_1 was drawn, by:
 
-    taskset -c 0,1 .venv/bin/python runs/liberty_cost.py measure --corner tt_025C_0v50 --corner ss_025C_0v50 --standin --records /tmp/cost/standin.json
+    taskset -c 0,1 .venv/bin/python runs/liberty_cost.py measure --corner tt_025C_0v50 --corner ss_025C_0v50 --standin --records build/cost/standin.json
 
 It characterises four extracted lat1_1 whose GATE pins are joined (64 devices, each bit with its own gate buffer) and writes no Liberty.
 
