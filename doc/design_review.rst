@@ -3,7 +3,7 @@ Design review
 
 The table keeps the findings against the plan of the library (the Erbank architecture). Rows R1 to R9 are the findings of Design review of the plan, each a failing case worked by hand through the plan, and the plan carries their fixes. Rows S1 to S3 are cases 1 to 3 of Cases from a second review of the plan, which were found by reading and were not simulated there. Their severities are set here, and S2 and S3 were shown on the plan by the planted placements named below. Rows R10 to R13 are the findings of Review of the changed plan, in Design review of the plan, made after lat1_1 was built.
 
-Only lat1_1 and lat4_1 are built, so many of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
+Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and runs named below do not exist yet. Each such row says so and names what will cover it. Parts that are not built yet also stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ Only lat1_1 and lat4_1 are built, so many of the tests and runs named below do n
      - Bitline read at ss, 0.5 V, sixteen words. About 18 to 22 fF of bitline on a two-device stack of 0.42 um devices gives about 1.2 us to fall, and wider devices add drain capacitance as fast as current, so 500 ns cannot be met at any width.
      - high
      - Read limit of 500 ns at tt and 2 us at ss, against the block's 40 us read phase, with 1 us at ss as a stretch row.
-     - No test runs yet. The benches bitline_rfbit_1 and bitline_rfbit2r_1, and a hand calculation of the bitline capacitance compared with the extracted netlist.
+     - The benches bitline_rfbit_1 and bitline_rfbit2r_1 in signoff's spec check, and runs/bitline_check.md, whose hand calculation of the bitline capacitance (22.4 fF) is within 5.2 % of the bench's netlist (21.3 fF). A read of a 0 meets both limits (220 ns at tt, 1.34 us at ss), but a read of a 1 through the single p finger misses them (604 ns and 2.10 us), and stands in signoff/pending.
    * - R4
      - Cell minimum supply of 450 mV. If it must also meet the 0.5 V timing rows, a write and a read at ss, 0.45 V each take about 1 us, and every storage cell fails.
      - high
@@ -93,4 +93,4 @@ Only lat1_1 and lat4_1 are built, so many of the tests and runs named below do n
      - A read driver of one 0.42 um finger a row on sixteen words. The read is at least 2.8 times lat1_1's D to Q, about 2.6 us at ss against the locked 2 us. A schematic bench of sixteen drivers read a 0 in 2.17 us at ss with one n finger.
      - high
      - The n stack of the read inverter is drawn as two parallel fingers that share the RBL drain (1.26 us at ss in the same bench), and the p stack as one (a 1 in 0.48 us at ss).
-     - No test runs yet, because rfbit_1 and rfbit2r_1 are not drawn. The benches bitline_rfbit_1 and bitline_rfbit2r_1 on the extracted cells will cover it.
+     - The benches bitline_rfbit_1 and bitline_rfbit2r_1 on the extracted cells. With the two n fingers a 0 reads in 1.34 us at ss, near the bench of the plan (1.26 us), but a 1 takes 2.10 us through the one p finger, not the 0.48 us of that bench, so the read of a 1 misses the 2 us limit and stands in signoff/pending.

@@ -4,6 +4,7 @@ import time
 
 from ..characterise.measure import CharacterisationError
 from . import BenchError
+from .bitline import FINE, LENGTH_UM, RECEIVER, WIDTH_UM, WORDS, Array, reads_within, wire, worst as worst_read
 from .cells import cell_named
 from .circuit import Fixture, Run
 from .hold import describe, margins, worst
@@ -17,7 +18,26 @@ def written(outcome):
     return f"{'writes' if one else 'fails'} 1, " + (f"{'writes' if zero else 'fails'} 0 over it" if one else "so the 0 is not judged")
 
 
+def stimulus(cell, liberty):
+    """(input slew, load) from the centre of the delay template, printed with where they came from."""
+    slew, load = centre(liberty, cell.liberty_cell)
+    source = f"{cell.liberty_cell}'s delay template in {liberty}"
+    if cell.template:
+        source += f", since {cell.name} has no Liberty yet"
+    print(f"input slew {slew * 1e9:g} ns and load {load * 1e15:g} fF, the centre of {source}")
+    return slew, load
+
+
+def complements(cell):
+    pairs = ([(cell.gate_n, cell.gate)] if cell.gate_n else []) + [(port.enable_n, port.enable) for port in cell.ports]
+    if pairs:
+        print(f"{', '.join(low for low, _ in pairs)} driven as the exact complement of {', '.join(high for _, high in pairs)}, "
+              f"with no driver skew between them")
+
+
 def hold(run, cell, _):
+    if cell.ports:
+        print(f"{cell.gate} low and {cell.gate_n} high; every read port on, or every read port off with its bitline held at either rail")
     with Fixture(run, cell, hold=True) as fixture:
         found = margins(fixture, run.supply)
         for margin in found:
@@ -27,8 +47,10 @@ def hold(run, cell, _):
 
 
 def write(run, cell, liberty):
-    slew, load = centre(liberty, cell.name)
-    print(f"input slew {slew * 1e9:g} ns and load {load * 1e15:g} fF, the centre of the delay template of {liberty}")
+    slew, load = stimulus(cell, liberty)
+    complements(cell)
+    if cell.ports:
+        print(f"read ports enabled, each bitline loaded by {load * 1e15:g} fF")
     with Fixture(run, cell, write=True, load=load) as fixture:
         (width, resolution), tried = pulse(fixture, run.supply, slew)
         for tried_width, outcome in tried:
@@ -37,13 +59,43 @@ def write(run, cell, liberty):
     return {"pulse_ns": width * 1e9}
 
 
+def reads(array, supply, slew, fine=FINE):
+    """{(port, data): (read seconds or None, level share)}, each read printed; without a fine run the read times are
+    those of the coarse run over the whole phase."""
+    found = {}
+    for port in array.cell.ports:
+        for data in (1, 0):
+            read, level, output = array.read(supply, slew, port, data, fine)
+            found[port.bitline, data] = read, level
+            timing = (f"{read * 1e9:.2f} ns" if fine else f"about {read * 1e6:.1f} us") if read is not None else f"not within {PHASE * 1e6:g} us"
+            print(f"{supply:.3f} V: {port.bitline} reads {data} in {timing}, ends {100 * level:.4f} % from its rail, receiver output at {output:.4f} V")
+    return found
+
+
+def bitline(run, cell, liberty):
+    slew, _ = stimulus(cell, liberty)
+    complements(cell)
+    ohms, farads = wire()
+    print(f"{WORDS} bits on each bitline, {LENGTH_UM:g} um of met2 {WIDTH_UM:g} um wide between the first and the last "
+          f"({ohms:.4g} ohm and {farads * 1e18:.4g} aF per um), read by the kit's {RECEIVER} at the far end from the bit that is read; "
+          f"every other bit off and holding the opposite data")
+    with Array(run, cell) as array:
+        found = reads(array, run.supply, slew)
+        print(f"ngspice: one process, {array.transients} transients")
+    read, level = worst_read(found)
+    if read is None:
+        raise BenchError(f"a read does not pass half the supply within {PHASE * 1e6:g} us")
+    return {"read_ns": read * 1e9, "level_pct": 100 * level}
+
+
 def vmin(run, cell, liberty):
-    slew, load = centre(liberty, cell.name)
-    print(f"input slew {slew * 1e9:g} ns and load {load * 1e15:g} fF, the centre of the delay template of {liberty}")
+    slew, load = stimulus(cell, liberty)
+    complements(cell)
     candidates = supplies(run.supply)
 
-    # a session for the hold sweeps and another for the writes, since a DC sweep with the intact latch beside the
-    # cut one takes about three times as long; the writes run down only as far as the hold passed
+    # a session for the hold sweeps, another for the writes and a third for a register bit's reads, since a DC sweep
+    # with the intact latch beside the cut one takes about three times as long; each scan runs down only as far as
+    # the one before it passed
     with Fixture(run, cell, hold=True) as holding:
 
         def hold_check(supply):
@@ -61,17 +113,28 @@ def vmin(run, cell, liberty):
             return all(outcome)
 
         lowest, write_bottom = lowest_supply(write_check, [supply for supply in candidates if supply >= hold_lowest])
-    print(f"ngspice: two processes, {holding.sweeps} DC sweeps and {writing.transients} transients")
-    if hold_bottom and write_bottom:
+    read_bottom, counts = True, f"two processes, {holding.sweeps} DC sweeps and {writing.transients} transients"
+    if cell.ports:
+        with Array(run, cell) as array:
+
+            def read_check(supply):
+                verdict = reads_within(reads(array, supply, slew, fine=None))
+                print(f"{supply:.3f} V: read {'passes' if verdict else 'fails'}")
+                return verdict
+
+            lowest, read_bottom = lowest_supply(read_check, [supply for supply in candidates if supply >= lowest])
+        counts = f"three processes in turn, {holding.sweeps} DC sweeps, {writing.transients} write transients and {array.transients} read transients"
+    print(f"ngspice: {counts}")
+    if hold_bottom and write_bottom and read_bottom:
         print(f"the bottom of the range passes, so the minimum supply is {LOWEST * 1000:g} mV or lower")
     return {"vmin_mv": lowest * 1000}
 
 
-BENCHES = {"hold": hold, "write": write, "vmin": vmin}
+BENCHES = {"hold": hold, "write": write, "vmin": vmin, "bitline": bitline}
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m erbank.benches", description="margin benches of the storage cells, run by signoff")
+    parser = argparse.ArgumentParser(prog="python -m erbank.benches", description="margin and bitline benches of the storage cells, run by signoff")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("cell")
     parser.add_argument("--liberty", default="lib/erbank__{corner}.lib", help="the Liberty of the corner, for the input slew")
