@@ -129,7 +129,11 @@ erbank__rfbit_1 is a register-file bit with one write port and one read port, an
 
 The storage is lat1_1's with no gate buffer and no Q: the input clocked inverter drives x = !D while WWL is high, the feedback clocked inverter closes the loop while WWL is low, and y = !x. Each read port is a tri-state inverter from x with its enable devices (RWL on the n side, RWL_N on the p side) next to RBL and its data devices next to the rails, so an off driver shows the bitline only the drains of two off enable devices. The n stack is drawn as two fingers that share the RBL drain and the p stack as one (design review finding R13). The schematics are cells/erbank__rfbit_1.cdl (16 devices) and cells/erbank__rfbit2r_1.cdl (22 devices), with each read n finger written as its own pair of devices.
 
-rfbit_1 is 11 sites wide (13.763 um2) and rfbit2r_1 14 sites (17.517 um2), against stretch targets of 8 and 10. With the lvtn island's side inset and its gate enclosure, the outer n gates sit 0.515 um from each side, so the nine n gates of rfbit_1 need 4.19 um and the thirteen of rfbit2r_1 5.77 um before any wiring. From left to right a cell holds the loop inverter, the read ports and the storage. x runs on a met1 line at y 0.38 to 0.61 um and y on one at 2.11 to 2.34 um. Two poly bridges below the VGND rail join the lone read finger's x gate to the loop inverter's x gate and the two RWL gates of a port. The cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and the planted fault that swaps the read stack's enable and data gates is caught by lvs. Their Liberty and Verilog are not written yet (signoff/pending).
+rfbit_1 is 11 sites wide (13.763 um2) and rfbit2r_1 14 sites (17.517 um2), against stretch targets of 8 and 10. With the lvtn island's side inset and its gate enclosure, the outer n gates sit 0.515 um from each side, so the nine n gates of rfbit_1 need 4.19 um and the thirteen of rfbit2r_1 5.77 um before any wiring. From left to right a cell holds the loop inverter, the read ports and the storage. x runs on a met1 line at y 0.38 to 0.61 um and y on one at 2.11 to 2.34 um. Two poly bridges below the VGND rail join the lone read finger's x gate to the loop inverter's x gate and the two RWL gates of a port. The cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and the planted fault that swaps the read stack's enable and data gates is caught by lvs.
+
+The Liberty of a register-file bit has one latch (IQ, enabled by WWL) and each RBL is a three-state output with ``three_state : "!RWL&RWL_N"`` and its capacitance measured with the driver off. signoff drives each pair switching together (``legal`` in signoff/erbank.toml), and the characteriser does the same, so every pin of a pair carries its own copy of the arcs and constraints: RBL has rising_edge arcs from WWL and falling_edge arcs from WWL_N, D has setup_falling and hold_falling against WWL and setup_rising and hold_rising against WWL_N, and WWL_N's least pulse is a fall_constraint. A timer that sees WWL_N arrive later than WWL, as it does behind a word-line driver whose WWL_N is an inverter of WWL, therefore takes the hold at WWL_N's later edge (design review finding R9). The skew of a stand-in for wwldrv_4's output stage is in runs/wwl_skew.md, and runs/hold_check.md compares the Liberty's hold with a transient of that driver on a 32-bit word.
+
+The read enables carry the three_state_enable and three_state_disable arcs. An enable arc starts with RBL at the other rail, held there by a switch in the deck until the port opens. A disable arc is timed on the current that the driver gives a source holding RBL at mid-supply, from the enable's 50 % point to the last time that it exceeds 20 % of its on value, and is the same at every load. Below threshold the driver's current halves for every 60 to 80 mV that the enable falls, so the driver lets go before the enable reaches mid-supply, and the disable delays are negative at every slew but the fastest. signoff does not simulate disable arcs, and runs/disable_check.md compares them with a separate simulation. The energy of a pair's edge is split in half between its two pins, and an output's enable arcs carry the energy of the port opening and closing again.
 
 Margin benches
 --------------
@@ -155,7 +159,7 @@ Every storage cell has three margin benches, run by ``signoff`` on the extracted
      - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us write pulse (the proof block's phase) must write both levels. A register-file bit's read must also leave RBL within 10 % of its rail at the end of a 40 us phase. The scan stops at the first supply that fails.
      - vmin_mv, the lowest supply from which every higher one passes
 
-The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. Until the cells have Liberty, their write and bitline benches take the input slew and load from lat1_1's tables. A read of a 1 pulls RBL up through the single p finger of the read port, and misses the read limits (604 ns at tt, 2.1 us at ss), while a read of a 0 through the two n fingers meets them. runs/bitline_check.md compares the bitline capacitance of the bench, 21.3 fF, with a hand calculation from the kit's junction, overlap and wire figures, 22.4 fF.
+The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. The write and bitline benches take the input slew and load from the centre of each cell's own delay tables. A read of a 1 pulls RBL up through the single p finger of the read port, and misses the read limits (604 ns at tt, 2.1 us at ss), while a read of a 0 through the two n fingers meets them. runs/bitline_check.md compares the bitline capacitance of the bench, 21.3 fF, with a hand calculation from the kit's junction, overlap and wire figures, 22.4 fF.
 
 At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
 

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -12,9 +13,19 @@ FUNCTIONS = {
     "erbank__lat1_1": "A positive-level latch: Q follows D while GATE is high and holds while GATE is low.",
     "erbank__lat4_1": "Four positive-level latches that share one gate buffer: each Qk follows Dk while GATE is high, and every bit "
                       "holds while GATE is low.",
+    "erbank__rfbit_1": "A 1W1R register-file bit, written from D while WWL is high (WWL_N low) and read onto the shared bitline RBL "
+                       "while RWL is high (RWL_N low). RBL is high-impedance otherwise.",
+    "erbank__rfbit2r_1": "A 1W2R register-file bit, written from D while WWL is high (WWL_N low). Each read port k drives the stored bit "
+                         "onto its shared bitline RBLk while RWLk is high (RWLk_N low), and RBLk is high-impedance otherwise.",
 }
+REGISTER_FILES = {"erbank__rfbit_1", "erbank__rfbit2r_1"}
 MARGINS = [("hold", "snm_pct", "hold noise margin", "% of supply"), ("write", "pulse_ns", "shortest write pulse", "ns"),
            ("vmin", "vmin_mv", "lowest supply of the margins", "mV")]
+BITLINE = [("bitline_read", "read_ns", "bitline read, read enable rise to bitline at 50 %", "ns"),
+           ("bitline_level", "level_pct", "settled bitline level from its rail", "% of supply")]
+# signoff judges the read at ss in a separate row, with a longer limit
+ROWS = {"bitline_read": ("bitline_read", "bitline_read_slow")}
+SKEW_COLUMNS = ["corner", "edge", "skew_ns", "wwl_slew_ns", "wwl_n_slew_ns"]
 
 
 def _cell(text, name):
@@ -62,21 +73,92 @@ def _index(library, template, axis):
     return values[len(values) // 2]
 
 
+def _attribute(group, key):
+    found = group.attributes.get(key)
+    if not found or len(found) != 1:
+        raise CharacterisationError(f"{group.kind} {' '.join(group.names)} has no single {key}")
+    return found[0]
+
+
 def margins(path, cell):
     """{(bench, corner): value} of the cell's margin figures in the values that signoff wrote."""
     short = cell.removeprefix("erbank__")
+    names = {f"{row}_{short}": bench for bench, *_ in MARGINS + BITLINE for row in ROWS.get(bench, (bench,))}
     found = {}
     with Path(path).open() as stream:
         for row in csv.DictReader(stream):
-            for bench, *_ in MARGINS:
-                if row["row"] == f"{bench}_{short}":
-                    found[bench, row["where"]] = float(row["value"])
+            if row["row"] in names:
+                found[names[row["row"]], row["where"]] = float(row["value"])
     return found
 
 
-def write(name, libraries, values):
-    """The datasheet of one cell as reStructuredText. libraries maps each corner's name to its Liberty text, and
-    values holds the margin figures, {(bench, corner): value}."""
+def skews(path):
+    """{(corner, edge of WWL): (skew, WWL slew, WWL_N slew)} in ns, from the stand-in driver's run."""
+    if not Path(path).is_file():
+        raise CharacterisationError(f"there is no skew file {path}, which runs/wwl_skew.py writes")
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise CharacterisationError(f"{path} does not begin with its comment line")
+    rows = list(csv.reader(lines[1:]))
+    if not rows or rows[0] != SKEW_COLUMNS:
+        raise CharacterisationError(f"{path} has the columns {rows[0] if rows else 'of no line'}, not {', '.join(SKEW_COLUMNS)}")
+    found = {}
+    for number, row in enumerate(rows[1:], 3):
+        if len(row) != len(SKEW_COLUMNS) or row[1] not in ("rise", "fall"):
+            raise CharacterisationError(f"line {number} of {path} is not a corner, rise or fall and three figures: {','.join(row)!r}")
+        try:
+            figures = tuple(float(word) for word in row[2:])
+        except ValueError:
+            raise CharacterisationError(f"line {number} of {path} holds a figure that is not a number: {','.join(row)!r}") from None
+        if not all(math.isfinite(figure) for figure in figures) or min(figures[1:]) <= 0:
+            raise CharacterisationError(f"line {number} of {path} has a figure that is not finite or a slew that is not positive")
+        if (row[0], row[1]) in found:
+            raise CharacterisationError(f"{path} gives the {row[1]} of WWL at {row[0]} twice")
+        found[row[0], row[1]] = figures
+    if not found:
+        raise CharacterisationError(f"{path} holds no skew")
+    return found
+
+
+def _opening(name, cell, sources):
+    area = float(cell.attributes["area"][0])
+    return [f"{name}", "=" * len(name), "", FUNCTIONS[name], "",
+            f"The cell is {round(area / (HD.height / 1000) / (HD.site / 1000))} sites wide ({area:.3f} um2). Figures are at 0.5 V and 25 C "
+            f"at the tt and ss corners, from {sources}.", ""]
+
+
+def _scales(heads, prefix):
+    scales = {corner: (_index(head, f"{prefix}_delay", 1), _index(head, f"{prefix}_delay", 2)) for corner, head in heads.items()}
+    return ("Delays are from 50 % to 50 % at the centre of each corner's tables: "
+            + ", ".join(f"{slew:g} ns input slew and {load:g} fF at {corner}" for corner, (slew, load) in scales.items()) + ".")
+
+
+def _leakage(cells):
+    return ["   * - leakage, mean of the states (pW)"] + [f"     - {float(cell.attributes['cell_leakage_power'][0]):.3f}" for cell in cells.values()]
+
+
+def _margins(values, corners, figures, note=None):
+    lines = ["", "Margins", "-------", "", ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in corners]
+    for bench, figure, label, unit in figures:
+        lines += [f"   * - {label} ({unit})"]
+        lines += [f"     - {values[bench, corner]:g}" if (bench, corner) in values else "     - not measured" for corner in corners]
+    if note:
+        lines += ["", note]
+    lowest = [values["vmin", corner] for corner in corners if ("vmin", corner) in values]
+    if len(lowest) == len(corners):
+        lines += ["", f"Every margin holds from {max(lowest):g} mV up at both corners."]
+    else:
+        lines += ["", "The lowest supply at which every margin holds is not measured at every corner yet."]
+    return lines
+
+
+def write(name, libraries, values, skew=None):
+    """The datasheet of one cell as reStructuredText. libraries maps each corner's name to its Liberty text, values
+    holds the margin figures, {(bench, corner): value}, and skew the write enable pair's skew that skews() reads, which
+    only a register-file bit needs."""
+    if name in REGISTER_FILES:
+        return _register_file(name, libraries, values, skew)
     corners = list(libraries)
     cells = {corner: _cell(text, name) for corner, text in libraries.items()}
     heads = {corner: liberty.read(text) for corner, text in libraries.items()}
@@ -85,12 +167,9 @@ def write(name, libraries, values):
     data = [group.attributes["data_in"][0] for group in latches]
     enable = latches[0].attributes["enable"][0]
     outputs = [pin.names[0] for pin in first.all("pin") if pin.attributes["direction"] == ["output"]]
-    area = float(first.attributes["area"][0])
     prefix = name.removeprefix("erbank__")
 
-    lines = [f"{name}", "=" * len(name), "", FUNCTIONS[name], "",
-             f"The cell is {round(area / (HD.height / 1000) / (HD.site / 1000))} sites wide ({area:.3f} um2). Figures are at 0.5 V and 25 C "
-             f"at the tt and ss corners, from lib/erbank__CORNER.lib and signoff's margin benches.", ""]
+    lines = _opening(name, first, "lib/erbank__CORNER.lib and signoff's margin benches")
 
     lines += ["Pins", "----", "", ".. list-table::", "   :header-rows: 1", "", "   * - Pin", "     - Direction"]
     lines += [f"     - Capacitance, {corner} (fF)" for corner in corners]
@@ -99,11 +178,7 @@ def write(name, libraries, values):
         lines += [f"     - {float(_pin(cells[corner], pin).attributes['capacitance'][0]):.3f}" if pin not in outputs else "     -"
                   for corner in corners]
 
-    scales = {corner: (_index(heads[corner], f"{prefix}_delay", 1), _index(heads[corner], f"{prefix}_delay", 2)) for corner in corners}
-    lines += ["", "Timing", "------", "",
-              "Delays are from 50 % to 50 % at the centre of each corner's tables: "
-              + ", ".join(f"{slew:g} ns input slew and {load:g} fF at {corner}" for corner, (slew, load) in scales.items()) + ".", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Arc"]
+    lines += ["", "Timing", "------", "", _scales(heads, prefix), "", ".. list-table::", "   :header-rows: 1", "", "   * - Arc"]
     lines += [f"     - {corner} rise / fall (ns)" for corner in corners]
     arcs = [(f"{pin} to {output}", output, pin, "combinational") for pin, output in zip(data, outputs)]
     arcs += [(f"{enable} rise to {output}", output, enable, "rising_edge") for output in outputs]
@@ -133,19 +208,147 @@ def write(name, libraries, values):
         lines += [f"   * - {pin} moving {output}"]
         lines += [f"     - {_centre(_energy(cells[corner], output, pin), 'rise_power'):.3f} / {_centre(_energy(cells[corner], output, pin), 'fall_power'):.3f}"
                   for corner in corners]
-    lines += ["   * - leakage, mean of the states (pW)"]
-    lines += [f"     - {float(cells[corner].attributes['cell_leakage_power'][0]):.3f}" for corner in corners]
+    lines += _leakage(cells)
 
-    lines += ["", "Margins", "-------", "", ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
-    lines += [f"     - {corner}" for corner in corners]
-    for bench, figure, label, unit in MARGINS:
-        lines += [f"   * - {label} ({unit})"]
-        lines += [f"     - {values[bench, corner]:g}" if (bench, corner) in values else "     - not measured" for corner in corners]
-    lowest = [values["vmin", corner] for corner in corners if ("vmin", corner) in values]
-    if len(lowest) == len(corners):
-        lines += ["", f"Every margin holds from {max(lowest):g} mV up at both corners."]
-    else:
-        lines += ["", "The lowest supply at which every margin holds is not measured at every corner yet."]
+    lines += _margins(values, corners, MARGINS)
+    return "\n".join(lines) + "\n"
+
+
+def _read_port(pin):
+    """(enable, complement, output) of a three-state output."""
+    output = pin.names[0]
+    found = re.fullmatch(r"!(\w+)&(\w+)", pin.attributes.get("three_state", [""])[0])
+    if not found or found[2] != f"{found[1]}_N":
+        raise CharacterisationError(f"the output {output} has no three_state of the form !RWL&RWL_N")
+    return found[1], found[2], output
+
+
+def _listed(words):
+    return " and ".join([", ".join(words[:-1]), words[-1]] if len(words) > 1 else words)
+
+
+def _rows(cells, label, pins, kinds, form, group):
+    """A table row of each corner's centre values, rise / fall, summed over pins, with group(cell, pin) the group that
+    holds them."""
+    return [f"   * - {label}"] + [f"     - {' / '.join(format(sum(_centre(group(cell, pin), kind) for pin in pins), form) for kind in kinds)}"
+                                   for cell in cells.values()]
+
+
+def _register_file(name, libraries, values, skew):
+    if skew is None:
+        raise CharacterisationError(f"the datasheet of {name} needs the skew of its write enable pair")
+    corners = list(libraries)
+    cells = {corner: _cell(text, name) for corner, text in libraries.items()}
+    heads = {corner: liberty.read(text) for corner, text in libraries.items()}
+    first = cells[corners[0]]
+    latches = first.all("latch")
+    if len(latches) != 1:
+        raise CharacterisationError(f"{name} has {len(latches)} latches, not one")
+    data, enable = _attribute(latches[0], "data_in"), _attribute(latches[0], "enable")
+    complement = f"{enable}_N"
+    pins = first.all("pin")
+    ports = [_read_port(pin) for pin in pins if pin.attributes.get("direction") == ["output"]]
+    if not ports:
+        raise CharacterisationError(f"{name} has no output")
+    prefix = name.removeprefix("erbank__")
+    missing = [(corner, edge) for corner in corners for edge in ("rise", "fall") if (corner, edge) not in skew]
+    if missing:
+        raise CharacterisationError("the skew file has no " + ", ".join(f"{edge} of {enable} at {corner}" for corner, edge in missing))
+
+    # every arc and constraint must also be on the pair's complement
+    for cell in cells.values():
+        for read, read_complement, output in ports:
+            _timing(cell, output, complement, "falling_edge")
+            for kind in ("three_state_enable", "three_state_disable"):
+                _timing(cell, output, read_complement, kind)
+        for kind in ("setup_rising", "hold_rising"):
+            _timing(cell, data, complement, kind)
+        _centre(_timing(cell, complement, complement, "min_pulse_width"), "fall_constraint")
+
+    lines = _opening(name, first, "lib/erbank__CORNER.lib, signoff's margin benches and the stand-in write driver of runs/wwl_skew.py")
+
+    single = len(ports) == 1
+    outputs = _listed([output for *_, output in ports])
+    lines += ["Pins", "----", "",
+              f"{outputs} {'is a three-state output' if single else 'are three-state outputs'}, and "
+              f"{'its capacitance' if single else 'the capacitance of each'} is measured with the read driver off, as the bitline sees a "
+              f"word that is not read.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Pin", "     - Direction"]
+    lines += [f"     - Capacitance, {corner} (fF)" for corner in corners]
+    for pin in pins:
+        pin_name = pin.names[0]
+        direction = "three-state output" if "three_state" in pin.attributes else _attribute(pin, "direction")
+        lines += [f"   * - {pin_name}", f"     - {direction}"]
+        lines += [f"     - {float(_attribute(_pin(cell, pin_name), 'capacitance')):.3f}" for cell in cells.values()]
+
+    lines += ["", "Timing", "------", "", _scales(heads, prefix), "",
+              "An enable delay runs from the read enable's rise to the 50 % point of the bitline as the port drives it out of high "
+              "impedance. A disable delay runs from the read enable's fall to the time after which the port's current into a bitline "
+              "held at mid-supply stays below 20 % of its on value. The read driver lets go of the bitline before the enable reaches "
+              "mid-supply, so a disable delay can be negative.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Arc"]
+    lines += [f"     - {corner} rise / fall (ns)" for corner in corners]
+    delays = ("cell_rise", "cell_fall")
+    for read, read_complement, output in ports:
+        for label, related, kind in ((f"{data} to {output}", data, "combinational"), (f"{enable} rise to {output}", enable, "rising_edge"),
+                                     (f"{read} rise to {output} (enable, Z to 1 / Z to 0)", read, "three_state_enable"),
+                                     (f"{read} fall to {output} (disable, 0 to Z / 1 to Z)", read, "three_state_disable")):
+            lines += _rows(cells, label, [related], delays, ".1f",
+                           lambda cell, pin, output=output, kind=kind: _timing(cell, output, pin, kind))
+    for label, kind in (("setup", "setup_falling"), ("hold", "hold_falling")):
+        lines += _rows(cells, f"{label}, {data} rise / fall to {enable} fall", [enable], ("rise_constraint", "fall_constraint"), ".1f",
+                       lambda cell, pin, kind=kind: _timing(cell, data, pin, kind))
+    lines += _rows(cells, f"least {enable} high pulse", [enable], ("rise_constraint",), ".1f",
+                   lambda cell, pin: _timing(cell, pin, pin, "min_pulse_width"))
+
+    pairs = _listed([f"{enable}/{complement}", *(f"{read}/{read_complement}" for read, read_complement, _ in ports)])
+    lines += ["", "Write enable pair and skew", "--------------------------", "",
+              f"The pairs {pairs} are characterised switching together, and each pin carries its own arcs and constraints. {outputs} "
+              f"{'has' if single else 'have'} rising_edge arcs from {enable} and falling_edge arcs from {complement}, and three-state arcs "
+              f"from both pins of {'its' if single else 'each'} read pair. {data} has setup and hold against the fall of {enable} and "
+              f"against the rise of {complement}. A timer that sees {complement} arrive later than {enable}, as it does behind a "
+              f"word-line driver that makes {complement} from {enable}, therefore takes the hold against {complement}'s later edge.", "",
+              f"The skew below is that of a stand-in for wwldrv_4's output stage, an inverter of four 0.42 um fingers driving the "
+              f"{complement} line of a 32-bit word of extracted rfbit_1, and it stands until wwldrv_4 exists. runs/wwl_skew.py measures "
+              f"it as {complement}'s 50 % crossing less {enable}'s, with slews from 20 % to 80 %.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", f"     - {enable} edge", f"     - {complement} behind {enable} (ns)",
+              f"     - {enable} slew (ns)", f"     - {complement} slew (ns)"]
+    for corner in corners:
+        for edge in ("rise", "fall"):
+            lines += [f"   * - {corner}", f"     - {edge}", *(f"     - {figure:.1f}" for figure in skew[corner, edge])]
+
+    lines += ["", f"Behind that driver the hold against {enable}'s fall is the hold against {complement}'s rise, at the centre of its "
+              f"tables, plus the skew of a falling {enable}.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner} rise / fall (ns)" for corner in corners]
+    holds = {corner: [_centre(_timing(cell, data, complement, "hold_rising"), kind) for kind in ("rise_constraint", "fall_constraint")]
+             for corner, cell in cells.items()}
+    lines += [f"   * - hold, {data} rise / fall to {complement} rise"]
+    lines += [f"     - {holds[corner][0]:.1f} / {holds[corner][1]:.1f}" for corner in corners]
+    lines += [f"   * - {complement} rise behind {enable} fall"]
+    lines += [f"     - {skew[corner, 'fall'][0]:.1f}" for corner in corners]
+    lines += [f"   * - hold, {data} rise / fall to {enable} fall behind the stand-in"]
+    lines += [f"     - {' / '.join(format(hold + skew[corner, 'fall'][0], '.1f') for hold in holds[corner])}" for corner in corners]
+
+    lines += ["", "Energy and leakage", "------------------", "",
+              "Internal energy is taken beyond the load's C x V^2, at the same table centres. The Liberty splits the energy of a pair's "
+              "edge between its two pins, and each figure of a pair below is the sum of both. A read counts the port's opening and "
+              "closing, for a read of 1 (rise) or 0 (fall)." + ("" if single else f" {outputs} each carry the whole energy of a write, "
+                                                                    "which the table gives once."), "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Event"]
+    lines += [f"     - {corner} rise / fall (fJ)" for corner in corners]
+    nearest = ports[0][2]
+    events = [(f"{data} moving {nearest}", nearest, [data]), (f"{enable} and {complement} moving {nearest}", nearest, [enable, complement])]
+    events += [(f"read of {output} through {read} and {read_complement}", output, [read, read_complement])
+               for read, read_complement, output in ports]
+    for label, output, related in events:
+        lines += _rows(cells, label, related, ("rise_power", "fall_power"), ".3f",
+                       lambda cell, pin, output=output: _energy(cell, output, pin))
+    lines += _leakage(cells)
+
+    lines += _margins(values, corners, MARGINS[:2] + BITLINE + MARGINS[2:],
+                      "The bitline bench reads one of sixteen bits on a shared bitline, and its figures are the worst of both data and "
+                      "every read port.")
     return "\n".join(lines) + "\n"
 
 
@@ -154,17 +357,19 @@ def main(arguments=None):
     parser.add_argument("cell")
     parser.add_argument("--liberty", nargs="+", required=True, help="Liberty files, one a corner, each named erbank__CORNER.lib")
     parser.add_argument("--values", required=True, help="spec/values.csv that signoff wrote")
+    parser.add_argument("--skew", default="runs/wwl_skew.csv", help="write enable skew of the stand-in driver, for the register-file bits")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
+    paired = options.cell in REGISTER_FILES
     try:
         libraries = {re.fullmatch(r"erbank__(.+)\.lib", Path(path).name)[1]: Path(path).read_text() for path in options.liberty}
-        text = write(options.cell, libraries, margins(options.values, options.cell))
-    except (OSError, TypeError, KeyError, CharacterisationError) as error:
+        text = write(options.cell, libraries, margins(options.values, options.cell), skews(options.skew) if paired else None)
+    except (OSError, TypeError, KeyError, ValueError, CharacterisationError) as error:
         print(f"erbank.datasheet: {error}", file=sys.stderr)
         return 1
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    sources = ", ".join([*options.liberty, options.values])
+    sources = ", ".join([*options.liberty, options.values, *([options.skew] if paired else [])])
     out.write_text(f".. generated by erbank.datasheet from {sources}; do not edit\n\n{text}")
     return 0
 

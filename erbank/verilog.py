@@ -75,9 +75,19 @@ def fill(model, library_text):
     def statement(text):
         body = " ".join(text.split())
         if path := PATH.match(body):
-            edge, source, target, _ = path.groups()
-            timing = _timing(cell, target, source, ["rising_edge" if edge == "posedge" else "falling_edge"] if edge else ["combinational"])
-            return f"{body[:body.rindex('=')].rstrip()} = ({number(_table(timing, 'cell_rise'))}, {number(_table(timing, 'cell_fall'))})"
+            edge, source, target, delays = path.groups()
+            count = len(delays.split(","))
+            if count == 2:
+                timing = _timing(cell, target, source, ["rising_edge" if edge == "posedge" else "falling_edge"] if edge else ["combinational"])
+                values = [_table(timing, "cell_rise"), _table(timing, "cell_fall")]
+            elif count == 6 and not edge:
+                enable, disable = (_timing(cell, target, source, [kind]) for kind in ("three_state_enable", "three_state_disable"))
+                rise, fall = _table(enable, "cell_rise"), _table(enable, "cell_fall")
+                # Verilog orders the six as 0->1, 1->0, 0->z, z->1, 1->z, z->0, and a disable's rise is its 0->z edge
+                values = [rise, fall, _table(disable, "cell_rise"), rise, _table(disable, "cell_fall"), fall]
+            else:
+                raise CharacterisationError(f"{body!r} needs two delays, or six from a level enable of a three-state output")
+            return f"{body[:body.rindex('=')].rstrip()} = ({', '.join(number(value) for value in values)})"
         check = CHECK.match(body)
         if not check:
             raise CharacterisationError(f"the specify block holds {body!r}, which is not filled from Liberty")

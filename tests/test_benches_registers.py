@@ -19,7 +19,6 @@ SUPPLY = 0.5
 @pytest.mark.parametrize("cell", [RFBIT, RFBIT2R])
 def test_the_register_bits_match_their_schematics(cell):
     check_ports(read_subckt(ROOT / "cells" / f"{cell.name}.cdl", cell.name), cell)
-    assert cell.liberty_cell == "erbank__lat1_1"
     assert cell.outputs == [port.bitline for port in cell.ports]
 
 
@@ -115,11 +114,11 @@ def signoff(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("bench", ["write", "vmin", "bitline"])
-def test_a_liberty_without_lat1_1_fails_a_register_bench(signoff, bench, capsys):
+def test_a_liberty_without_the_cell_fails_a_register_bench(signoff, bench, capsys):
     garbled = signoff / "other.lib"
-    garbled.write_text((ROOT / "tests" / "cases" / "benches" / "latch.lib").read_text().replace("erbank__lat1_1", "erbank__lat1_2"))
+    garbled.write_text((ROOT / "tests" / "cases" / "benches" / "latch.lib").read_text().replace('"erbank__rfbit_1"', '"erbank__rfbit_2"'))
     assert main([bench, "erbank__rfbit_1", "--liberty", str(garbled)]) == 1
-    assert "erbank__lat1_1" in capsys.readouterr().err
+    assert "erbank__rfbit_1" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("how", ["missing", "unended"])

@@ -8,6 +8,7 @@ from erbank.verilog import fill, main
 from tests.test_characterise_liberty import results, written
 
 MODEL = Path(__file__).parent.parent / "cells" / "erbank__lat1_1.v"
+READ_BITS = Path(__file__).parent / "cases" / "verilog" / "rfbit.lib"
 
 
 def specify(text):
@@ -71,3 +72,78 @@ def test_the_command_fails_on_a_missing_liberty(tmp_path):
     out = tmp_path / "erbank__lat1_1.v"
     assert main([str(MODEL), str(tmp_path / "missing.lib"), str(out)]) == 1
     assert not out.exists()
+
+
+# read bits, against a Liberty whose tables each have their own middle value
+
+def read_bit(name="erbank__rfbit_1"):
+    return MODEL.with_name(f"{name}.v").read_text()
+
+
+def without(text, related, kind):
+    """The Liberty text less the timing group of the related pin and type, which must be there."""
+    group = re.compile(rf'\n {{12}}timing \(\) \{{\n {{16}}related_pin : "{related}";\n {{16}}timing_type : "{kind}";.*?\n {{12}}\}}', re.S)
+    changed, count = group.subn("", text, count=1)
+    assert count == 1
+    return changed
+
+
+def test_three_state_paths_take_enable_and_disable_in_verilog_order():
+    block = specify(fill(read_bit(), READ_BITS.read_text()))
+
+    # enable rise and fall are 510 and 520 from RWL and 610 and 620 from RWL_N, disable rise and fall 530 and 540, 630 and 640
+    assert "(RWL => RBL) = (510.000, 520.000, 530.000, 510.000, 540.000, 520.000);" in block
+    assert "(RWL_N => RBL) = (610.000, 620.000, 630.000, 610.000, 640.000, 620.000);" in block
+
+
+def test_data_and_write_enable_paths_of_a_read_bit():
+    block = specify(fill(read_bit(), READ_BITS.read_text()))
+    assert "(D +=> RBL) = (210.000, 220.000);" in block
+    assert "(posedge WWL => (RBL +: D)) = (410.000, 420.000);" in block
+    assert "$width(posedge WWL, 710.000, 0, notifier);" in block
+    assert "$setuphold(negedge WWL, posedge D, 110.000, -130.000, notifier);" in block
+    assert "$setuphold(negedge WWL, negedge D, 120.000, -140.000, notifier);" in block
+
+
+def test_the_complement_write_enable_takes_its_own_edges():
+    block = specify(fill(read_bit(), READ_BITS.read_text()))
+    assert "(negedge WWL_N => (RBL +: D)) = (430.000, 440.000);" in block
+    assert "$width(negedge WWL_N, 720.000, 0, notifier);" in block
+    assert "$setuphold(posedge WWL_N, posedge D, 150.000, -170.000, notifier);" in block
+    assert "$setuphold(posedge WWL_N, negedge D, 160.000, -180.000, notifier);" in block
+
+
+def test_each_read_port_takes_its_own_tables():
+    block = specify(fill(read_bit("erbank__rfbit2r_1"), READ_BITS.read_text()))
+    assert "(D +=> RBL0) = (210.000, 220.000);" in block
+    assert "(D +=> RBL1) = (1210.000, 1220.000);" in block
+    assert "(negedge WWL_N => (RBL1 +: D)) = (1430.000, 1440.000);" in block
+    assert "(RWL0 => RBL0) = (510.000, 520.000, 530.000, 510.000, 540.000, 520.000);" in block
+    assert "(RWL1 => RBL1) = (1510.000, 1520.000, 1530.000, 1510.000, 1540.000, 1520.000);" in block
+    assert "(RWL1_N => RBL1) = (1610.000, 1620.000, 1630.000, 1610.000, 1640.000, 1620.000);" in block
+
+
+@pytest.mark.parametrize("related", ["RWL", "RWL_N"])
+@pytest.mark.parametrize("kind", ["three_state_enable", "three_state_disable"])
+def test_a_missing_three_state_group_fails(related, kind):
+    with pytest.raises(CharacterisationError):
+        fill(read_bit(), without(READ_BITS.read_text(), related, kind))
+
+
+@pytest.mark.parametrize("change", [('"529.8, 529.9, 530, 530.1, 530.2"', '"529.8, 529.9, 53O, 530.1, 530.2"'),
+                                    ('"539.8, 539.9, 540, 540.1, 540.2"', '"539.8, 539.9, 540, 540.1"'),
+                                    ('"219.8, 219.9, 220, 220.1, 220.2"', '""')])
+def test_a_garbled_read_bit_table_fails(change):
+    assert change[0] in READ_BITS.read_text()
+    with pytest.raises(CharacterisationError):
+        fill(read_bit(), READ_BITS.read_text().replace(*change))
+
+
+@pytest.mark.parametrize("change", [("(RWL => RBL) = (0, 0, 0, 0, 0, 0);", "(posedge RWL => RBL) = (0, 0, 0, 0, 0, 0);"),
+                                    ("(RWL => RBL) = (0, 0, 0, 0, 0, 0);", "(RWL => RBL) = (0, 0, 0);"),
+                                    ("(D +=> RBL) = (0, 0);", "(D +=> RBL) = (0, 0, 0, 0, 0, 0);"),
+                                    ("(RWL => RBL) = (0, 0, 0, 0, 0, 0);", "(RWL => RBL) = (0, 0);")])
+def test_a_read_bit_path_that_does_not_fit_its_arc_fails(change):
+    assert change[0] in read_bit()
+    with pytest.raises(CharacterisationError):
+        fill(read_bit().replace(*change), READ_BITS.read_text())

@@ -20,11 +20,8 @@ def written(outcome):
 
 def stimulus(cell, liberty):
     """(input slew, load) from the centre of the delay template, printed with where they came from."""
-    slew, load = centre(liberty, cell.liberty_cell)
-    source = f"{cell.liberty_cell}'s delay template in {liberty}"
-    if cell.template:
-        source += f", since {cell.name} has no Liberty yet"
-    print(f"input slew {slew * 1e9:g} ns and load {load * 1e15:g} fF, the centre of {source}")
+    slew, load = centre(liberty, cell.name)
+    print(f"input slew {slew * 1e9:g} ns and load {load * 1e15:g} fF, the centre of {cell.name}'s delay template in {liberty}")
     return slew, load
 
 

@@ -25,7 +25,6 @@ class Cell:
     bits: tuple
     gate_n: str = None
     ports: tuple = ()
-    template: str = None
 
     @property
     def inputs(self):
@@ -36,22 +35,17 @@ class Cell:
     def outputs(self):
         return [bit.output for bit in self.bits if bit.output] + [port.bitline for port in self.ports]
 
-    @property
-    def liberty_cell(self):
-        return self.template or self.name
-
 
 # storage node x is driven by the input and feedback clocked inverters and sensed by the loop and output inverters
 # (the read inverters in a register-file bit, whose RBL = !x = D)
 READ = (ReadPort("RWL", "RWL_N", "RBL"),)
 READ_TWO = (ReadPort("RWL0", "RWL0_N", "RBL0"), ReadPort("RWL1", "RWL1_N", "RBL1"))
 
-# the register-file bits have no Liberty yet, so their input slew and load are those of lat1_1's delay template
 CELLS = {
     "erbank__lat1_1": Cell("erbank__lat1_1", "GATE", (Bit("D", "Q", "x", "y"),)),
     "erbank__lat4_1": Cell("erbank__lat4_1", "GATE", tuple(Bit(f"D{k}", f"Q{k}", f"x{k}", f"y{k}") for k in range(4))),
-    "erbank__rfbit_1": Cell("erbank__rfbit_1", "WWL", (Bit("D", None, "x", "y"),), "WWL_N", READ, "erbank__lat1_1"),
-    "erbank__rfbit2r_1": Cell("erbank__rfbit2r_1", "WWL", (Bit("D", None, "x", "y"),), "WWL_N", READ_TWO, "erbank__lat1_1"),
+    "erbank__rfbit_1": Cell("erbank__rfbit_1", "WWL", (Bit("D", None, "x", "y"),), "WWL_N", READ),
+    "erbank__rfbit2r_1": Cell("erbank__rfbit2r_1", "WWL", (Bit("D", None, "x", "y"),), "WWL_N", READ_TWO),
 }
 
 

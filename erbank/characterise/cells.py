@@ -5,27 +5,68 @@ from .measure import CharacterisationError
 
 @dataclasses.dataclass(frozen=True)
 class Latch:
-    """Positive-level latch bits that share one enable: each output follows its data input while the enable is high."""
+    """Positive-level latch bits that share one enable: each output follows its data input while the enable is high.
+    A register-file bit has the enable's complement as a second pin, which switches with it, and three-state outputs,
+    each driven while its read enable is high and its complement low."""
 
     name: str
     data: tuple = ("D",)
     outputs: tuple = ("Q",)
     enable: str = "GATE"
+    complement: str = ""
+    reads: tuple = ()
+    sources: tuple = ()
 
     def __post_init__(self):
-        if not self.data or len(self.data) != len(self.outputs):
-            raise CharacterisationError(f"{self.name} needs one output for each data input, got {self.data} and {self.outputs}")
+        sources = self.sources or self.data
+        if not self.data or len(sources) != len(self.outputs) or set(sources) != set(self.data):
+            raise CharacterisationError(f"{self.name} needs a data input for each output and an output for each data input, "
+                                        f"got {self.data}, {self.outputs} and sources {self.sources}")
+        if self.reads and (len(self.reads) != len(self.outputs) or any(len(pair) != 2 for pair in self.reads)):
+            raise CharacterisationError(f"{self.name} needs a read enable and its complement for each output, got {self.reads}")
+        pins = [*self.data, *self.write, *self.read_pins, *self.outputs]
+        if len(set(pins)) != len(pins):
+            raise CharacterisationError(f"{self.name} names a pin twice in {pins}")
+
+    @property
+    def write(self):
+        """The pins that an enable edge moves."""
+        return (self.enable, self.complement) if self.complement else (self.enable,)
+
+    @property
+    def read_pins(self):
+        return tuple(pin for pair in self.reads for pin in pair)
 
     @property
     def inputs(self):
-        return (*self.data, self.enable)
+        return (*self.data, *self.write, *self.read_pins)
 
     @property
     def bits(self):
-        return tuple(zip(self.data, self.outputs))
+        """(data input, output) of each output."""
+        return tuple(zip(self.sources or self.data, self.outputs))
+
+    def driven(self, pin):
+        return tuple(output for data, output in self.bits if data == pin)
+
+    def levels(self, data, enable, read=1):
+        """Every input's level with the data inputs at data, the enable at enable and the read ports enabled or not;
+        complements take the other level."""
+        found = {**{pin: data for pin in self.data}, self.enable: enable}
+        if self.complement:
+            found[self.complement] = 1 - enable
+        for pin, complement in self.reads:
+            found.update({pin: read, complement: 1 - read})
+        return found
 
 
-CELLS = {cell.name: cell for cell in [Latch("erbank__lat1_1"), Latch("erbank__lat4_1", ("D0", "D1", "D2", "D3"), ("Q0", "Q1", "Q2", "Q3"))]}
+CELLS = {cell.name: cell for cell in [
+    Latch("erbank__lat1_1"),
+    Latch("erbank__lat4_1", ("D0", "D1", "D2", "D3"), ("Q0", "Q1", "Q2", "Q3")),
+    Latch("erbank__rfbit_1", outputs=("RBL",), enable="WWL", complement="WWL_N", reads=(("RWL", "RWL_N"),)),
+    Latch("erbank__rfbit2r_1", outputs=("RBL0", "RBL1"), enable="WWL", complement="WWL_N", reads=(("RWL0", "RWL0_N"), ("RWL1", "RWL1_N")),
+          sources=("D", "D")),
+]}
 
 
 def cell(name):

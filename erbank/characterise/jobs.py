@@ -2,8 +2,9 @@ import dataclasses
 
 import numpy as np
 
-from .measure import (CharacterisationError, NotSettled, bisect, edge, ends_at, event_energy, greatest, level_at, mean, settled_energy,
-                      settled_mean, strays)
+from .bench import GRIP_EDGE as GRIP
+from .measure import (CharacterisationError, NotSettled, bisect, edge, ends_at, event_energy, greatest, level_at, mean,
+                      release, settled_energy, settled_mean, strays)
 from .spice import ramp
 
 FACTORS = (1 / 9, 1 / 3, 1, 3, 9)
@@ -19,6 +20,7 @@ STEPS = 40
 DECISION_STEPS = 10
 HOLD_CAPACITANCE = 40e-15
 DOUBLINGS = 4
+LEAST_LOAD = 1e-18
 
 
 def rounded(value, digits=4):
@@ -98,10 +100,6 @@ class Sequence:
         return {pin: (self.starts[pin], self.edges[pin]) for pin in self.starts}
 
 
-def _start(cell, data, enable):
-    return {**{pin: data for pin in cell.data}, cell.enable: enable}
-
-
 def _loads(cell, load):
     return {pin: load for pin in cell.outputs}
 
@@ -131,9 +129,9 @@ def _output_edges(bench, waves, window, rising):
 def capacitances(bench, scale, slew):
     """Charge over swing of each input, in every state that it can switch in: {pin: [farads]}."""
     cell = bench.cell
-    run = Sequence(cell, scale, _start(cell, 0, 1))
+    run = Sequence(cell, scale, cell.levels(0, 1))
     found = {pin: [] for pin in cell.inputs}
-    for pins in [cell.data, cell.data, cell.enable, cell.enable, cell.enable, cell.data, cell.enable, cell.enable, cell.data, cell.enable]:
+    for pins in [cell.data, cell.data, cell.write, cell.write, cell.write, cell.data, cell.write, cell.write, cell.data, cell.write]:
         window = run.toggle(pins, slew, scale.load)
         for pin in ((pins,) if isinstance(pins, str) else pins):
             found[pin].append(window)
@@ -148,19 +146,23 @@ def data_runs(bench, scale, slew, load, pins):
     output slew by several percent meanwhile."""
     cell, found = bench.cell, []
     for rising in (1, 0):
-        run = Sequence(cell, scale, _start(cell, 1 - rising, 1), lead=ramp(scale.quick))
+        run = Sequence(cell, scale, cell.levels(1 - rising, 1), lead=ramp(scale.quick))
         window = run.toggle(pins, slew, load)
         found.append((rising, window, bench.run(run.inputs(), _loads(cell, load), run.now, scale.step(load))))
     return found
 
 
 def data_edges(bench, scale, slew, load, pin):
-    """((delay, slew, energy) of the bit's output rising, the same falling) as its one data input toggles. Data edges
-    of several bits at once would move gn and gp through the clocked inverters' gates and change each other's slews
-    by up to 5 %."""
-    output = bench.cell.outputs[bench.cell.data.index(pin)]
-    return [(*edge(waves.time, bench.volts(waves, output), (0.0, bench.corner.vdd), rising, *window), _energy(bench, waves, window))
-            for rising, window, waves in data_runs(bench, scale, slew, load, pin)]
+    """{output: [(delay, slew, energy) of the output rising, the same falling]} of the outputs that one data input
+    drives, as it toggles alone. The energy is the cell's, shared among those outputs. Data edges of several bits at
+    once would move gn and gp through the clocked inverters' gates and change each other's slews by up to 5 %."""
+    outputs = bench.cell.driven(pin)
+    found = {output: [] for output in outputs}
+    for rising, window, waves in data_runs(bench, scale, slew, load, pin):
+        energy = internal(bench, _energy(bench, waves, window), load, rising, len(outputs)) / len(outputs)
+        for output in outputs:
+            found[output].append((*edge(waves.time, bench.volts(waves, output), (0.0, bench.corner.vdd), rising, *window), energy))
+    return found
 
 
 def centre(bench):
@@ -170,7 +172,7 @@ def centre(bench):
     for _ in range(SWEEPS):
         found = capacitances(bench, scale, slew)
         wanted = FANOUT * mean(found[cell.data[0]])
-        edges = data_edges(bench, scale, slew, wanted, cell.data[0])
+        edges = data_edges(bench, scale, slew, wanted, cell.data[0])[cell.bits[0][1]]
         output_slew = mean(edge_slew for _, edge_slew, _ in edges)
         scale = Scale(slew, wanted, greatest(delay for delay, _, _ in edges), output_slew)
         if load and abs(output_slew / slew - 1) < 0.01 and abs(wanted / load - 1) < 0.01:
@@ -192,12 +194,13 @@ def data_arc(bench, scale):
     the cell's energy beyond the load's charge, before any tail is added."""
     cell = bench.cell
     tables = {kind: {pin: _grid() for pin in cell.outputs} for kind in ("delay", "slew", "energy")}
-    for pin, output in cell.bits:
+    for pin in cell.data:
         for row, slew in enumerate(scale.slews):
             for column, load in enumerate(scale.loads):
-                for rising, (delay, edge_slew, energy) in zip((1, 0), data_edges(bench, scale, slew, load, pin)):
-                    for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", internal(bench, energy, load, rising, 1))):
-                        tables[kind][output][rising][row][column] = value
+                for output, edges in data_edges(bench, scale, slew, load, pin).items():
+                    for rising, (delay, edge_slew, energy) in zip((1, 0), edges):
+                        for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", energy)):
+                            tables[kind][output][rising][row][column] = value
     return tables
 
 
@@ -205,12 +208,12 @@ def enable_run(bench, scale, slew, load, hold=None):
     """The enable rising while every data input differs from its stored value, once storing 1 and once 0: [(rising,
     delays, slews, window)] and the waves. With hold, each state is held that long and the time steps grow with it."""
     cell = bench.cell
-    run = Sequence(cell, scale, _start(cell, 0, 1))
+    run = Sequence(cell, scale, cell.levels(0, 1))
     windows = []
     for rising in (1, 0):
-        run.toggle(cell.enable, scale.quick, after=hold)
+        run.toggle(cell.write, scale.quick, after=hold)
         run.toggle(cell.data, scale.quick, after=hold)
-        windows.append((rising, run.toggle(cell.enable, slew, load, after=hold)))
+        windows.append((rising, run.toggle(cell.write, slew, load, after=hold)))
     waves = bench.run(run.inputs(), _loads(cell, load), run.now, hold / 100 if hold else scale.step(load))
     return [(rising, *zip(*_output_edges(bench, waves, window, rising)), window) for rising, window in windows], waves
 
@@ -266,9 +269,9 @@ def input_energy(bench, scale, supply_leakage):
                       ("enable", 1, (stored, 1, stored)), ("enable", 0, (stored, 0, stored))]
 
             def build(length, slew=slew, stored=stored):
-                run = Sequence(cell, scale, _start(cell, stored, 1), lead=ramp(scale.quick))
-                run.toggle(cell.enable, scale.quick, after=length)
-                windows = [run.toggle(cell.data if role == "data" else cell.enable, slew, after=length)[1:] for role, _, _ in events]
+                run = Sequence(cell, scale, cell.levels(stored, 1), lead=ramp(scale.quick))
+                run.toggle(cell.write, scale.quick, after=length)
+                windows = [run.toggle(cell.data if role == "data" else cell.write, slew, after=length)[1:] for role, _, _ in events]
                 return windows, bench.run(run.inputs(), _loads(cell, scale.load), run.now, length / 100)
 
             values, hold = _settled(bench, hold, build, [supply_leakage[state] for _, _, state in events])
@@ -287,7 +290,7 @@ def tails(bench, scale, supply_leakage, enable_table):
     standings = [supply_leakage[1, 1, 1], supply_leakage[0, 1, 0]]
 
     def data_build(length):
-        run = Sequence(cell, scale, _start(cell, 0, 1), lead=length)
+        run = Sequence(cell, scale, cell.levels(0, 1), lead=length)
         windows = [run.toggle(cell.data, slew, load, after=length)[1:] for _ in (1, 0)]
         return windows, bench.run(run.inputs(), _loads(cell, load), run.now, length / 100)
 
@@ -315,10 +318,10 @@ def race(bench, scale, rising, enable_slew, data_slew, pin, gap):
     cell, load = bench.cell, scale.loads[0]
     enable_time = ramp(scale.quick) + max(ramp(data_slew) / 2 + gap, ramp(enable_slew) / 2)
     stop = max(enable_time, enable_time - gap) + scale.window(max(enable_slew, data_slew))
-    inputs = {**{data: (1 - rising, []) for data in cell.data}, cell.enable: (1, [(enable_time, enable_slew)])}
+    inputs = {name: (level, [(enable_time, enable_slew)] if name in cell.write else []) for name, level in cell.levels(1 - rising, 1).items()}
     inputs[pin] = (1 - rising, [(enable_time - gap, data_slew)])
     waves = bench.run(inputs, _loads(cell, load), stop, scale.step(steps=DECISION_STEPS))
-    volts, rails = bench.volts(waves, cell.outputs[cell.data.index(pin)]), (0.0, bench.corner.vdd)
+    volts, rails = bench.volts(waves, cell.driven(pin)[0]), (0.0, bench.corner.vdd)
     return ends_at(waves.time, volts, rails, rising), strays(waves.time, volts, rails, 1 - rising, 0.0)
 
 
@@ -377,11 +380,11 @@ def pulse(bench, scale, slew, level, width):
     """Whether an enable pulse of the width, between its edges' middles, writes the data level into every output, each
     with the lightest load."""
     cell = bench.cell
-    run = Sequence(cell, scale, _start(cell, 1 - level, 1), lead=ramp(scale.quick))
-    run.toggle(cell.enable, scale.quick)
+    run = Sequence(cell, scale, cell.levels(1 - level, 1), lead=ramp(scale.quick))
+    run.toggle(cell.write, scale.quick)
     run.toggle(cell.data, scale.quick)
-    middle, _, _ = run.toggle(cell.enable, slew)
-    run.toggle(cell.enable, slew, middle=middle + width)
+    middle, _, _ = run.toggle(cell.write, slew)
+    run.toggle(cell.write, slew, middle=middle + width)
     waves = bench.run(run.inputs(), _loads(cell, scale.loads[0]), run.now, scale.step(steps=DECISION_STEPS))
     return all(ends_at(waves.time, bench.volts(waves, pin), (0.0, bench.corner.vdd), level) for pin in cell.outputs)
 
@@ -415,9 +418,9 @@ def leakage(bench, scale):
 
 def _leakage_run(bench, scale, length):
     cell = bench.cell
-    run = Sequence(cell, scale, _start(cell, 0, 1), lead=length)
+    run = Sequence(cell, scale, cell.levels(0, 1), lead=length)
     held, output = [], 0
-    for pins in (cell.data, cell.enable, cell.data, cell.enable, cell.enable, cell.data, None):
+    for pins in (cell.data, cell.write, cell.data, cell.write, cell.write, cell.data, None):
         data, enable = run.levels[cell.data[0]], run.levels[cell.enable]
         output = data if enable else output
         held.append(((data, enable, output), run.now))
@@ -430,7 +433,7 @@ def _leakage_run(bench, scale, length):
             volts = level_at(waves.time, bench.volts(waves, pin), end - length / 8)
             if abs(volts - state[2] * bench.corner.vdd) > 0.1 * bench.corner.vdd:
                 raise CharacterisationError(f"{cell.name} shows {volts:.3g} V on {pin} in the state (data, enable, output) {state}")
-        levels = {**{pin: state[0] for pin in cell.data}, cell.enable: state[1]}
+        levels = cell.levels(state[0], state[1])
         for found, power in ((sources, bench.source_power(waves, levels)), (supplies, bench.supply_power(waves))):
             try:
                 watts = settled_mean(waves.time, power, end - length / 4, end, tolerance=0.001)
@@ -442,3 +445,127 @@ def _leakage_run(bench, scale, length):
     if len(sources) != 6:
         raise CharacterisationError(f"the leakage run reached {len(sources)} static states of {cell.name}, not 6")
     return sources, supplies
+
+
+# three-state read ports
+
+def _read_levels(cell, data, enable):
+    return cell.levels(data, enable, read=0)
+
+
+def _gripped(bench, waves, pin, window):
+    """Charge over swing that the holder delivered into the output during the window."""
+    _, start, stop = window
+    return abs(event_energy(waves.time, _cumulative(waves.time, bench.held(waves, pin)), start, stop, CHARGE_FLOOR)) / bench.corner.vdd
+
+
+def read_capacitance(bench, scale):
+    """Charge over swing of each read enable and its complement as the port opens and closes on either stored level,
+    and of each three-state output with its driver off, driven by the holder with no load: {pin: [farads]}."""
+    cell, slew = bench.cell, scale.quick
+    found = {pin: [] for pin in (*cell.read_pins, *cell.outputs)}
+    for port, pins in enumerate(cell.reads):
+        output = cell.outputs[port]
+        run = Sequence(cell, scale, _read_levels(cell, 0, 1), lead=ramp(slew))
+        windows = []
+        run.toggle(cell.write, slew)
+        windows += [run.toggle(pins, slew, scale.load), run.toggle(pins, slew, scale.load)]
+        run.toggle(cell.write, slew)
+        run.toggle(cell.data, slew)
+        run.toggle(cell.write, slew)
+        windows += [run.toggle(pins, slew, scale.load), run.toggle(pins, slew, scale.load)]
+        waves = bench.run(run.inputs(), {pin: scale.load for pin in cell.outputs}, run.now, scale.step())
+        for pin in pins:
+            found[pin] += [_charge_capacitance(bench, waves, pin, window) for window in windows]
+
+        # the output alone, its driver off, on each stored level
+        run = Sequence(cell, scale, _read_levels(cell, 0, 1), lead=ramp(slew))
+        run.toggle(cell.write, slew)
+        edges, windows = [], []
+        for _ in range(2):
+            middle = run.now + ramp(slew) / 2
+            edges.append((middle, slew))
+            run.now = middle + scale.window(slew)
+            windows.append((middle, middle - ramp(slew) / 2, run.now))
+        run.toggle(cell.write, slew)
+        run.toggle(cell.data, slew)
+        run.toggle(cell.write, slew)
+        for _ in range(2):
+            middle = run.now + ramp(slew) / 2
+            edges.append((middle, slew))
+            run.now = middle + scale.window(slew)
+            windows.append((middle, middle - ramp(slew) / 2, run.now))
+        loads = {pin: LEAST_LOAD for pin in cell.outputs}
+        waves = bench.run(run.inputs(), loads, run.now, scale.step(), holds={output: ((0, edges), [(0.0, run.now - 2 * ramp(slew))])})
+        found[output] += [_gripped(bench, waves, output, window) - LEAST_LOAD for window in windows]
+    return found
+
+
+def read_run(bench, scale, slew, load, port):
+    """The read port opening and closing on a stored 1 and then on a stored 0, the output held at the other rail until
+    the port opens: [(rising, opening window, closing window)] and the waves."""
+    cell = bench.cell
+    output, pins, quick = cell.outputs[port], cell.reads[port], scale.quick
+    run = Sequence(cell, scale, _read_levels(cell, 1, 1), lead=ramp(quick))
+    found, grips, source = [], [], []
+    gripped = 0.0
+    for rising in (1, 0):
+        if not rising:
+            run.toggle(cell.write, quick)
+            run.toggle(cell.data, quick)
+        run.toggle(cell.write, quick)
+        grips.append((gripped, run.now - 2 * GRIP))
+        opening = run.toggle(pins, slew, load)
+        closing = run.toggle(pins, slew, load)
+        found.append((rising, opening, closing))
+        if rising:
+            middle = run.now + ramp(quick) / 2
+            source.append((middle, quick))
+            run.now = gripped = middle + ramp(quick)
+    holds = {output: ((0, source), grips)}
+    loads = {pin: load for pin in cell.outputs}
+    return found, bench.run(run.inputs(), loads, run.now, scale.step(load), holds=holds)
+
+
+def release_run(bench, scale, slew, port):
+    """The read port opening and closing on a stored 1 and then on a stored 0 while the holder grips the output at
+    mid-supply, so that the driver's current flows into the holder until the port closes: [(stored, closing window)]
+    and the waves."""
+    cell = bench.cell
+    output, pins, quick = cell.outputs[port], cell.reads[port], scale.quick
+    run = Sequence(cell, scale, _read_levels(cell, 1, 1), lead=ramp(quick))
+    found = []
+    for stored in (1, 0):
+        if not stored:
+            run.toggle(cell.write, quick)
+            run.toggle(cell.data, quick)
+        run.toggle(cell.write, quick)
+        run.toggle(pins, slew)
+        found.append((stored, run.toggle(pins, slew)))
+    holds = {output: ((0.5, []), [(0.0, run.now - 2 * GRIP)])}
+    return found, bench.run(run.inputs(), {pin: scale.load for pin in cell.outputs}, run.now, scale.step(), holds=holds)
+
+
+def read_arc(bench, scale):
+    """Tables of each read port over the grid, {output: {"enable" or "disable": {kind: [edge][slew][load]}}}, for
+    delay, slew and energy. The enable edge is timed to the output's middle crossing from the other rail. The disable
+    edge is timed by release() on the current that the driver gives a holder gripping the output at mid-supply, and
+    takes that run on every load, since the holder fixes the output. Each energy is the cell's beyond the load's charge, and the closing edge's is taken with
+    the output free."""
+    cell = bench.cell
+    tables = {output: {role: {kind: _grid() for kind in ("delay", "slew", "energy")} for role in ("enable", "disable")} for output in cell.outputs}
+    for port, output in enumerate(cell.outputs):
+        for row, slew in enumerate(scale.slews):
+            for column, load in enumerate(scale.loads):
+                edges, waves = read_run(bench, scale, slew, load, port)
+                for rising, opening, closing in edges:
+                    delay, edge_slew = edge(waves.time, bench.volts(waves, output), (0.0, bench.corner.vdd), rising, *opening)
+                    energy = internal(bench, _energy(bench, waves, opening), load, rising, 1)
+                    for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", energy)):
+                        tables[output]["enable"][kind][rising][row][column] = value
+                    tables[output]["disable"]["energy"][1 - rising][row][column] = _energy(bench, waves, closing)
+            edges, waves = release_run(bench, scale, slew, port)
+            for stored, closing in edges:
+                for kind, value in zip(("delay", "slew"), release(waves.time, bench.held(waves, output), closing)):
+                    tables[output]["disable"][kind][1 - stored][row] = [value] * len(scale.loads)
+    return tables

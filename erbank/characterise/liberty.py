@@ -38,18 +38,24 @@ def _level(pin, level):
 
 
 def _when(cell, state):
-    """A uniform state (data, enable, output), every bit alike."""
+    """A uniform state (data, enable, output), every bit alike, with the read ports open."""
     data, enable, output = state
-    return "&".join([*(_level(pin, data) for pin in cell.data), _level(cell.enable, enable), *(_level(pin, output) for pin in cell.outputs)])
+    return "&".join([*(_level(pin, level) for pin, level in cell.levels(data, enable).items()), *(_level(pin, output) for pin in cell.outputs)])
+
+
+def _reading(cell):
+    """The read ports open, as a condition that leads a when, or nothing for a cell without them."""
+    return "".join(f"{_level(pin, level)}&" for pin, level in cell.levels(0, 0).items() if pin in cell.read_pins)
 
 
 def _held(cell, stored):
     """Every bit holding the stored level on both its input and its output."""
-    return "&".join(f"{_level(data, stored)}&{_level(output, stored)}" for data, output in cell.bits)
+    return _reading(cell) + "&".join(f"{_level(data, stored)}&{_level(output, stored)}" for data, output in cell.bits)
 
 
 def _state_names(cell):
-    return [("IQ", "IQ_N")] if len(cell.bits) == 1 else [(f"IQ{bit}", f"IQ{bit}_N") for bit in range(len(cell.bits))]
+    """(state, inverse) of each data input's latch."""
+    return [("IQ", "IQ_N")] if len(cell.data) == 1 else [(f"IQ{bit}", f"IQ{bit}_N") for bit in range(len(cell.data))]
 
 
 def _with_tail(table, tail):
@@ -117,7 +123,7 @@ def _templates(cell, scale):
 
 def _cell(cell, corner, width, result):
     missing = [key for key in ("scale", "capacitance", "data_arc", "enable_arc", "tails", "constraint_rise", "constraint_fall",
-                               "pulse", "leakage", "input_energy") if result.get(key) is None]
+                               "pulse", "leakage", "input_energy", *(("read_arc",) if cell.reads else ())) if result.get(key) is None]
     if missing:
         raise CharacterisationError(f"the results of {cell.name} at {corner.name} lack {', '.join(missing)}")
     prefix, leakage, loads = cell.name.removeprefix("erbank__"), result["leakage"], result["scale"].loads
@@ -126,81 +132,116 @@ def _cell(cell, corner, width, result):
              f"        cell_leakage_power : {_number(mean(leakage.values()) / PW)};"]
     for state in sorted(leakage, reverse=True):
         lines += ["        leakage_power () {", f'            when : "{_when(cell, state)}";', f"            value : {_number(leakage[state] / PW)};", "        }"]
-    for (data, _), (state, inverse) in zip(cell.bits, _state_names(cell)):
+    states = dict(zip(cell.data, _state_names(cell)))
+    for data, (state, inverse) in states.items():
         lines += [f'        latch ("{state}", "{inverse}") {{', f'            data_in : "{data}";', f'            enable : "{cell.enable}";', "        }"]
     for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
         lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
         lines += [f'            related_bias_pin : "{bias}";'] if bias else ['            physical_connection : "device_layer";']
         lines += ["        }"]
+    for pin in cell.inputs:
+        lines += _input(cell, pin, result, prefix)
     for data, output in cell.bits:
-        lines += _input(cell, data, result, prefix)
-    lines += _input(cell, cell.enable, result, prefix)
-    for (data, output), (state, _) in zip(cell.bits, _state_names(cell)):
-        lines += _output(cell, data, output, state, result, prefix)
+        lines += _output(cell, data, output, states[data][0], result, prefix)
     return lines + ["    }"]
 
 
-def _output(cell, data, output, state, result, prefix):
-    """An output pin with its arcs. An enable edge moves every bit at once, so each enable arc takes its share of the
-    cell's energy."""
-    lines = [f'        pin ("{output}") {{',
-             '            direction : "output";',
-             f'            function : "{state}";',
-             f"            max_capacitance : {_number(result['scale'].loads[-1] / FF)};",
-             '            related_power_pin : "VPWR";',
-             '            related_ground_pin : "VGND";']
-    for related, key, sense, kind in ((data, "data_arc", "positive_unate", "combinational"), (cell.enable, "enable_arc", "non_unate", "rising_edge")):
-        tables = result[key]
-        lines += ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";', f'                timing_type : "{kind}";']
-        for form, table in (("cell_{}", "delay"), ("{}_transition", "slew")):
-            for rising, edge in ((1, "rise"), (0, "fall")):
-                lines += _table(form.format(edge), f"{prefix}_delay", tables[table][output][rising], NS, " " * 16)
-        lines += ["            }"]
-    for related, key, share in ((data, "data_arc", 1), (cell.enable, "enable_arc", len(cell.bits))):
-        energy = _with_tail(result[key]["energy"][output], result["tails"][key])
-        lines += ["            internal_power () {", f'                related_pin : "{related}";']
+def _timing(related, sense, kind, tables, template):
+    """A timing group of delay and slew tables, each [edge][slew][load]."""
+    lines = ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";', f'                timing_type : "{kind}";']
+    for form, table in (("cell_{}", "delay"), ("{}_transition", "slew")):
         for rising, edge in ((1, "rise"), (0, "fall")):
-            lines += _table(f"{edge}_power", f"{prefix}_energy", [[value / share for value in row] for row in energy[rising]], FJ, " " * 16)
-        lines += ["            }"]
+            lines += _table(form.format(edge), template, tables[table][rising], NS, " " * 16)
+    return lines + ["            }"]
+
+
+def _power(related, rise, fall, template):
+    lines = ["            internal_power () {", f'                related_pin : "{related}";']
+    for edge, table in (("rise", rise), ("fall", fall)):
+        lines += _table(f"{edge}_power", template, table, FJ, " " * 16)
+    return lines + ["            }"]
+
+
+def _output(cell, data, output, state, result, prefix):
+    """An output pin with its arcs. An enable edge moves every output at once, so each enable arc takes its share of
+    the cell's energy, and a pair of enable pins shares it again. A three-state output takes the energy of its port's
+    opening and closing in the arcs that open it, and leaves nothing on the read enables themselves."""
+    delay, energy_template = f"{prefix}_delay", f"{prefix}_energy"
+    lines = [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{state}";']
+    if cell.reads:
+        read, complement = cell.reads[cell.outputs.index(output)]
+        lines += [f'            three_state : "!{read}&{complement}";', f"            capacitance : {_number(mean(result['capacitance'][output]) / FF)};"]
+    lines += [f"            max_capacitance : {_number(result['scale'].loads[-1] / FF)};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+
+    def tables(key):
+        return {kind: result[key][kind][output] for kind in ("delay", "slew")}
+
+    lines += _timing(data, "positive_unate", "combinational", tables("data_arc"), delay)
+    for pin, kind in zip(cell.write, ("rising_edge", "falling_edge")):
+        lines += _timing(pin, "non_unate", kind, tables("enable_arc"), delay)
+    if cell.reads:
+        port = result["read_arc"][output]
+        for pin, opens, closes in ((read, "positive_unate", "negative_unate"), (complement, "negative_unate", "positive_unate")):
+            lines += _timing(pin, opens, "three_state_enable", port["enable"], delay)
+            lines += _timing(pin, closes, "three_state_disable", port["disable"], delay)
+
+    lines += _power(data, *_with_tail(result["data_arc"]["energy"][output], result["tails"]["data_arc"])[::-1], energy_template)
+    # outputs that read one bit each carry its whole write energy, which a write while both ports read counts twice
+    share = len(cell.data) * len(cell.write)
+    energy = _with_tail(result["enable_arc"]["energy"][output], result["tails"]["enable_arc"])
+    for pin in cell.write:
+        lines += _power(pin, *([[value / share for value in row] for row in energy[rising]] for rising in (1, 0)), energy_template)
+    if cell.reads:
+        cycle = [[[(opening + closing) / 2 for opening, closing in zip(*rows)] for rows in zip(port["enable"]["energy"][rising], port["disable"]["energy"][1 - rising])]
+                 for rising in (0, 1)]
+        for pin in (read, complement):
+            lines += _power(pin, cycle[1], cycle[0], energy_template)
     return lines + ["        }"]
 
 
 def _input(cell, pin, result, prefix):
-    role = "enable" if pin == cell.enable else "data"
+    role = "data" if pin in cell.data else "enable" if pin in cell.write else "read"
     lines = [f'        pin ("{pin}") {{',
              '            direction : "input";',
-             f'            clock : "{"true" if pin == cell.enable else "false"}";',
+             f'            clock : "{"true" if role == "enable" else "false"}";',
              f"            capacitance : {_number(mean(result['capacitance'][pin]) / FF)};",
              f"            max_transition : {_number(result['scale'].slews[-1] / NS)};",
              '            related_power_pin : "VPWR";',
              '            related_ground_pin : "VGND";']
+    if role == "read":
+        return lines + ["        }"]
 
     # an enable edge that moves an output is counted in the enable-to-output arcs, and the data inputs' runs move every
     # bit at once, so each data pin takes its share
     energies = result["input_energy"][role]
     if role == "data":
-        output = cell.outputs[cell.data.index(pin)]
-        groups = [(f"!{cell.enable}&{_level(output, stored)}", energies[stored], len(cell.bits)) for stored in (0, 1)]
+        output = cell.driven(pin)[0]
+        closed = "&".join(_level(name, 1 - level) for name, level in zip(cell.write, (1, 0)))
+        groups = [(f"{closed}&{_reading(cell)}{_level(output, stored)}", energies[stored], len(cell.data)) for stored in (0, 1)]
     else:
-        groups = [(_held(cell, stored), energies[stored], 1) for stored in (0, 1)]
-        if len(cell.bits) > 1:
+        groups = [(_held(cell, stored), energies[stored], len(cell.write)) for stored in (0, 1)]
+        if len(cell.data) > 1:
             equal = "&".join(f"({data}&{output}|!{data}&!{output})" for data, output in cell.bits)
             mixed = [[mean(pair) for pair in zip(*rows)] for rows in zip(energies[0], energies[1])]
-            groups.append((f"{equal}&!({_held(cell, 0)})&!({_held(cell, 1)})", mixed, 1))
+            groups.append((f"{equal}&!({_held(cell, 0)})&!({_held(cell, 1)})", mixed, len(cell.write)))
+    # the complement rises as the enable falls
+    senses = (("rise", 0), ("fall", 1)) if pin == cell.complement else (("rise", 1), ("fall", 0))
     for when, table, share in groups:
         lines += ["            internal_power () {", f'                when : "{when}";']
-        for edge, at in (("rise", 1), ("fall", 0)):
+        for edge, at in senses:
             lines += _table(f"{edge}_power", f"{prefix}_input_energy", [pair[at] / share for pair in table], FJ, " " * 16)
         lines += ["            }"]
     if role == "data":
-        for at, kind in enumerate(("setup", "hold")):
-            lines += ["            timing () {", f'                related_pin : "{cell.enable}";', f'                timing_type : "{kind}_falling";']
-            for edge in ("rise", "fall"):
-                lines += _table(f"{edge}_constraint", f"{prefix}_constraint", result[f"constraint_{edge}"][at][pin], NS, " " * 16)
-            lines += ["            }"]
+        for related, sense in zip(cell.write, ("falling", "rising")):
+            for at, kind in enumerate(("setup", "hold")):
+                lines += ["            timing () {", f'                related_pin : "{related}";', f'                timing_type : "{kind}_{sense}";']
+                for edge in ("rise", "fall"):
+                    lines += _table(f"{edge}_constraint", f"{prefix}_constraint", result[f"constraint_{edge}"][at][pin], NS, " " * 16)
+                lines += ["            }"]
     else:
+        edge = "rise" if pin == cell.enable else "fall"
         lines += ["            timing () {", f'                related_pin : "{pin}";', '                timing_type : "min_pulse_width";']
-        lines += _table("rise_constraint", f"{prefix}_pulse", result["pulse"], NS, " " * 16)
+        lines += _table(f"{edge}_constraint", f"{prefix}_pulse", result["pulse"], NS, " " * 16)
         lines += ["            }"]
     return lines + ["        }"]
 

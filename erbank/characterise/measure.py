@@ -92,6 +92,33 @@ def settled_energy(time, energy, start, stop, standing, tolerance=0.002, pieces=
     return float(np.interp(end, time, energy) - energy[0] - standing * (end - start)), float(end)
 
 
+def release(time, current, window, thresholds=THRESHOLDS):
+    """(delay, fall time) of a driver letting go of a held output: from the edge's middle to the last time that the
+    current into the holder is above the lower threshold of its value at the window's start, and from the last time
+    that it is above the upper threshold to then. Both senses count, because the enable's edge couples into the output
+    through the enable devices' overlap and drives a current of the other sign while it lasts."""
+    middle, start, stop = window
+    time, current = _checked(time, current)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or time[0] > start or time[-1] < stop:
+        raise CharacterisationError(f"the driver's current does not cover the window {start:g} to {stop:g} s")
+    size = abs(current[inside][0])
+    if not size > 0:
+        raise CharacterisationError(f"no driver current flows into the holder at {start:g} s")
+    share = np.abs(current[inside]) / size
+    times = time[inside]
+    if share[-1] > thresholds[0] / 2:
+        raise CharacterisationError(f"the driver's current is still {100 * share[-1]:.0f} % of its value at {stop:g} s")
+    ends = []
+    for level in (thresholds[0], thresholds[2]):
+        above = np.flatnonzero(share > level)
+        if not len(above) or above[-1] + 1 >= len(share):
+            raise CharacterisationError(f"the driver's current never falls below {100 * level:g} % between {start:g} and {stop:g} s")
+        at = above[-1]
+        ends.append(times[at] + (times[at + 1] - times[at]) * (share[at] - level) / (share[at] - share[at + 1]))
+    return float(ends[0] - middle), float(ends[0] - ends[1])
+
+
 def level_at(time, volts, at):
     time, volts = _checked(time, volts)
     if not time[0] <= at <= time[-1]:

@@ -25,12 +25,16 @@ def _measure(bench, timed):
     sources, supplies = timed("leakage", jobs.leakage, bench, scale)
     data = timed("data_arc", jobs.data_arc, bench, scale)
     enable = timed("enable_arc", jobs.enable_arc, bench, scale)
-    return {"scale": scale, "capacitance": capacitance, "leakage": sources, "supply_leakage": supplies, "data_arc": data, "enable_arc": enable,
-            "tails": timed("tails", jobs.tails, bench, scale, supplies, enable["energy"]),
-            "input_energy": timed("input_energy", jobs.input_energy, bench, scale, supplies),
-            "constraint_rise": timed("constraint_rise", jobs.constraint, bench, scale, 1),
-            "constraint_fall": timed("constraint_fall", jobs.constraint, bench, scale, 0),
-            "pulse": timed("pulse", jobs.pulse_width, bench, scale)}
+    found = {"scale": scale, "capacitance": capacitance, "leakage": sources, "supply_leakage": supplies, "data_arc": data, "enable_arc": enable,
+             "tails": timed("tails", jobs.tails, bench, scale, supplies, enable["energy"]),
+             "input_energy": timed("input_energy", jobs.input_energy, bench, scale, supplies),
+             "constraint_rise": timed("constraint_rise", jobs.constraint, bench, scale, 1),
+             "constraint_fall": timed("constraint_fall", jobs.constraint, bench, scale, 0),
+             "pulse": timed("pulse", jobs.pulse_width, bench, scale)}
+    if bench.cell.reads:
+        found["capacitance"] = {**capacitance, **timed("read_capacitance", jobs.read_capacitance, bench, scale)}
+        found["read_arc"] = timed("read_arc", jobs.read_arc, bench, scale)
+    return found
 
 
 def _cell(cell, corner, netlist, options, folder):

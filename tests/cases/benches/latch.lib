@@ -1,4 +1,4 @@
-/* a small Liberty of one latch, written for the tests of erbank.benches */
+/* a small Liberty of one latch and the register bits, written for the tests of erbank.benches */
 library ("latch_tt") {
     time_unit : "1ns";
     capacitive_load_unit (1, ff);
@@ -14,6 +14,34 @@ library ("latch_tt") {
     }
     cell ("erbank__lat1_1") {
         pin ("Q") {
+            direction : "output";
+            timing () {
+                related_pin : "D";
+                cell_rise ("latch_delay") {
+                    values ("1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5");
+                }
+                cell_fall ("latch_delay") {
+                    values ("1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5");
+                }
+            }
+        }
+    }
+    cell ("erbank__rfbit_1") {
+        pin ("RBL") {
+            direction : "output";
+            timing () {
+                related_pin : "D";
+                cell_rise ("latch_delay") {
+                    values ("1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5");
+                }
+                cell_fall ("latch_delay") {
+                    values ("1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5", "1, 2, 3, 4, 5");
+                }
+            }
+        }
+    }
+    cell ("erbank__rfbit2r_1") {
+        pin ("RBL0") {
             direction : "output";
             timing () {
                 related_pin : "D";

@@ -9,3 +9,7 @@ runs/liberty_cost.md gives the processes, runs and processor seconds of the Libe
 runs/snm_check.md compares the hold noise margin of erbank__lat1_1 from the butterfly of the hold bench with the margin found by noise sources in the closed loop.
 
 runs/bitline_check.md compares the capacitance of a sixteen-word bitline of rfbit_1 and rfbit2r_1 in the bitline bench with a hand calculation.
+
+runs/wwl_skew.md measures the skew of WWL_N behind WWL on a 32-bit word of rfbit_1 driven by a stand-in for wwldrv_4, and compares it with a hand calculation. runs/wwl_skew.csv holds its figures.
+
+runs/hold_check.md compares the hold of D of rfbit_1 behind that driver with the Liberty's hold of D against WWL_N.

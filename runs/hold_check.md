@@ -1,0 +1,35 @@
+# Hold of rfbit_1 behind the word-line driver
+
+Finding R9 of the design review observes that while WWL_N lags WWL, the input pfet of erbank__rfbit_1 stays on until WWL_N rises, so the hold of D must be taken at the later edge. The Liberty therefore gives pin D a `hold_rising` arc against WWL_N, and a `hold_falling` arc against WWL with the same values, because the characteriser drives the pair together. runs/hold_check.py compares the `hold_rising` arc with the hold that a transient finds when the stand-in wwldrv_4 of the skew check (Skew of WWL_N behind WWL on a 32-bit word) drives 32 extracted bits.
+
+## Method
+
+The deck is the one of the skew check: the stand-in driver, WWL and WWL_N as met1 lines of 32 bits, and 32 extracted erbank__rfbit_1, with the kit's combined models at 0.5 V and 25 C. Bit 31, at the far end of the lines, takes D from its own source, and every other bit has D low.
+
+The script reads the Liberty with the project's Liberty reader and takes the group `timing ()` of pin D of erbank__rfbit_1 with `related_pin : "WWL_N"` and `timing_type : "hold_rising"`. Its `rise_constraint` gives the hold of D rising and its `fall_constraint` the hold of D falling. Each is a 3 x 3 table over `related_pin_transition` and `constrained_pin_transition` in ns, and the check takes the centre entry. D's slew in the transient is the centre `constrained_pin_transition` of the table. The Liberty must name the corner as its `default_operating_conditions`, and a missing group, a table of another shape or a value that is not a number stops the check with an error.
+
+Each run starts at the operating point with WWL high, which writes the old level of D into bit 31 (low for the hold of D rising, high for D falling). After one window (2 us at tt, 8 us at ss) the driver's input rises, so WWL falls and then WWL_N rises. A first run with D at rest finds the time at which WWL_N crosses 50 % at bit 31. In each later run the middle of D's edge comes a gap after that time, and the run goes on for one window after the later of the crossing and the end of D's edge. Bit 31 keeps its level when its storage node x (`xbit31.x` in the extracted netlist) ends within 30 % of the swing of its old level and never strays past half the swing, which is how the characteriser judges a hold.
+
+A bisection on the gap finds the least gap at which bit 31 keeps its level, to 1/50 of the Liberty's hold or 2 ns, whichever is larger. The transient's hold is D's 50 % crossing less WWL_N's 50 % crossing at bit 31 in the passing run at the end of the bracket. The script also gives D's crossing less WWL's 50 % crossing there, which shows the effect of the skew. The largest time step is 1/800 of the window. A run with `--steps 3200` against the test case tests/cases/runs/rfbit_1_hold.lib at ss moved neither hold by more than 0.2 ns.
+
+The Liberty's hold covers the transient's when it is not shorter. The check prints whether it covers and by how much the two differ, and it fails when they differ by more than 25 % of the larger or by more than two bisection steps, whichever is larger. A factor of 2 either way falls outside that band.
+
+    .venv/bin/python runs/hold_check.py --liberty lib/erbank__ss_025C_0v50.lib --corner ss_025C_0v50
+    .venv/bin/python runs/hold_check.py --liberty lib/erbank__tt_025C_0v50.lib --corner tt_025C_0v50
+
+Each command runs the two edges of D as two ngspice processes with one thread each.
+
+## Results
+
+The figures come from the two commands above, run against the Liberty in lib/ that erbank.characterise wrote from the extracted netlists. Each took 68 s on this machine in 18 ngspice runs, and each printed FAIL and exited with 1. D's slew was the centre constrained_pin_transition of 537.0 ns at ss and 141.1 ns at tt, and the bisection stopped at 26.9 and 24.5 ns at ss and at 5.5 and 6.7 ns at tt.
+
+| Corner | D | Liberty hold (ns) | Transient hold from WWL_N (ns) | From WWL (ns) | Liberty less transient (ns) | Allowed (ns) | Liberty covers | Within tolerance |
+|---|---|---|---|---|---|---|---|---|
+| ss_025C_0v50 | rise | -1343.9 | -2234.9 | -1118.7 | 891.0 | 558.7 | yes | no |
+| ss_025C_0v50 | fall | -1225.1 | -1125.0 | -10.2 | -100.1 | 306.3 | no | yes |
+| tt_025C_0v50 | rise | -274.2 | -481.6 | -213.2 | 207.4 | 120.4 | yes | no |
+| tt_025C_0v50 | fall | -336.2 | -313.7 | -45.6 | -22.5 | 84.1 | no | yes |
+
+For D falling the hold is set by WWL_N, as finding R9 expects. Measured from WWL_N it lies within the tolerance of the Liberty's, but the Liberty's hold is shorter by 100.1 ns at ss and 22.5 ns at tt, so it does not cover the transient's. For D rising the bit can be written only through its input n devices, which WWL closes, so the hold follows WWL and, measured from WWL_N, lies a skew earlier. The Liberty's hold then covers the transient's with 891.0 ns to spare at ss and 207.4 ns at tt, which is outside the tolerance, so the check fails at both corners.
+
+In these runs WWL_N lagged WWL by 1116 ns at ss and 269 ns at tt at bit 31, as in the skew check. The stand-in's WWL_N slew at bit 31 (857 ns at ss, 266 ns at tt) is longer than the centre related_pin_transition of the tables (537.0 and 141.1 ns), and the check takes the centre entry as it stands.
