@@ -19,11 +19,13 @@ XN5 y x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XP5 y x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * tri-state read inverter, RBL = !x while RWL is high; the enable devices sit next to RBL,
-* and the n stack is two fingers that share their RBL drain
+* and each stack is two fingers that share their RBL drain
 XN6 rn0 x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN7 RBL RWL rn0 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN8 rn1 x VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XN9 RBL RWL rn1 VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-XP6 rp x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XP7 RBL RWL_N rp VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP6 rp0 x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP7 RBL RWL_N rp0 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP8 rp1 x VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP9 RBL RWL_N rp1 VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ENDS erbank__rfbit_1

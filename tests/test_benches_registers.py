@@ -27,7 +27,7 @@ def test_the_cut_of_rfbit_1_moves_the_loop_and_read_gates():
     copy = cut(read_subckt(ROOT / "cells" / "erbank__rfbit_1.cdl", RFBIT.name), ["x"])
     sensing = sorted(line.split()[0] for line in copy.body if line.split()[2:3] == ["x" + SENSED])
     driving = sorted(line.split()[0] for line in copy.body if "x" in (line.split()[1:2] + line.split()[3:4]))
-    assert sensing == ["XN5", "XN6", "XN8", "XP5", "XP6"]
+    assert sensing == ["XN5", "XN6", "XN8", "XP5", "XP6", "XP8"]
     assert driving == ["XN2", "XN3", "XP2", "XP3"]
 
 

@@ -13,8 +13,8 @@ X_TAP, Y_TAP = 495, 2225
 # loop inverter, from the cell's left edge
 Y_STRIP, LOOP_X, LOOP_RAIL = 300, 515, 730
 
-# read port, from its left rail; the lone finger has no p stack above it
-LONE_DATA, LONE_ENABLE, BITLINE, ENABLE, DATA, PORT = 215, 575, 790, 1005, 1365, 1580
+# read port, from its left rail; two fingers in each row, mirrored about the bitline
+LEFT_DATA, LEFT_ENABLE, BITLINE, ENABLE, DATA, PORT = 215, 575, 790, 1005, 1365, 1580
 
 # storage, from its left rail; y and D have their n and p gates in different columns,
 # so that one straight poly bar carries D across, clear of both halves of y
@@ -25,11 +25,6 @@ D_PAD = 1365
 
 def gate(canvas, x, bottom=240, top=2150):
     canvas.box("poly", x - 75, bottom, x + 75, top)
-
-
-def bridge(canvas, left, right):
-    """Joins two n gates under their row, below the contact between them."""
-    canvas.box("poly", left - 75, 145, right + 75, 295)
 
 
 def rail(canvas, x):
@@ -54,55 +49,60 @@ def loop(canvas):
     gate(canvas, LOOP_X)
     rail(canvas, LOOP_RAIL)
 
-    # x pad over the rail and the lone data gate, dropping to the x line on met1
-    box("poly", LOOP_X - 75, UPPER - 135, LOOP_X + 290, UPPER + 135)
+    # x pad over the rail, joined to the port's left data gate and dropping to the x line on met1
+    box("poly", LOOP_X - 75, UPPER - 135, LOOP_RAIL + LEFT_DATA + 75, UPPER + 135)
     contact(LOOP_X + 125, UPPER)
     box("li", LOOP_X + 40, UPPER - 165, LOOP_X + 215, UPPER + 195)
     via(LOOP_X + 125, UPPER)
     box("met1", LOOP_X + 10, X_LINE[0], LOOP_X + 240, UPPER + 145)
 
 
-def read_port(canvas, suffix="", high_pad=False):
-    """One read port; a high pad clears the lone data gate of a port to its right."""
-    box, contact, via = canvas.box, canvas.contact, canvas.via
-    box("diff", BITLINE - 125, P_ROW[0], PORT + 125, P_ROW[1])
+def tap(canvas, x):
+    """Drops an x pad's contact to the x line on met1."""
+    canvas.contact(x, LOWER)
+    canvas.box("li", x - 165, LOWER - 85, x + 165, LOWER + 115)
+    canvas.via(x, LOWER)
+    canvas.box("met1", x - 115, X_LINE[0], x + 115, LOWER + 145)
 
-    # lone finger; its data gate is bridged to the x gate on its left
-    gate(canvas, LONE_DATA, top=920)
-    gate(canvas, LONE_ENABLE, top=UPPER + 135)
-    bridge(canvas, LONE_ENABLE, ENABLE)
 
-    # enable pad over the lone data gate
-    box("poly", LONE_ENABLE - 290, UPPER - 135, LONE_ENABLE + 75, UPPER + 135)
-    contact(LONE_ENABLE - 125, UPPER)
-    box("li", LONE_ENABLE - 210, UPPER - 165, LONE_ENABLE - 40, 1700)
-    canvas.pin(f"RWL{suffix}", LONE_ENABLE - 210, UPPER - 165, LONE_ENABLE - 40, 1700)
+def read_port(canvas, suffix="", data_pad=True):
+    """One read port; without its data pad, the right data gate takes x from a pad that the cell draws."""
+    box, contact = canvas.box, canvas.contact
+    box("diff", -125, P_ROW[0], PORT + 125, P_ROW[1])
 
-    strip(canvas, BITLINE, N - 165)
-    canvas.pin(f"RBL{suffix}", BITLINE - 85, N - 165, BITLINE + 85, P + 165)
+    # data gates, x in both rows
+    gate(canvas, LEFT_DATA)
+    gate(canvas, DATA)
 
-    # enable column: RWL below, RWL_N above, contacted over the bitline strip
-    gate(canvas, ENABLE, top=920)
-    gate(canvas, ENABLE, bottom=1470, top=TOP - 140)
-    box("poly", ENABLE - 195, TOP - 165, ENABLE + 75, TOP + 165)
+    # enable gates: RWL below, joined by a pad between the rows, and RWL_N above, joined over the p row
+    for column in (LEFT_ENABLE, ENABLE):
+        gate(canvas, column, top=LOWER)
+        gate(canvas, column, bottom=1470, top=TOP - 140)
+    box("poly", LEFT_ENABLE - 75, LOWER - 165, ENABLE + 75, LOWER + 165)
+    box("poly", LEFT_ENABLE - 75, TOP - 165, ENABLE + 75, TOP + 165)
+
+    # RWL contact at the right end of its pad, so the bitline strip steps left around it
+    contact(ENABLE - 80, LOWER)
+    box("li", ENABLE - 245, LOWER - 85, ENABLE + 85, LOWER + 275)
+    canvas.pin(f"RWL{suffix}", ENABLE - 245, LOWER - 85, ENABLE + 85, LOWER + 275)
+
+    # bitline strip
+    contact(BITLINE, N)
+    contact(BITLINE, P)
+    box("li", BITLINE - 370, N - 165, BITLINE + 85, N + 165)
+    box("li", BITLINE - 370, P - 165, BITLINE + 85, P + 165)
+    box("li", BITLINE - 370, N - 165, BITLINE - 200, P + 165)
+    canvas.pin(f"RBL{suffix}", BITLINE - 370, N - 165, BITLINE - 200, P + 165)
+
+    # RWL_N contact above the p row, dropping into the series gap on the right
     contact(ENABLE - 60, TOP)
     box("li", ENABLE - 225, TOP - 85, ENABLE + 210, TOP + 85)
-    box("li", ENABLE + 40, 1320, ENABLE + 210, TOP + 85)
-    canvas.pin(f"RWL{suffix}_N", ENABLE + 40, 1320, ENABLE + 210, P_ROW[1])
+    box("li", ENABLE + 40, 1510, ENABLE + 210, TOP + 85)
+    canvas.pin(f"RWL{suffix}_N", ENABLE + 40, 1510, ENABLE + 210, P_ROW[1])
 
-    # data column, tapped to the x line through the series gap beside it
-    gate(canvas, DATA)
-    if high_pad:
-        box("poly", DATA - 75, UPPER - 135, DATA + 270, UPPER + 135)
-        contact(DATA + 105, UPPER)
-        box("li", DATA + 20, LOWER - 85, DATA + 190, UPPER + 165)
-        box("li", DATA - 265, LOWER - 85, DATA + 190, LOWER + 85)
-    else:
+    if data_pad:
         box("poly", DATA - 75, LOWER - 165, DATA + 195, LOWER + 165)
-        contact(DATA + 60, LOWER)
-        box("li", DATA - 265, LOWER - 85, DATA + 225, LOWER + 85)
-    box("li", DATA - 265, X_TAP - 85, DATA - 95, LOWER + 85)
-    via(DATA - 180, X_TAP)
+        tap(canvas, DATA + 60)
 
     rail(canvas, PORT)
 
@@ -171,7 +171,6 @@ def build():
     canvas.box("diff", Y_STRIP - 125, N_ROW[0], storage_origin + STORAGE + 125, N_ROW[1])
 
     loop(canvas)
-    bridge(canvas, LOOP_X, LOOP_RAIL + LONE_DATA)
     read_port(canvas.shifted(LOOP_RAIL))
     storage(canvas.shifted(storage_origin))
     lines(canvas, storage_origin)
