@@ -127,9 +127,9 @@ erbank__rfbit_1 is a register-file bit with one write port and one read port, an
      - supply
      - rails and bodies, as in the hd cells
 
-The storage is lat1_1's with no gate buffer and no Q: the input clocked inverter drives x = !D while WWL is high, the feedback clocked inverter closes the loop while WWL is low, and y = !x. Each read port is a tri-state inverter from x with its enable devices (RWL on the n side, RWL_N on the p side) next to RBL and its data devices next to the rails, so an off driver shows the bitline only the drains of two off enable devices. The n stack is drawn as two fingers that share the RBL drain and the p stack as one (design review finding R13). The schematics are cells/erbank__rfbit_1.cdl (16 devices) and cells/erbank__rfbit2r_1.cdl (22 devices), with each read n finger written as its own pair of devices.
+The storage is lat1_1's with no gate buffer and no Q: the input clocked inverter drives x = !D while WWL is high, the feedback clocked inverter closes the loop while WWL is low, and y = !x. Each read port is a tri-state inverter from x with its enable devices (RWL on the n side, RWL_N on the p side) next to RBL and its data devices next to the rails, so an off driver shows the bitline only the drains of its off enable devices. Each stack is drawn as two fingers that share the RBL drain (design review finding R13). The schematics are cells/erbank__rfbit_1.cdl (18 devices) and cells/erbank__rfbit2r_1.cdl (26 devices), with each read finger written as its own pair of devices.
 
-rfbit_1 is 11 sites wide (13.763 um2) and rfbit2r_1 14 sites (17.517 um2), against stretch targets of 8 and 10. With the lvtn island's side inset and its gate enclosure, the outer n gates sit 0.515 um from each side, so the nine n gates of rfbit_1 need 4.19 um and the thirteen of rfbit2r_1 5.77 um before any wiring. From left to right a cell holds the loop inverter, the read ports and the storage. x runs on a met1 line at y 0.38 to 0.61 um and y on one at 2.11 to 2.34 um. Two poly bridges below the VGND rail join the lone read finger's x gate to the loop inverter's x gate and the two RWL gates of a port. The cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and the planted fault that swaps the read stack's enable and data gates is caught by lvs. Their Liberty and Verilog are not written yet (signoff/pending).
+rfbit_1 is 11 sites wide (13.763 um2) and rfbit2r_1 14 sites (17.517 um2), against stretch targets of 8 and 10. With the lvtn island's side inset and its gate enclosure, the outer n gates sit 0.515 um from each side, so the nine n gates of rfbit_1 need 4.19 um and the thirteen of rfbit2r_1 5.77 um before any wiring. From left to right a cell holds the loop inverter, the read ports and the storage. x runs on a met1 line at y 0.38 to 0.61 um and y on one at 2.11 to 2.34 um. The two fingers of a read port are mirrored about its RBL contact, with the data gates outside and the enable gates inside. A poly pad between the rows joins the two RWL gates, and the RBL strip steps left around the RWL contact, while a pad above the p row joins the two RWL_N gates. The loop inverter's x pad reaches over the rail to the first data gate, and each port's last data gate is tapped to the x line on met1. In rfbit2r_1 the data gates on either side of the rail between the ports share one pad and tap. The cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and the planted fault that swaps the read stack's enable and data gates is caught by lvs. Their Liberty and Verilog are not written yet (signoff/pending).
 
 Margin benches
 --------------
@@ -155,7 +155,7 @@ Every storage cell has three margin benches, run by ``signoff`` on the extracted
      - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us write pulse (the proof block's phase) must write both levels. A register-file bit's read must also leave RBL within 10 % of its rail at the end of a 40 us phase. The scan stops at the first supply that fails.
      - vmin_mv, the lowest supply from which every higher one passes
 
-The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. Until the cells have Liberty, their write and bitline benches take the input slew and load from lat1_1's tables. A read of a 1 pulls RBL up through the single p finger of the read port, and misses the read limits (604 ns at tt, 2.1 us at ss), while a read of a 0 through the two n fingers meets them. runs/bitline_check.md compares the bitline capacitance of the bench, 21.3 fF, with a hand calculation from the kit's junction, overlap and wire figures, 22.4 fF.
+The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. Until the cells have Liberty, their write and bitline benches take the input slew and load from lat1_1's tables. Both reads meet the limits: a 1 reads in 362 ns at tt and 1.28 us at ss, and a 0 in 243 ns and 1.49 us. runs/bitline_check.md compares the bitline capacitance of the bench, 24.1 fF, with a hand calculation from the kit's junction, overlap and wire figures, 25.0 fF.
 
 At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
 
