@@ -67,22 +67,22 @@ module erbank__rfbit2r_1 (
     assign RBL1 = !powered ? 1'bx : (read1 === 1'b1) ? stored : (read1 === 1'b0) ? 1'bz : 1'bx;
 
     specify
-        (D +=> RBL0) = (474.590, 501.210);
-        (D +=> RBL1) = (474.840, 501.290);
-        (posedge WWL => (RBL0 +: D)) = (483.310, 517.820);
-        (posedge WWL => (RBL1 +: D)) = (483.550, 517.900);
-        (negedge WWL_N => (RBL0 +: D)) = (483.310, 517.820);
-        (negedge WWL_N => (RBL1 +: D)) = (483.550, 517.900);
-        (RWL0 => RBL0) = (213.880, 134.580, -73.515, 213.880, -53.163, 134.580);
-        (RWL0_N => RBL0) = (213.880, 134.580, -73.515, 213.880, -53.163, 134.580);
-        (RWL1 => RBL1) = (213.730, 134.560, -73.513, 213.730, -53.166, 134.560);
-        (RWL1_N => RBL1) = (213.730, 134.560, -73.513, 213.730, -53.166, 134.560);
-        $width(posedge WWL, 455.050, 0, notifier);
-        $width(negedge WWL_N, 455.050, 0, notifier);
-        $setuphold(negedge WWL, posedge D, 334.630, -324.600, notifier);
-        $setuphold(negedge WWL, negedge D, 435.860, -420.830, notifier);
-        $setuphold(posedge WWL_N, posedge D, 334.630, -324.600, notifier);
-        $setuphold(posedge WWL_N, negedge D, 435.860, -420.830, notifier);
+        (D +=> RBL0) = (367.750, 509.670);
+        (D +=> RBL1) = (368.080, 509.980);
+        (posedge WWL => (RBL0 +: D)) = (374.810, 523.580);
+        (posedge WWL => (RBL1 +: D)) = (375.140, 523.880);
+        (negedge WWL_N => (RBL0 +: D)) = (374.810, 523.580);
+        (negedge WWL_N => (RBL1 +: D)) = (375.140, 523.880);
+        (RWL0 => RBL0) = (123.900, 109.500, -51.138, 123.900, -35.748, 109.500);
+        (RWL0_N => RBL0) = (123.900, 109.500, -51.138, 123.900, -35.748, 109.500);
+        (RWL1 => RBL1) = (123.910, 109.460, -51.140, 123.910, -35.746, 109.460);
+        (RWL1_N => RBL1) = (123.910, 109.460, -51.140, 123.910, -35.746, 109.460);
+        $width(posedge WWL, 431.760, 0, notifier);
+        $width(negedge WWL_N, 431.760, 0, notifier);
+        $setuphold(negedge WWL, posedge D, 288.800, -273.500, notifier);
+        $setuphold(negedge WWL, negedge D, 416.820, -406.620, notifier);
+        $setuphold(posedge WWL_N, posedge D, 288.800, -273.500, notifier);
+        $setuphold(posedge WWL_N, negedge D, 416.820, -406.620, notifier);
     endspecify
 
 endmodule

@@ -59,17 +59,17 @@ module erbank__rfbit_1 (
     assign RBL = !powered ? 1'bx : (read === 1'b1) ? stored : (read === 1'b0) ? 1'bz : 1'bx;
 
     specify
-        (D +=> RBL) = (418.790, 399.310);
-        (posedge WWL => (RBL +: D)) = (427.400, 416.770);
-        (negedge WWL_N => (RBL +: D)) = (427.400, 416.770);
-        (RWL => RBL) = (210.810, 130.770, -70.369, 210.810, -51.116, 130.770);
-        (RWL_N => RBL) = (210.810, 130.770, -70.369, 210.810, -51.116, 130.770);
-        $width(posedge WWL, 367.790, 0, notifier);
-        $width(negedge WWL_N, 367.790, 0, notifier);
-        $setuphold(negedge WWL, posedge D, 282.540, -274.170, notifier);
-        $setuphold(negedge WWL, negedge D, 344.580, -336.210, notifier);
-        $setuphold(posedge WWL_N, posedge D, 282.540, -274.170, notifier);
-        $setuphold(posedge WWL_N, negedge D, 344.580, -336.210, notifier);
+        (D +=> RBL) = (306.670, 396.230);
+        (posedge WWL => (RBL +: D)) = (313.230, 410.730);
+        (negedge WWL_N => (RBL +: D)) = (313.230, 410.730);
+        (RWL => RBL) = (120.450, 105.290, -47.418, 120.450, -34.297, 105.290);
+        (RWL_N => RBL) = (120.450, 105.290, -47.418, 120.450, -34.297, 105.290);
+        $width(posedge WWL, 335.700, 0, notifier);
+        $width(negedge WWL_N, 335.700, 0, notifier);
+        $setuphold(negedge WWL, posedge D, 233.920, -225.990, notifier);
+        $setuphold(negedge WWL, negedge D, 316.420, -312.450, notifier);
+        $setuphold(posedge WWL_N, posedge D, 233.920, -225.990, notifier);
+        $setuphold(posedge WWL_N, negedge D, 316.420, -312.450, notifier);
     endspecify
 
 endmodule
