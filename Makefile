@@ -13,7 +13,11 @@ VALUES := build/signoff/erbank/spec/values.csv
 LAYOUT_SOURCES := erbank/frame.py $(wildcard erbank/layout/*.py)
 CHARACTERISER := $(wildcard erbank/characterise/*.py)
 
-.PHONY: all cells lib verilog views signoff datasheets test check clean
+PLATFORM := $(FLOW_HOME)/platforms/sky130hd
+HD_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+BLOCK := build/blocks/allcells
+
+.PHONY: all cells lib verilog blocks views signoff datasheets test check clean
 all: signoff
 
 cells: $(GDS) $(LEF) $(EXTRACTED)
@@ -38,13 +42,33 @@ verilog: $(VERILOG)
 build/verilog/%.v: cells/%.v $(LIB) erbank/verilog.py
 	$(PYTHON) -m erbank.verilog cells/$*.v build/lib/erbank__tt_025C_0v50.lib $@
 
+blocks: $(BLOCK)/allcells.gds
+
+blocks/allcells/allcells.v: erbank/blocks.py
+	$(PYTHON) -m erbank.blocks write allcells $@
+
+# placement and routing on two threads; the log stays in the block's folder
+$(BLOCK)/allcells.odb $(BLOCK)/allcells.def &: blocks/allcells/allcells.v blocks/pnr.tcl $(CELLS:%=lef/%.lef) lib/erbank__tt_025C_0v50.lib
+	mkdir -p $(BLOCK)
+	BLOCK=allcells NETLIST=$< RESULTS=$(BLOCK) ERBANK_LEF="$(CELLS:%=lef/%.lef)" ERBANK_LIB=lib/erbank__tt_025C_0v50.lib \
+		openroad -exit -no_init blocks/pnr.tcl > $(BLOCK)/openroad.log 2>&1 || { tail -n 30 $(BLOCK)/openroad.log; exit 1; }
+
+$(BLOCK)/klayout.lyt: $(PLATFORM)/sky130hd.lyt $(CELLS:%=lef/%.lef)
+	mkdir -p $(BLOCK)
+	$(PYTHON) $(FLOW_HOME)/util/generate_klayout_tech.py --template $< --output $@ --reference-dir $(BLOCK) \
+		--lef-files $(PLATFORM)/lef/sky130_fd_sc_hd.tlef $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef $(CELLS:%=lef/%.lef)
+
+$(BLOCK)/allcells.gds: $(BLOCK)/allcells.def $(BLOCK)/klayout.lyt $(GDS) $(HD_GDS)
+	klayout -zz -rd design_name=allcells -rd in_def=$< -rd in_files="$(HD_GDS) $(GDS)" -rd seal_file= \
+		-rd out_file=$@ -rd tech_file=$(BLOCK)/klayout.lyt -rd layer_map= -r $(FLOW_HOME)/util/def2stream.py
+
 # copies the freshly built views over the committed ones
 views: cells lib verilog
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 
-signoff: cells lib verilog
+signoff: cells lib verilog blocks
 	signoff run $(CONFIG)
 
 # from the committed Liberty and the margins of the last sign-off run, which make signoff leaves
