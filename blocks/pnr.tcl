@@ -1,5 +1,4 @@
-# environment: FLOW_HOME, BLOCK (top module), NETLIST, RESULTS (output folder),
-# ERBANK_LEF and ERBANK_LIB (space-separated lists)
+# paths from the environment, as make blocks sets them
 set platform $::env(FLOW_HOME)/platforms/sky130hd
 set block $::env(BLOCK)
 set results $::env(RESULTS)
@@ -52,6 +51,9 @@ if { $violations > 0 } {
 
 # fill and decap
 filler_placement {sky130_fd_sc_hd__decap_* sky130_fd_sc_hd__fill_*}
+
+# fill arrives after the power grid joined the rails, so its pins are joined again here;
+# left alone, every decap's rails and bodies stay open in the DEF and fail LVS
 global_connect
 check_placement -verbose
 

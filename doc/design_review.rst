@@ -23,7 +23,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - OpenROAD-flow-scripts on blocks/proof. Yosys's Liberty reader ignores three_state, so eight rfbit2r_1 on one RBL stop synthesis on conflicting drivers. repair_design finds no buffer in the Erbank and hd_lowv Liberty (RSZ-0022), and clock tree synthesis would put hd buffers in the clock.
      - high
      - Structural Verilog, placed and routed by the project's own OpenROAD script with no synthesis, no clock tree and no repair. The GDS is streamed by def2stream.
-     - No test runs yet. A test that the routed block holds exactly the structural netlist's cells plus taps, fill and decap, and signoff's routed check on blocks/allcells.
+     - blocks/allcells is placed and routed by blocks/pnr.tcl. tests/test_blocks.py checks that its routed DEF holds exactly the structural netlist's cells and connections plus taps, fill and decap, and planted DEFs with a cell added, missing or changed must be caught, and are. signoff's routed check passes DRC (KLayout and Magic) and LVS on it. blocks/proof is not built yet.
    * - R3
      - Bitline read at ss, 0.5 V, sixteen words. About 18 to 22 fF of bitline on a two-device stack of 0.42 um devices gives about 1.2 us to fall, and wider devices add drain capacitance as fast as current, so 500 ns cannot be met at any width.
      - high
@@ -48,7 +48,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - blocks/allcells as first listed holds no rfbit2r_1 and no wwldrv_2, so signoff's routed check fails on those two cells.
      - medium
      - One 1W2R word written through wwldrv_2 is added to blocks/allcells.
-     - No test runs yet. signoff's routed check on blocks/allcells.
+     - signoff's routed check finds every drawn row cell in blocks/allcells, the 1W2R word among them. wwldrv_2 is not built yet, so an hd inverter makes the word's WWL_N, and the row spec:block:allcells of signoff/pending stands for the missing cells.
    * - R8
      - An Erbank cell beside any hd cell. The hd hvtp reaches the shared side from y = 1.25 um, so the process rule lvtn.9 (0.38 um from lvtn to hvtp) fails for an lvtn top above 0.92 um. The deck that signoff runs does not hold lvtn.9 as a layer spacing.
      - medium

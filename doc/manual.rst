@@ -196,3 +196,64 @@ Energy is stated so that a power tool, which adds an input pin's internal_power 
      - -0.069 / 0.102
 
 The arc energies leave out the load's C x V^2. At 0.5 V the node between the two off devices of a clocked inverter drifts for milliseconds after D moves with GATE low (about 2.5 ms at tt, 25 C, before the supply power is within 0.2 % of its leakage), so every energy is measured until the supply power has settled at the leakage of the state that follows. The arc tables are measured in a shorter window for their delays, and the tail after that window, found once at the centre of the grid, is added to every point. The supply charge is integrated by ngspice itself (an XSPICE integrator on each supply), so that long time steps in the holds cost no accuracy. A D cycle with GATE low then costs 0.033 fJ with Q at 0 and 0.047 fJ with Q at 1, which is why the input pins' energies are stated for each stored level. The figures above are from the Liberty that ``make lib`` wrote for this commit, and runs/energy_check.md compares them with a separate simulation of whole GATE and D cycles, which agrees within 3.1 % on every cycle and within 1.5 % on every edge.
+
+blocks/allcells
+---------------
+
+blocks/allcells is the library's placed and routed block, the [routed] block of signoff/erbank.toml. It holds every drawn row cell in hd rows beside hd gates: a 4-word by 2-bit 1W1R file of rfbit_1, one 2-bit 1W2R word of rfbit2r_1, one lat4_1 and two lat1_1 on a shared gate. Its netlist, blocks/allcells/allcells.v, is structural Verilog written by ``python -m erbank.blocks write allcells``, which refuses a netlist whose read decoding fails.
+
+Until rdsel4_1, wwldrv_2 and wwldrv_4 are built, the word lines are made from hd gates. Each address is decoded by two inv_1 and four nor2_1, a write word line is the and2_1 of its decoded address and WE, and every complement (WWL_N, RWL_N) is an inv_1 of its line. The read decoder is always enabled, so each bitline of the file has exactly one driver at every read address. The two read ports of a 1W2R bit share one bitline, and PS enables port 0 when low and port 1 when high. Every bitline reaches its output through an hd buf_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - WE, WA0, WA1
+     - input
+     - write enable and write address of the file
+   * - WD0, WD1
+     - input
+     - write data of the file and of the 1W2R word
+   * - RA0, RA1
+     - input
+     - read address of the file
+   * - RD0, RD1
+     - output
+     - read data of the file
+   * - PWE
+     - input
+     - write enable of the 1W2R word (its WWL)
+   * - PS
+     - input
+     - read port select of the 1W2R word
+   * - PD0, PD1
+     - output
+     - read data of the 1W2R word
+   * - LG
+     - input
+     - gate of the latches, transparent while high
+   * - LD0 to LD5, LQ0 to LQ5
+     - input, output
+     - latch data, bits 0 to 3 in lat4_1 and bits 4 and 5 in lat1_1
+
+``make blocks`` runs blocks/pnr.tcl in OpenROAD on two threads and streams the GDS with def2stream.py of OpenROAD-flow-scripts over the kit's hd GDS and build/gds. The script reads the sky130hd platform's technology and cell LEF, Erbank's LEF and Erbank's tt Liberty. No hd Liberty at 0.5 V exists yet and the kit's 1.8 V Liberty is never mixed with Erbank's, so no step needs timing. There is no synthesis, clock tree or repair (design review finding R2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Setting
+   * - floorplan
+     - die 100.28 by 59.84 um, 18 unithd rows, so that the platform's met4 and met5 straps fit
+   * - taps and power
+     - the platform's tapcell.tcl (tapvpwrvgnd_1 every 14 um) and pdn.tcl
+   * - placement
+     - global placement at a target density of 0.5, pins on met2 and met3, detailed placement
+   * - routing
+     - met1 to met5, at most 64 detailed routing iterations with seed 1; a violation left after routing fails the step
+   * - fill
+     - hd decap and fill cells, then every rail and body pin joined to VDD and VSS
+
+The routed block holds the 44 cells of the netlist, 60 taps and 355 decap and fill cells, and the same inputs give the same DEF. signoff's routed check passes KLayout's and Magic's DRC and LVS (980 devices) on it. tests/test_blocks.py checks that the routed DEF holds exactly the netlist's cells and connections besides taps, fill and decap, and that the read decoding enables exactly one driver on each bitline for every level of RA0, RA1 and PS. tests/test_allcells_sim.py simulates the netlist in Icarus Verilog with Erbank's models and the kit's functional hd models. The testbench (tests/cases/blocks/allcells_tb.v) writes both levels into every bit, reads every word of the file and the 1W2R word on both ports, checks that the latches pass data while LG is high and hold it while LG is low, and flags a bitline that is x or z while a read is open. Copies of the netlist with two words on one read decode, with both ports of a 1W2R bit enabled at once and with a latch on the wrong gate must fail it, and do.

@@ -198,7 +198,7 @@ def read_faults(block):
                 if on is None or off is None or on == off:
                     faults.append(f"{instance.name} {enable}/{complement} not complementary at {describe(values)}")
                 drivers.setdefault(instance.pins[bitline], []).extend([instance.name] if on else [])
-        faults += [f"{net} has {len(names) or 'no'} enabled driver{'s' * (len(names) != 1)} at {describe(values)}"
+        faults += [f"{net} has {len(names) or 'no'} enabled driver{'s' * (len(names) > 1)} at {describe(values)}"
                    + (f" ({', '.join(names)})" if names else "") for net, names in drivers.items() if len(names) != 1]
     return faults
 

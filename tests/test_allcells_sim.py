@@ -1,0 +1,57 @@
+import copy
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from erbank import blocks
+
+ROOT = Path(__file__).parent.parent
+BENCH = Path(__file__).parent / "cases" / "blocks" / "allcells_tb.v"
+NETLIST = ROOT / "blocks" / "allcells" / "allcells.v"
+
+
+def kit_models():
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+
+
+def simulate(netlist, folder):
+    """The testbench's printed result on a netlist, with Erbank's models and the kit's functional hd models."""
+    program = folder / "allcells.vvp"
+    sources = [BENCH, netlist, *sorted((ROOT / "verilog").glob("erbank__*.v")), *kit_models()]
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "allcells_tb", "-o", str(program), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True, timeout=120)
+    result = re.search(r"^reads (\d+), latch checks (\d+), errors (\d+)\nRESULT (PASS|FAIL)$", run.stdout, re.M)
+    assert result, f"the testbench did not finish:\n{run.stdout}"
+    return int(result[1]), int(result[2]), int(result[3]), result[4], run.stdout
+
+
+def broken(folder, name, **pins):
+    block = copy.deepcopy(blocks.read_verilog(NETLIST.read_text()))
+    next(instance for instance in block.instances if instance.name == name).pins |= pins
+    path = folder / "allcells.v"
+    path.write_text(blocks.verilog(block))
+    return path
+
+
+def test_every_word_and_port_reads_back(tmp_path):
+    reads, latches, errors, verdict, output = simulate(NETLIST, tmp_path)
+    assert (reads, latches, errors, verdict) == (12, 5, 0, "PASS"), output
+
+
+def test_two_words_enabled_at_once_fail(tmp_path):
+    reads, _, _, verdict, output = simulate(broken(tmp_path, "read_decode1", A="RA0"), tmp_path)
+    assert verdict == "FAIL" and reads == 12
+    assert "bitlines rbl1..0 0x" in output and "bitlines rbl1..0 zz" in output
+
+
+def test_both_ports_of_the_two_read_word_enabled_fail(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "port_bit1", RWL1="ps_n", RWL1_N="ps_p"), tmp_path)
+    assert verdict == "FAIL" and "pbl1..0 z" in output
+
+
+def test_a_latch_on_the_wrong_gate_fails(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "latch5", GATE="PWE"), tmp_path)
+    assert verdict == "FAIL" and "latches" in output

@@ -22,14 +22,15 @@ On a fresh machine, from the repository root:
 
 | Command | Action |
 |---|---|
-| `make` | builds every cell (layout, LEF, extraction, Liberty and Verilog) and signs the library off with `signoff run signoff/erbank.toml` |
+| `make` | builds every cell (layout, LEF, extraction, Liberty and Verilog) and blocks/allcells, and signs the library off with `signoff run signoff/erbank.toml` |
+| `make blocks` | places and routes blocks/allcells with OpenROAD (blocks/pnr.tcl) and streams its GDS, in build/blocks/allcells/ |
 | `make check` | the same sign-off, then every pytest test in tests/ |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed views |
 | `make datasheets` | writes doc/cells/ from the committed Liberty and the margins of the last `make signoff` |
 
 `make check` is the test command. The CI script .ci/run installs what the build uses (missing apt packages, and a Python venv in .venv with `pip install -e ".[test]"`) and then runs `make check` as its separate targets, in order `make cells`, `lib`, `verilog`, `signoff` and `test`. It fails when any step fails, prints signoff/pending at the end, and writes each step's seconds and ngspice runs to runs/ci.csv.
 
-The tool `signoff` must be installed on the machine (`signoff help` describes it). So must Magic, Netgen, ngspice, KLayout, OpenSTA, Yosys and OpenROAD, with the sky130A PDK under $PDK_ROOT. None of these comes from apt, and .ci/run stops with an error when one is missing. The Python package needs Python 3.11 or later, gdstk and numpy.
+The tool `signoff` must be installed on the machine (`signoff help` describes it). So must Magic, Netgen, ngspice, KLayout, OpenSTA, Yosys, OpenROAD and Icarus Verilog, with the sky130A PDK under $PDK_ROOT and OpenROAD-flow-scripts under $FLOW_HOME, whose sky130hd platform and def2stream.py `make blocks` uses. None of these comes from apt, and .ci/run stops with an error when one is missing. The Python package needs Python 3.11 or later, gdstk and numpy.
 
 ## Sign-off
 
@@ -71,7 +72,7 @@ Of the packages that the specification names, only gdstk is used. PDKMaster, c4m
 | erbank/ | the Python package: frame, layout generators, LEF writer, characteriser, Verilog writer, margin benches, supply search and datasheets |
 | cells/ | hand-written CDL |
 | lef/, lib/, verilog/ | generated views, committed |
-| blocks/proof/, blocks/allcells/ | RTL, SDC and flow configuration of the blocks |
+| blocks/ | the OpenROAD script pnr.tcl, and each block's structural Verilog, written by erbank/blocks.py (blocks/allcells/) |
 | signoff/ | configurations, locked limits and the pending list |
 | tests/ | pytest, with tests/cases for inputs written here, tests/fixtures for files from elsewhere and tests/faults for the planted patches |
 | doc/ | the library manual, doc/design_review.rst and the datasheets in doc/cells/ |
