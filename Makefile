@@ -58,9 +58,11 @@ $(BLOCK)/klayout.lyt: $(PLATFORM)/sky130hd.lyt $(CELLS:%=lef/%.lef)
 	$(PYTHON) $(FLOW_HOME)/util/generate_klayout_tech.py --template $< --output $@ --reference-dir $(BLOCK) \
 		--lef-files $(PLATFORM)/lef/sky130_fd_sc_hd.tlef $(PLATFORM)/lef/sky130_fd_sc_hd_merged.lef $(CELLS:%=lef/%.lef)
 
+# def2stream.py writes the GDS before it counts missing cells
 $(BLOCK)/allcells.gds: $(BLOCK)/allcells.def $(BLOCK)/klayout.lyt $(GDS) $(HD_GDS)
 	klayout -zz -rd design_name=allcells -rd in_def=$< -rd in_files="$(HD_GDS) $(GDS)" -rd seal_file= \
-		-rd out_file=$@ -rd tech_file=$(BLOCK)/klayout.lyt -rd layer_map= -r $(FLOW_HOME)/util/def2stream.py
+		-rd out_file=$@ -rd tech_file=$(BLOCK)/klayout.lyt -rd layer_map= -r $(FLOW_HOME)/util/def2stream.py \
+		|| { rm -f $@; exit 1; }
 
 # copies the freshly built views over the committed ones
 views: cells lib verilog
