@@ -202,7 +202,7 @@ blocks/allcells
 
 blocks/allcells is the library's placed and routed block, the [routed] block of signoff/erbank.toml. It holds every drawn row cell in hd rows beside hd gates: a 4-word by 2-bit 1W1R file of rfbit_1, one 2-bit 1W2R word of rfbit2r_1, one lat4_1 and two lat1_1 on a shared gate. Its netlist, blocks/allcells/allcells.v, is structural Verilog written by ``python -m erbank.blocks write allcells``, which refuses a netlist whose read decoding fails.
 
-Until rdsel4_1, wwldrv_2 and wwldrv_4 are built, the word lines are made from hd gates. Each address is decoded by two inv_1 and four nor2_1, a write word line is the and2_1 of its decoded address and WE, and every complement (WWL_N, RWL_N) is an inv_1 of its line. The read decoder is always enabled, so each bitline of the file has exactly one driver at every read address. The two read ports of a 1W2R bit share one bitline, and PS enables port 0 when low and port 1 when high. Every bitline reaches its output through an hd buf_1.
+Until rdsel4_1, wwldrv_2 and wwldrv_4 are built, the word lines are made from hd gates. Each address is decoded by two inv_1 and four nor2_1, a write word line is the and2_1 of its decoded address and WE, and every complement (WWL_N, RWL_N) is an inv_1 of its line. The read decoder is always enabled, so each bitline of the file has exactly one driver at every read address. The two read ports of a 1W2R bit share one bitline, and PS enables port 0 when low and port 1 when high. Every bitline reaches its output through an hd buf_1. Because each complement comes from an hd inv_1, whose output rises in 877 ns into 4 fF at 0.5 V and tt (the Erbank architecture, Circuits), WWL_N rises well after WWL falls, and WD must be held until it has.
 
 .. list-table::
    :header-rows: 1

@@ -63,7 +63,7 @@ def allcells():
     outputs = [*(f"RD{bit}" for bit in range(BITS)), *(f"PD{bit}" for bit in range(BITS)), *(f"LQ{bit}" for bit in range(LATCHES))]
     block = Block("allcells", inputs, outputs)
 
-    # word decoders: word k when the address equals k
+    # word lines from hd gates until rdsel4_1 and the wwldrv cells are drawn
     for side, address, line in (("write", "WA", "wsel"), ("read", "RA", "rwl")):
         for bit in range(2):
             block.add(f"{HD}inv_1", f"{side}_invert{bit}", A=f"{address}{bit}", Y=f"{address.lower()}{bit}_n")
