@@ -17,8 +17,11 @@ FUNCTIONS = {
                        "while RWL is high (RWL_N low). RBL is high-impedance otherwise.",
     "erbank__rfbit2r_1": "A 1W2R register-file bit, written from D while WWL is high (WWL_N low). Each read port k drives the stored bit "
                          "onto its shared bitline RBLk while RWLk is high (RWLk_N low), and RBLk is high-impedance otherwise.",
+    "erbank__cambit_1": "A CAM bit, written from D while WWL is high (WWL_N low). MATCH is high when the stored bit equals KEY, with "
+                        "KEY_N its complement, and low otherwise. KEY and KEY_N both low mask the bit, and MATCH is then high.",
 }
 REGISTER_FILES = {"erbank__rfbit_1", "erbank__rfbit2r_1"}
+CAM_BITS = {"erbank__cambit_1"}
 MARGINS = [("hold", "snm_pct", "hold noise margin", "% of supply"), ("write", "pulse_ns", "shortest write pulse", "ns"),
            ("vmin", "vmin_mv", "lowest supply of the margins", "mV")]
 BITLINE = [("bitline_read", "read_ns", "bitline read, read enable rise to bitline at 50 %", "ns"),
@@ -159,6 +162,8 @@ def write(name, libraries, values, skew=None):
     only a register-file bit needs."""
     if name in REGISTER_FILES:
         return _register_file(name, libraries, values, skew)
+    if name in CAM_BITS:
+        return _cam_bit(name, libraries, values, skew)
     corners = list(libraries)
     cells = {corner: _cell(text, name) for corner, text in libraries.items()}
     heads = {corner: liberty.read(text) for corner, text in libraries.items()}
@@ -234,6 +239,33 @@ def _rows(cells, label, pins, kinds, form, group):
                                    for cell in cells.values()]
 
 
+def _skew_section(cells, corners, data, enable, complement, skew, word):
+    """The stand-in driver's skew and the hold against the enable's fall behind it, for the write pair of a bit whose
+    word line of 32 bits the stand-in drives."""
+    lines = [f"The skew below is that of a stand-in for wwldrv_4's output stage, an inverter of four 0.42 um fingers driving the "
+             f"{complement} line of a 32-bit word of {word}, and it stands until wwldrv_4 exists. runs/wwl_skew.py measures "
+             f"it as {complement}'s 50 % crossing less {enable}'s, with slews from 20 % to 80 %.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Corner", f"     - {enable} edge", f"     - {complement} behind {enable} (ns)",
+             f"     - {enable} slew (ns)", f"     - {complement} slew (ns)"]
+    for corner in corners:
+        for edge in ("rise", "fall"):
+            lines += [f"   * - {corner}", f"     - {edge}", *(f"     - {figure:.1f}" for figure in skew[corner, edge])]
+
+    lines += ["", f"Behind that driver the hold against {enable}'s fall is the hold against {complement}'s rise, at the centre of its "
+              f"tables, plus the skew of a falling {enable}.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner} rise / fall (ns)" for corner in corners]
+    holds = {corner: [_centre(_timing(cell, data, complement, "hold_rising"), kind) for kind in ("rise_constraint", "fall_constraint")]
+             for corner, cell in cells.items()}
+    lines += [f"   * - hold, {data} rise / fall to {complement} rise"]
+    lines += [f"     - {holds[corner][0]:.1f} / {holds[corner][1]:.1f}" for corner in corners]
+    lines += [f"   * - {complement} rise behind {enable} fall"]
+    lines += [f"     - {skew[corner, 'fall'][0]:.1f}" for corner in corners]
+    lines += [f"   * - hold, {data} rise / fall to {enable} fall behind the stand-in"]
+    lines += [f"     - {' / '.join(format(hold + skew[corner, 'fall'][0], '.1f') for hold in holds[corner])}" for corner in corners]
+    return lines
+
+
 def _register_file(name, libraries, values, skew):
     if skew is None:
         raise CharacterisationError(f"the datasheet of {name} needs the skew of its write enable pair")
@@ -307,28 +339,8 @@ def _register_file(name, libraries, values, skew):
               f"{'has' if single else 'have'} rising_edge arcs from {enable} and falling_edge arcs from {complement}, and three-state arcs "
               f"from both pins of {'its' if single else 'each'} read pair. {data} has setup and hold against the fall of {enable} and "
               f"against the rise of {complement}. A timer that sees {complement} arrive later than {enable}, as it does behind a "
-              f"word-line driver that makes {complement} from {enable}, therefore takes the hold against {complement}'s later edge.", "",
-              f"The skew below is that of a stand-in for wwldrv_4's output stage, an inverter of four 0.42 um fingers driving the "
-              f"{complement} line of a 32-bit word of extracted rfbit_1, and it stands until wwldrv_4 exists. runs/wwl_skew.py measures "
-              f"it as {complement}'s 50 % crossing less {enable}'s, with slews from 20 % to 80 %.", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", f"     - {enable} edge", f"     - {complement} behind {enable} (ns)",
-              f"     - {enable} slew (ns)", f"     - {complement} slew (ns)"]
-    for corner in corners:
-        for edge in ("rise", "fall"):
-            lines += [f"   * - {corner}", f"     - {edge}", *(f"     - {figure:.1f}" for figure in skew[corner, edge])]
-
-    lines += ["", f"Behind that driver the hold against {enable}'s fall is the hold against {complement}'s rise, at the centre of its "
-              f"tables, plus the skew of a falling {enable}.", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
-    lines += [f"     - {corner} rise / fall (ns)" for corner in corners]
-    holds = {corner: [_centre(_timing(cell, data, complement, "hold_rising"), kind) for kind in ("rise_constraint", "fall_constraint")]
-             for corner, cell in cells.items()}
-    lines += [f"   * - hold, {data} rise / fall to {complement} rise"]
-    lines += [f"     - {holds[corner][0]:.1f} / {holds[corner][1]:.1f}" for corner in corners]
-    lines += [f"   * - {complement} rise behind {enable} fall"]
-    lines += [f"     - {skew[corner, 'fall'][0]:.1f}" for corner in corners]
-    lines += [f"   * - hold, {data} rise / fall to {enable} fall behind the stand-in"]
-    lines += [f"     - {' / '.join(format(hold + skew[corner, 'fall'][0], '.1f') for hold in holds[corner])}" for corner in corners]
+              f"word-line driver that makes {complement} from {enable}, therefore takes the hold against {complement}'s later edge.", ""]
+    lines += _skew_section(cells, corners, data, enable, complement, skew, "extracted rfbit_1")
 
     lines += ["", "Energy and leakage", "------------------", "",
               "Internal energy is taken beyond the load's C x V^2, at the same table centres. The Liberty splits the energy of a pair's "
@@ -352,6 +364,80 @@ def _register_file(name, libraries, values, skew):
     return "\n".join(lines) + "\n"
 
 
+def _cam_bit(name, libraries, values, skew):
+    if skew is None:
+        raise CharacterisationError(f"the datasheet of {name} needs the skew of its write enable pair")
+    corners = list(libraries)
+    cells = {corner: _cell(text, name) for corner, text in libraries.items()}
+    heads = {corner: liberty.read(text) for corner, text in libraries.items()}
+    first = cells[corners[0]]
+    latches = first.all("latch")
+    if len(latches) != 1:
+        raise CharacterisationError(f"{name} has {len(latches)} latches, not one")
+    data, enable = _attribute(latches[0], "data_in"), _attribute(latches[0], "enable")
+    complement = f"{enable}_N"
+    outputs = [pin for pin in first.all("pin") if pin.attributes.get("direction") == ["output"]]
+    if len(outputs) != 1:
+        raise CharacterisationError(f"{name} has {len(outputs)} outputs, not one")
+    output = outputs[0].names[0]
+    keys = sorted({_attribute(group, "related_pin") for group in outputs[0].all("timing")
+                   if group.attributes.get("timing_sense") == ["negative_unate"]})
+    if len(keys) != 2:
+        raise CharacterisationError(f"{name} has negative arcs to {output} from {keys or 'no pin'}, not from a key and its complement")
+    missing = [(corner, edge) for corner in corners for edge in ("rise", "fall") if (corner, edge) not in skew]
+    if missing:
+        raise CharacterisationError("the skew file has no " + ", ".join(f"{edge} of {enable} at {corner}" for corner, edge in missing))
+    for cell in cells.values():
+        _timing(cell, output, complement, "falling_edge")
+        for kind in ("setup_rising", "hold_rising"):
+            _timing(cell, data, complement, kind)
+    prefix = name.removeprefix("erbank__")
+
+    lines = _opening(name, first, "lib/erbank__CORNER.lib, signoff's margin benches and the stand-in write driver of runs/wwl_skew.py")
+    lines += ["Pins", "----", "", ".. list-table::", "   :header-rows: 1", "", "   * - Pin", "     - Direction"]
+    lines += [f"     - Capacitance, {corner} (fF)" for corner in corners]
+    for pin in first.all("pin"):
+        pin_name = pin.names[0]
+        lines += [f"   * - {pin_name}", f"     - {_attribute(pin, 'direction')}"]
+        lines += [f"     - {float(_attribute(_pin(cell, pin_name), 'capacitance')):.3f}" if pin_name != output else "     -" for cell in cells.values()]
+
+    comparing = f"{keys[0]} high and {keys[1]} low" if keys[0] + "_N" == keys[1] else f"{keys[0]} and {keys[1]} comparing on 1"
+    lines += ["", "Timing", "------", "", _scales(heads, prefix), "",
+              f"The arcs from {data} and {enable} are taken with {comparing}, where {output} shows the stored bit. Each key moves "
+              f"{output} on its own with the other key low, as an AOI22 input does.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Arc"]
+    lines += [f"     - {corner} rise / fall (ns)" for corner in corners]
+    delays = ("cell_rise", "cell_fall")
+    arcs = [(f"{data} to {output}", data, "combinational"), (f"{enable} rise to {output}", enable, "rising_edge")]
+    arcs += [(f"{key} to {output} (fall / rise of {key})", key, "combinational") for key in keys]
+    for label, related, kind in arcs:
+        lines += _rows(cells, label, [related], delays, ".1f", lambda cell, pin, kind=kind: _timing(cell, output, pin, kind))
+    for label, kind in (("setup", "setup_falling"), ("hold", "hold_falling")):
+        lines += _rows(cells, f"{label}, {data} rise / fall to {enable} fall", [enable], ("rise_constraint", "fall_constraint"), ".1f",
+                       lambda cell, pin, kind=kind: _timing(cell, data, pin, kind))
+    lines += _rows(cells, f"least {enable} high pulse", [enable], ("rise_constraint",), ".1f",
+                   lambda cell, pin: _timing(cell, pin, pin, "min_pulse_width"))
+
+    lines += ["", "Write enable pair and skew", "--------------------------", "",
+              f"The pair {enable}/{complement} is characterised switching together, and each pin carries its own arcs and constraints, "
+              f"so a timer that sees {complement} arrive later than {enable} takes the hold against {complement}'s later edge.", ""]
+    lines += _skew_section(cells, corners, data, enable, complement, skew, "extracted rfbit_1, whose write devices and storage cambit_1 shares")
+
+    lines += ["", "Energy and leakage", "------------------", "",
+              "Internal energy is taken beyond the load's C x V^2, at the same table centres. The Liberty splits the energy of a pair's "
+              "edge between its two pins, and the write figure below is the sum of both.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Event"]
+    lines += [f"     - {corner} rise / fall (fJ)" for corner in corners]
+    events = [(f"{data} moving {output}", [data]), (f"{enable} and {complement} moving {output}", [enable, complement])]
+    events += [(f"{key} moving {output}", [key]) for key in keys]
+    for label, related in events:
+        lines += _rows(cells, label, related, ("rise_power", "fall_power"), ".3f", lambda cell, pin: _energy(cell, output, pin))
+    lines += _leakage(cells)
+
+    lines += _margins(values, corners, MARGINS)
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m erbank.datasheet", description="Write a cell's datasheet from its Liberty and margins.")
     parser.add_argument("cell")
@@ -360,7 +446,7 @@ def main(arguments=None):
     parser.add_argument("--skew", default="runs/wwl_skew.csv", help="write enable skew of the stand-in driver, for the register-file bits")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
-    paired = options.cell in REGISTER_FILES
+    paired = options.cell in REGISTER_FILES | CAM_BITS
     try:
         libraries = {re.fullmatch(r"erbank__(.+)\.lib", Path(path).name)[1]: Path(path).read_text() for path in options.liberty}
         text = write(options.cell, libraries, margins(options.values, options.cell), skews(options.skew) if paired else None)

@@ -7,6 +7,7 @@ from erbank import datasheet
 from erbank.characterise import liberty
 from erbank.characterise.config import Corner
 from erbank.characterise.measure import CharacterisationError
+from tests.test_characterise_keys import CAM, cam_results
 from tests.test_characterise_liberty import CELL, results
 
 ROOT = Path(__file__).parent.parent
@@ -273,3 +274,27 @@ def test_a_latch_needs_no_skew_file(tmp_path):
                            "--values", str(tmp_path / "values.csv"), "--skew", str(tmp_path / "missing.csv"), "--out", str(out)]) == 0
     first, body = out.read_text().split("\n", 1)
     assert "missing.csv" not in first and "skew" not in body
+
+
+def cam_libraries(result=None):
+    return {corner.name: liberty.write(corner, [(CAM, "netlist.spice", 5.52, result or cam_results())]) for corner in (TYPICAL, SLOW)}
+
+
+def test_the_cam_bit_takes_each_key_arc_from_its_own_group():
+    result = cam_results()
+    text = datasheet.write("erbank__cambit_1", cam_libraries(result), {}, datasheet.skews(CASES / "wwl_skew.csv"))
+    for key in ("KEY", "KEY_N"):
+        rise, fall = (result["key_arc"][key]["delay"][edge][2][2] * 1e9 for edge in (1, 0))
+        assert row(f"{key} to MATCH (fall / rise of {key})", f"{rise:.1f} / {fall:.1f}", f"{rise:.1f} / {fall:.1f}") in text
+    assert "The arcs from D and WWL are taken with KEY high and KEY_N low" in text
+
+
+def test_a_cam_bit_without_its_key_arcs_fails():
+    libraries = {corner: text.replace('"negative_unate"', '"positive_unate"') for corner, text in cam_libraries().items()}
+    with pytest.raises(CharacterisationError):
+        datasheet.write("erbank__cambit_1", libraries, {}, datasheet.skews(CASES / "wwl_skew.csv"))
+
+
+def test_a_cam_bit_without_skew_fails():
+    with pytest.raises(CharacterisationError):
+        datasheet.write("erbank__cambit_1", cam_libraries(), {}, None)

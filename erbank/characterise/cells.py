@@ -7,7 +7,9 @@ from .measure import CharacterisationError
 class Latch:
     """Positive-level latch bits that share one enable: each output follows its data input while the enable is high.
     A register-file bit has the enable's complement as a second pin, which switches with it, and three-state outputs,
-    each driven while its read enable is high and its complement low."""
+    each driven while its read enable is high and its complement low. A CAM bit's output is the match of the stored
+    bit against a key and its complement, which are characterised comparing on 1, where the output shows the stored
+    bit, and on their own with the other key pin low."""
 
     name: str
     data: tuple = ("D",)
@@ -16,6 +18,7 @@ class Latch:
     complement: str = ""
     reads: tuple = ()
     sources: tuple = ()
+    keys: tuple = ()
 
     def __post_init__(self):
         sources = self.sources or self.data
@@ -24,7 +27,9 @@ class Latch:
                                         f"got {self.data}, {self.outputs} and sources {self.sources}")
         if self.reads and (len(self.reads) != len(self.outputs) or any(len(pair) != 2 for pair in self.reads)):
             raise CharacterisationError(f"{self.name} needs a read enable and its complement for each output, got {self.reads}")
-        pins = [*self.data, *self.write, *self.read_pins, *self.outputs]
+        if self.keys and (self.reads or len(self.keys) != 2):
+            raise CharacterisationError(f"{self.name} needs a key and its complement and no read port, got keys {self.keys}")
+        pins = [*self.data, *self.write, *self.read_pins, *self.keys, *self.outputs]
         if len(set(pins)) != len(pins):
             raise CharacterisationError(f"{self.name} names a pin twice in {pins}")
 
@@ -39,7 +44,7 @@ class Latch:
 
     @property
     def inputs(self):
-        return (*self.data, *self.write, *self.read_pins)
+        return (*self.data, *self.write, *self.read_pins, *self.keys)
 
     @property
     def bits(self):
@@ -57,6 +62,8 @@ class Latch:
             found[self.complement] = 1 - enable
         for pin, complement in self.reads:
             found.update({pin: read, complement: 1 - read})
+        if self.keys:
+            found.update(dict(zip(self.keys, (1, 0))))
         return found
 
 
@@ -66,6 +73,7 @@ CELLS = {cell.name: cell for cell in [
     Latch("erbank__rfbit_1", outputs=("RBL",), enable="WWL", complement="WWL_N", reads=(("RWL", "RWL_N"),)),
     Latch("erbank__rfbit2r_1", outputs=("RBL0", "RBL1"), enable="WWL", complement="WWL_N", reads=(("RWL0", "RWL0_N"), ("RWL1", "RWL1_N")),
           sources=("D", "D")),
+    Latch("erbank__cambit_1", outputs=("MATCH",), enable="WWL", complement="WWL_N", keys=("KEY", "KEY_N")),
 ]}
 
 

@@ -569,3 +569,61 @@ def read_arc(bench, scale):
                 for kind, value in zip(("delay", "slew"), release(waves.time, bench.held(waves, output), closing)):
                     tables[output]["disable"][kind][1 - stored][row] = [value] * len(scale.loads)
     return tables
+
+
+# keys of a CAM bit
+
+def _key_start(cell, pin, stored):
+    """Every input's level with the write enable open on the stored level and both keys low, which masks the bit."""
+    return {**cell.levels(stored, 1), **{key: 0 for key in cell.keys}}
+
+
+def _moving(cell, pin):
+    """The stored level at which the key pin alone moves the output: a key compares against the storage node x = !D,
+    its complement against y = D."""
+    return 0 if pin == cell.keys[0] else 1
+
+
+def key_run(bench, scale, slew, load, pin, stored=None):
+    """The key pin rising and falling alone, with the other key low and the write enable closed on the stored level
+    (by default the one at which the output moves): [(rising, window)] and the waves."""
+    cell = bench.cell
+    stored = _moving(cell, pin) if stored is None else stored
+    run = Sequence(cell, scale, _key_start(cell, pin, stored), lead=ramp(scale.quick))
+    run.toggle(cell.write, scale.quick)
+    falling = run.toggle(pin, slew, load)
+    rising = run.toggle(pin, slew, load)
+    waves = bench.run(run.inputs(), _loads(cell, load), run.now, scale.step(load))
+    return [(0, falling), (1, rising)], waves
+
+
+def key_arc(bench, scale):
+    """Tables of each key pin to the output over the grid, {pin: {kind: [edge][slew][load]}}: the output falls as the
+    pin rises and rises as it falls, the other key low, on the stored level at which the output moves."""
+    cell = bench.cell
+    output = cell.outputs[0]
+    tables = {pin: {kind: _grid() for kind in ("delay", "slew", "energy")} for pin in cell.keys}
+    for pin in cell.keys:
+        for row, slew in enumerate(scale.slews):
+            for column, load in enumerate(scale.loads):
+                edges, waves = key_run(bench, scale, slew, load, pin)
+                for rising, window in edges:
+                    delay, edge_slew = edge(waves.time, bench.volts(waves, output), (0.0, bench.corner.vdd), rising, *window)
+                    energy = internal(bench, _energy(bench, waves, window), load, rising, 1)
+                    for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", energy)):
+                        tables[pin][kind][rising][row][column] = value
+    return tables
+
+
+def key_inputs(bench, scale):
+    """({key pin: [farads]}, {key pin: [[fall, rise] per slew]}): charge over swing as each key pin toggles with the
+    output moving and standing, and the energy of its edges on the stored level at which the output stands."""
+    cell = bench.cell
+    capacitance, energy = {pin: [] for pin in cell.keys}, {pin: [] for pin in cell.keys}
+    for pin in cell.keys:
+        for slew in scale.slews:
+            for stored in (_moving(cell, pin), 1 - _moving(cell, pin)):
+                edges, waves = key_run(bench, scale, slew, scale.load, pin, stored)
+                capacitance[pin] += [_charge_capacitance(bench, waves, pin, window) for _, window in edges]
+            energy[pin].append([_energy(bench, waves, window) for _, window in edges])
+    return capacitance, energy

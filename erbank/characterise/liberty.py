@@ -44,8 +44,9 @@ def _when(cell, state):
 
 
 def _reading(cell):
-    """The read ports open, as a condition that leads a when, or nothing for a cell without them."""
-    return "".join(f"{_level(pin, level)}&" for pin, level in cell.levels(0, 0).items() if pin in cell.read_pins)
+    """The read ports open and the keys comparing on 1, as a condition that leads a when, or nothing for a cell
+    without them."""
+    return "".join(f"{_level(pin, level)}&" for pin, level in cell.levels(0, 0).items() if pin in (*cell.read_pins, *cell.keys))
 
 
 def _held(cell, stored):
@@ -123,7 +124,8 @@ def _templates(cell, scale):
 
 def _cell(cell, corner, width, result):
     missing = [key for key in ("scale", "capacitance", "data_arc", "enable_arc", "tails", "constraint_rise", "constraint_fall",
-                               "pulse", "leakage", "input_energy", *(("read_arc",) if cell.reads else ())) if result.get(key) is None]
+                               "pulse", "leakage", "input_energy", *(("read_arc",) if cell.reads else ()),
+                               *(("key_arc", "key_energy") if cell.keys else ())) if result.get(key) is None]
     if missing:
         raise CharacterisationError(f"the results of {cell.name} at {corner.name} lack {', '.join(missing)}")
     prefix, leakage, loads = cell.name.removeprefix("erbank__"), result["leakage"], result["scale"].loads
@@ -142,32 +144,38 @@ def _cell(cell, corner, width, result):
     for pin in cell.inputs:
         lines += _input(cell, pin, result, prefix)
     for data, output in cell.bits:
-        lines += _output(cell, data, output, states[data][0], result, prefix)
+        lines += _output(cell, data, output, states[data], result, prefix)
     return lines + ["    }"]
 
 
-def _timing(related, sense, kind, tables, template):
+def _timing(related, sense, kind, tables, template, when=""):
     """A timing group of delay and slew tables, each [edge][slew][load]."""
     lines = ["            timing () {", f'                related_pin : "{related}";', f'                timing_sense : "{sense}";', f'                timing_type : "{kind}";']
+    lines += [f'                when : "{when}";'] if when else []
     for form, table in (("cell_{}", "delay"), ("{}_transition", "slew")):
         for rising, edge in ((1, "rise"), (0, "fall")):
             lines += _table(form.format(edge), template, tables[table][rising], NS, " " * 16)
     return lines + ["            }"]
 
 
-def _power(related, rise, fall, template):
+def _power(related, rise, fall, template, when=""):
     lines = ["            internal_power () {", f'                related_pin : "{related}";']
+    lines += [f'                when : "{when}";'] if when else []
     for edge, table in (("rise", rise), ("fall", fall)):
         lines += _table(f"{edge}_power", template, table, FJ, " " * 16)
     return lines + ["            }"]
 
 
-def _output(cell, data, output, state, result, prefix):
+def _output(cell, data, output, states, result, prefix):
     """An output pin with its arcs. An enable edge moves every output at once, so each enable arc takes its share of
     the cell's energy, and a pair of enable pins shares it again. A three-state output takes the energy of its port's
     opening and closing in the arcs that open it, and leaves nothing on the read enables themselves."""
     delay, energy_template = f"{prefix}_delay", f"{prefix}_energy"
-    lines = [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{state}";']
+    state, inverse = states
+    function = f"!({state}&{cell.keys[1]}|{inverse}&{cell.keys[0]})" if cell.keys else state
+    # the data and write arcs of a CAM bit are those of its keys comparing on 1
+    comparing = _reading(cell).rstrip("&") if cell.keys else ""
+    lines = [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{function}";']
     if cell.reads:
         read, complement = cell.reads[cell.outputs.index(output)]
         lines += [f'            three_state : "!{read}&{complement}";', f"            capacitance : {_number(mean(result['capacitance'][output]) / FF)};"]
@@ -176,21 +184,25 @@ def _output(cell, data, output, state, result, prefix):
     def tables(key):
         return {kind: result[key][kind][output] for kind in ("delay", "slew")}
 
-    lines += _timing(data, "positive_unate", "combinational", tables("data_arc"), delay)
+    lines += _timing(data, "positive_unate", "combinational", tables("data_arc"), delay, comparing)
     for pin, kind in zip(cell.write, ("rising_edge", "falling_edge")):
-        lines += _timing(pin, "non_unate", kind, tables("enable_arc"), delay)
+        lines += _timing(pin, "non_unate", kind, tables("enable_arc"), delay, comparing)
+    for pin in cell.keys:
+        lines += _timing(pin, "negative_unate", "combinational", result["key_arc"][pin], delay)
     if cell.reads:
         port = result["read_arc"][output]
         for pin, opens, closes in ((read, "positive_unate", "negative_unate"), (complement, "negative_unate", "positive_unate")):
             lines += _timing(pin, opens, "three_state_enable", port["enable"], delay)
             lines += _timing(pin, closes, "three_state_disable", port["disable"], delay)
 
-    lines += _power(data, *_with_tail(result["data_arc"]["energy"][output], result["tails"]["data_arc"])[::-1], energy_template)
+    lines += _power(data, *_with_tail(result["data_arc"]["energy"][output], result["tails"]["data_arc"])[::-1], energy_template, comparing)
     # outputs that read one bit each carry its whole write energy, which a write while both ports read counts twice
     share = len(cell.data) * len(cell.write)
     energy = _with_tail(result["enable_arc"]["energy"][output], result["tails"]["enable_arc"])
     for pin in cell.write:
-        lines += _power(pin, *([[value / share for value in row] for row in energy[rising]] for rising in (1, 0)), energy_template)
+        lines += _power(pin, *([[value / share for value in row] for row in energy[rising]] for rising in (1, 0)), energy_template, comparing)
+    for pin in cell.keys:
+        lines += _power(pin, *(result["key_arc"][pin]["energy"][rising] for rising in (1, 0)), energy_template)
     if cell.reads:
         cycle = [[[(opening + closing) / 2 for opening, closing in zip(*rows)] for rows in zip(port["enable"]["energy"][rising], port["disable"]["energy"][1 - rising])]
                  for rising in (0, 1)]
@@ -200,7 +212,7 @@ def _output(cell, data, output, state, result, prefix):
 
 
 def _input(cell, pin, result, prefix):
-    role = "data" if pin in cell.data else "enable" if pin in cell.write else "read"
+    role = "data" if pin in cell.data else "enable" if pin in cell.write else "key" if pin in cell.keys else "read"
     lines = [f'        pin ("{pin}") {{',
              '            direction : "input";',
              f'            clock : "{"true" if role == "enable" else "false"}";',
@@ -210,6 +222,11 @@ def _input(cell, pin, result, prefix):
              '            related_ground_pin : "VGND";']
     if role == "read":
         return lines + ["        }"]
+    if role == "key":
+        lines += ["            internal_power () {"]
+        for edge, at in (("rise", 1), ("fall", 0)):
+            lines += _table(f"{edge}_power", f"{prefix}_input_energy", [pair[at] for pair in result["key_energy"][pin]], FJ, " " * 16)
+        return lines + ["            }", "        }"]
 
     # an enable edge that moves an output is counted in the enable-to-output arcs, and the data inputs' runs move every
     # bit at once, so each data pin takes its share

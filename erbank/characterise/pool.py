@@ -34,6 +34,10 @@ def _measure(bench, timed):
     if bench.cell.reads:
         found["capacitance"] = {**capacitance, **timed("read_capacitance", jobs.read_capacitance, bench, scale)}
         found["read_arc"] = timed("read_arc", jobs.read_arc, bench, scale)
+    if bench.cell.keys:
+        keys, found["key_energy"] = timed("key_inputs", jobs.key_inputs, bench, scale)
+        found["capacitance"] = {**capacitance, **keys}
+        found["key_arc"] = timed("key_arc", jobs.key_arc, bench, scale)
     return found
 
 

@@ -13,3 +13,5 @@ runs/bitline_check.md compares the capacitance of a sixteen-word bitline of rfbi
 runs/wwl_skew.md measures the skew of WWL_N behind WWL on a 32-bit word of rfbit_1 driven by a stand-in for wwldrv_4, and compares it with a hand calculation. runs/wwl_skew.csv holds its figures.
 
 runs/hold_check.md compares the hold of D of rfbit_1 behind that driver with the Liberty's hold of D against WWL_N.
+
+runs/disable_check.md compares the three-state disable arcs of rfbit_1's Liberty with a separate simulation of the read driver letting go of a held bitline.

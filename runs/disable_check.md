@@ -16,15 +16,15 @@ A figure passes when it lies within 10 % of the larger of the two magnitudes plu
 
 ## Result
 
-    .venv/bin/python runs/disable_check.py --liberty build/lib
+    .venv/bin/python runs/disable_check.py
 
-The Liberty files are the ones in build/lib that the characteriser wrote, and the netlist is the one in build/extracted. The four ngspice runs took 7 to 8 s each and 15 s in all, and the script printed PASS. The groups from RWL and from RWL_N hold the same figures, so only RWL is shown.
+The Liberty files are the committed ones in lib/, written for the read ports with two p fingers, and the netlist is the one in build/extracted. The four ngspice runs took 8 to 11 s each and 22 s in all, and the script printed PASS. The groups from RWL and from RWL_N hold the same figures, so only RWL is shown.
 
 | Corner | Slew (ns) | Edge | Liberty delay (ns) | Simulated delay (ns) | Tolerance (ns) | Liberty transition (ns) | Simulated fall time (ns) | Tolerance (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 141.1 | 0 to Z (cell_rise) | -70.369 | -70.323 | 9.859 | 38.363 | 38.278 | 6.658 |
-| tt | 141.1 | 1 to Z (cell_fall) | -51.116 | -53.089 | 8.131 | 53.664 | 55.154 | 8.337 |
-| ss | 537 | 0 to Z (cell_rise) | -272.090 | -272.355 | 37.976 | 142.380 | 141.993 | 24.978 |
-| ss | 537 | 1 to Z (cell_fall) | -214.380 | -214.527 | 32.193 | 195.330 | 195.429 | 30.283 |
+| tt | 96.07 | 0 to Z (cell_rise) | -47.418 | -47.468 | 6.668 | 26.481 | 26.430 | 4.570 |
+| tt | 96.07 | 1 to Z (cell_fall) | -34.297 | -34.315 | 5.353 | 38.626 | 38.597 | 5.784 |
+| ss | 408.2 | 0 to Z (cell_rise) | -205.290 | -205.466 | 28.711 | 109.770 | 109.456 | 19.141 |
+| ss | 408.2 | 1 to Z (cell_fall) | -156.670 | -156.817 | 23.846 | 152.160 | 152.080 | 23.380 |
 
-The two edges' delays differ by 19.3 ns at tt and 57.7 ns at ss in the Liberty, more than the tolerance at both corners, so a swap of cell_rise and cell_fall is caught at both. The largest difference is the 1 to Z delay at tt, 2.0 ns (3.9 %) against a tolerance of 8.1 ns.
+The two edges' delays differ by 13.1 ns at tt and 48.6 ns at ss in the Liberty, more than the tolerance at both corners, so a swap of cell_rise and cell_fall is caught at both. The largest difference is 0.3 ns, in the ss transition of a 0 to Z.

@@ -21,15 +21,15 @@ Each command runs the two edges of D as two ngspice processes with one thread ea
 
 ## Results
 
-The figures come from the two commands above, run against the Liberty in lib/ that erbank.characterise wrote from the extracted netlists. Each took 68 s on this machine in 18 ngspice runs, and each printed FAIL and exited with 1. D's slew was the centre constrained_pin_transition of 537.0 ns at ss and 141.1 ns at tt, and the bisection stopped at 26.9 and 24.5 ns at ss and at 5.5 and 6.7 ns at tt.
+The figures come from the two commands above, run against the Liberty in lib/ that erbank.characterise wrote from the extracted netlists of the cell with two read p fingers. They took 86 s (ss) and 107 s (tt) on this machine in 18 and 19 ngspice runs, and each printed FAIL and exited with 1. D's slew was the centre constrained_pin_transition of 408.2 ns at ss and 96.1 ns at tt, and the bisection stopped at 24.2 and 22.9 ns at ss and at 4.5 and 6.2 ns at tt.
 
 | Corner | D | Liberty hold (ns) | Transient hold from WWL_N (ns) | From WWL (ns) | Liberty less transient (ns) | Allowed (ns) | Liberty covers | Within tolerance |
 |---|---|---|---|---|---|---|---|---|
-| ss_025C_0v50 | rise | -1343.9 | -2234.9 | -1118.7 | 891.0 | 558.7 | yes | no |
-| ss_025C_0v50 | fall | -1225.1 | -1125.0 | -10.2 | -100.1 | 306.3 | no | yes |
-| tt_025C_0v50 | rise | -274.2 | -481.6 | -213.2 | 207.4 | 120.4 | yes | no |
-| tt_025C_0v50 | fall | -336.2 | -313.7 | -45.6 | -22.5 | 84.1 | no | yes |
+| ss_025C_0v50 | rise | -1209.8 | -2178.1 | -1060.9 | 968.3 | 544.5 | yes | no |
+| ss_025C_0v50 | fall | -1142.6 | -1089.2 | 26.5 | -53.4 | 285.6 | no | yes |
+| tt_025C_0v50 | rise | -226.0 | -455.6 | -187.0 | 229.6 | 113.9 | yes | no |
+| tt_025C_0v50 | fall | -312.4 | -301.7 | -33.4 | -10.7 | 78.1 | no | yes |
 
-For D falling the hold is set by WWL_N, as finding R9 expects. Measured from WWL_N it lies within the tolerance of the Liberty's, but the Liberty's hold is shorter by 100.1 ns at ss and 22.5 ns at tt, so it does not cover the transient's. For D rising the bit can be written only through its input n devices, which WWL closes, so the hold follows WWL and, measured from WWL_N, lies a skew earlier. The Liberty's hold then covers the transient's with 891.0 ns to spare at ss and 207.4 ns at tt, which is outside the tolerance, so the check fails at both corners.
+For D falling the hold is set by WWL_N, as finding R9 expects. Measured from WWL_N it lies within the tolerance of the Liberty's, but the Liberty's hold is shorter by 53.4 ns at ss and 10.7 ns at tt, so it does not cover the transient's. For D rising the bit can be written only through its input n devices, which WWL closes, so the hold follows WWL and, measured from WWL_N, lies a skew earlier. The Liberty's hold then covers the transient's with 968.3 ns to spare at ss and 229.6 ns at tt, which is outside the tolerance, so the check fails at both corners.
 
-In these runs WWL_N lagged WWL by 1116 ns at ss and 269 ns at tt at bit 31, as in the skew check. The stand-in's WWL_N slew at bit 31 (857 ns at ss, 266 ns at tt) is longer than the centre related_pin_transition of the tables (537.0 and 141.1 ns), and the check takes the centre entry as it stands.
+In these runs WWL_N lagged WWL by 1117 ns at ss and 269 ns at tt at bit 31, as in the skew check. The stand-in's WWL_N slew at bit 31 (858 ns at ss, 266 ns at tt) is longer than the centre related_pin_transition of the tables (408.2 and 96.1 ns), and the check takes the centre entry as it stands.

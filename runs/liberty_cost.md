@@ -72,3 +72,14 @@ The projection takes the measured run seconds of lat1_1 and lat4_1 from the CI r
 | total | | | 4,616 | 12,788 |
 
 On two cores that is about 2,310 s, or 38.5 minutes, against the 13 minutes that the architecture budgets for Liberty (CI section), so the shortfall is about 25 minutes. The Liberty step of that CI run took 888 s for lat1_1 and lat4_1 alone. lat4_1 and lat4_2 take 61 % of the projection, and the bisections about half of every storage cell, so the next cuts would be there: checking bits 1 to 3 at bit 0's boundary rather than bisecting them, and fewer grid points for the bisections of the multi-bit cells. The last column applies the same model to the code before the change, with eight model loads a cell and corner and a table set for each bit: about 12,800 processor seconds, or 107 minutes on two cores. R10's estimate of 21 to 41 minutes counted runs alone and took a run of a four-bit cell to cost what a run of lat1_1 costs.
+
+## Register-file bits, measured
+
+rfbit_1 and rfbit2r_1 were characterised by `make lib` at commit 9eaa4bd, with the two read p fingers, one ngspice process for each cell and corner on a machine with more free cores. The processor seconds are those of each ngspice process, read from build/characterise/CORNER/records.json, so they do not depend on how many processes ran at once.
+
+| Cell | Devices | Runs, tt and ss | Processor seconds, tt | Processor seconds, ss | Both corners | Projection above |
+|---|---|---|---|---|---|---|
+| rfbit_1 | 18 | 347 and 352 | 92.6 | 84.7 | 177 | 249 |
+| rfbit2r_1 | 26 | 383 and 395 | 217.8 | 184.0 | 402 | 386 |
+
+The read ports cost 31 s (tt) and 26 s (ss) of rfbit_1's processor time, in 30 runs each: 25 for the opening and closing on the 5 x 5 grid and 5 for the disable delays, which are measured once a slew because the holder fixes the output. rfbit2r_1 measures each port in its own runs. The Liberty step of the clean-clone CI run at commit dfc5020 took 812 s on two cores for the four cells, with the read ports of one p finger.

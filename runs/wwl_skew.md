@@ -20,14 +20,14 @@ The deck loads the kit's combined models (`.lib "$PDK_ROOT/sky130A/libs.tech/com
 
     .venv/bin/python runs/wwl_skew.py
 
-The script runs the two corners as two ngspice processes, took 17 s on this machine and printed PASS. It writes runs/wwl_skew.csv with the skew at bit 31 and the slews there. The run with `--steps 3200` moved no skew by more than 0.1 ns.
+The script runs the two corners as two ngspice processes, took 21 s on this machine, on the extracted cell with two read p fingers, and printed PASS. It writes runs/wwl_skew.csv with the skew at bit 31 and the slews there. The run with `--steps 3200` moved no skew by more than 0.1 ns.
 
 | Corner | WWL edge | Skew at bit 31 (ns) | Skew at bit 0 (ns) | WWL slew (ns) | WWL_N slew (ns) |
 |---|---|---|---|---|---|
-| tt_025C_0v50 | rise | 273.7 | 273.7 | 217.3 | 131.6 |
-| tt_025C_0v50 | fall | 268.5 | 268.5 | 98.7 | 265.7 |
-| ss_025C_0v50 | rise | 1127.1 | 1127.1 | 694.1 | 749.4 |
-| ss_025C_0v50 | fall | 1116.4 | 1116.4 | 612.3 | 857.4 |
+| tt_025C_0v50 | rise | 273.9 | 273.9 | 217.4 | 131.7 |
+| tt_025C_0v50 | fall | 268.8 | 268.8 | 98.8 | 266.0 |
+| ss_025C_0v50 | rise | 1127.9 | 1127.9 | 694.3 | 750.5 |
+| ss_025C_0v50 | fall | 1117.4 | 1117.4 | 612.4 | 858.5 |
 
 The skew at bit 31 is the figure of the word, 1.13 us at ss for a rising WWL and 1.12 us for a falling one. That is about twice the 0.57 us that finding R9 estimated. The skews at the two ends of the word agree to 0.1 ns, because the RC of the met1 line (about 8 ps) is negligible against the driver's output resistance at 0.5 V.
 
@@ -39,9 +39,9 @@ C V / 2 I alone comes to 27 % to 65 % of the simulated skew. At 0.5 V stage B's 
 
 | Corner | WWL edge | 32 bits (fF) | Stage B drains (fF) | met1 (fF) | WWL_N (fF) | One finger (nA) | C V / 2 I (ns) | With WWL's edge (ns) | Simulated (ns) | Hand / simulated |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_0v50 | rise | 39.58 | 1.62 | 13.72 | 54.92 | 47.29 | 72.6 | 253.7 | 273.7 | 0.927 |
-| tt_025C_0v50 | fall | 39.58 | 1.62 | 13.72 | 54.92 | 19.80 | 173.4 | 255.6 | 268.5 | 0.952 |
-| ss_025C_0v50 | rise | 38.02 | 1.71 | 13.72 | 53.45 | 7.58 | 441.0 | 1019.4 | 1127.1 | 0.905 |
-| ss_025C_0v50 | fall | 38.02 | 1.71 | 13.72 | 53.45 | 5.73 | 582.9 | 1093.1 | 1116.4 | 0.979 |
+| tt_025C_0v50 | rise | 39.66 | 1.62 | 13.72 | 55.00 | 47.29 | 72.7 | 253.8 | 273.9 | 0.927 |
+| tt_025C_0v50 | fall | 39.66 | 1.62 | 13.72 | 55.00 | 19.80 | 173.6 | 255.9 | 268.8 | 0.952 |
+| ss_025C_0v50 | rise | 38.09 | 1.71 | 13.72 | 53.53 | 7.58 | 441.6 | 1020.2 | 1127.9 | 0.904 |
+| ss_025C_0v50 | fall | 38.09 | 1.71 | 13.72 | 53.53 | 5.73 | 583.7 | 1094.1 | 1117.4 | 0.979 |
 
 The hand figure lies 2 % to 10 % below the simulated skew. At tt an n finger carries 2.4 times the current of a p finger, so a hand figure that took the device of the other edge would come to 0.58 (WWL falling) or 1.30 (WWL rising) of the simulated skew and fail. At ss the two currents lie within 35 % of each other, so only the tt rows can tell a swapped edge apart.
