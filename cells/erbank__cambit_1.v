@@ -57,7 +57,8 @@ module erbank__cambit_1 (
     assign MATCH = powered ? !(stored & KEY_N | !stored & KEY) : 1'bx;
 
     specify
-        (D => MATCH) = (0, 0);
+        if (KEY & !KEY_N) (D +=> MATCH) = (0, 0);
+        if (!KEY & KEY_N) (D -=> MATCH) = (0, 0);
         (posedge WWL => (MATCH +: D)) = (0, 0);
         (negedge WWL_N => (MATCH +: D)) = (0, 0);
         (KEY -=> MATCH) = (0, 0);

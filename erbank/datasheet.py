@@ -53,18 +53,21 @@ def _centre(group, kind):
     return rows[len(rows) // 2][len(rows[0]) // 2]
 
 
-def _timing(cell, pin, related, kind):
+def _timing(cell, pin, related, kind, when=None):
+    """The one arc of the kind, or the one that holds in the state when, if given."""
     found = [group for group in _pin(cell, pin).all("timing")
-             if group.attributes.get("related_pin") == [related] and group.attributes.get("timing_type") == [kind]]
+             if group.attributes.get("related_pin") == [related] and group.attributes.get("timing_type") == [kind]
+             and (when is None or group.attributes.get("when") == [when])]
     if len(found) != 1:
-        raise CharacterisationError(f"{cell.names[0]} has {len(found)} {kind} arcs of {pin} from {related}")
+        raise CharacterisationError(f"{cell.names[0]} has {len(found)} {kind} arcs of {pin} from {related}" + (f" when {when}" if when else ""))
     return found[0]
 
 
-def _energy(cell, pin, related):
-    found = [group for group in _pin(cell, pin).all("internal_power") if group.attributes.get("related_pin") == [related]]
+def _energy(cell, pin, related, when=None):
+    found = [group for group in _pin(cell, pin).all("internal_power") if group.attributes.get("related_pin") == [related]
+             and (when is None or group.attributes.get("when") == [when])]
     if len(found) != 1:
-        raise CharacterisationError(f"{cell.names[0]} has {len(found)} energies of {pin} from {related}")
+        raise CharacterisationError(f"{cell.names[0]} has {len(found)} energies of {pin} from {related}" + (f" when {when}" if when else ""))
     return found[0]
 
 
@@ -381,7 +384,7 @@ def _cam_bit(name, libraries, values, skew):
         raise CharacterisationError(f"{name} has {len(outputs)} outputs, not one")
     output = outputs[0].names[0]
     keys = sorted({_attribute(group, "related_pin") for group in outputs[0].all("timing")
-                   if group.attributes.get("timing_sense") == ["negative_unate"]})
+                   if group.attributes.get("timing_sense") == ["negative_unate"] and "when" not in group.attributes})
     if len(keys) != 2:
         raise CharacterisationError(f"{name} has negative arcs to {output} from {keys or 'no pin'}, not from a key and its complement")
     missing = [(corner, edge) for corner in corners for edge in ("rise", "fall") if (corner, edge) not in skew]
@@ -401,17 +404,21 @@ def _cam_bit(name, libraries, values, skew):
         lines += [f"   * - {pin_name}", f"     - {_attribute(pin, 'direction')}"]
         lines += [f"     - {float(_attribute(_pin(cell, pin_name), 'capacitance')):.3f}" if pin_name != output else "     -" for cell in cells.values()]
 
-    comparing = f"{keys[0]} high and {keys[1]} low" if keys[0] + "_N" == keys[1] else f"{keys[0]} and {keys[1]} comparing on 1"
+    key, key_complement = keys
+    comparing, mismatching = f"{key}&!{key_complement}", f"!{key}&{key_complement}"
     lines += ["", "Timing", "------", "", _scales(heads, prefix), "",
-              f"The arcs from {data} and {enable} are taken with {comparing}, where {output} shows the stored bit. Each key moves "
-              f"{output} on its own with the other key low, as an AOI22 input does.", "",
+              f"The arcs from {enable} are taken with {key} high and {key_complement} low, where {output} shows the stored bit, and "
+              f"those from {data} in that state and with the keys the other way round, where {output} shows its complement. Each key "
+              f"moves {output} on its own with the other key low, as an AOI22 input does.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Arc"]
     lines += [f"     - {corner} rise / fall (ns)" for corner in corners]
     delays = ("cell_rise", "cell_fall")
-    arcs = [(f"{data} to {output}", data, "combinational"), (f"{enable} rise to {output}", enable, "rising_edge")]
-    arcs += [(f"{key} to {output} (fall / rise of {key})", key, "combinational") for key in keys]
-    for label, related, kind in arcs:
-        lines += _rows(cells, label, [related], delays, ".1f", lambda cell, pin, kind=kind: _timing(cell, output, pin, kind))
+    arcs = [(f"{data} to {output}, {key} high", data, "combinational", comparing),
+            (f"{data} to {output}, {key_complement} high (fall / rise of {data})", data, "combinational", mismatching),
+            (f"{enable} rise to {output}", enable, "rising_edge", None)]
+    arcs += [(f"{pin} to {output} (fall / rise of {pin})", pin, "combinational", None) for pin in keys]
+    for label, related, kind, when in arcs:
+        lines += _rows(cells, label, [related], delays, ".1f", lambda cell, pin, kind=kind, when=when: _timing(cell, output, pin, kind, when))
     for label, kind in (("setup", "setup_falling"), ("hold", "hold_falling")):
         lines += _rows(cells, f"{label}, {data} rise / fall to {enable} fall", [enable], ("rise_constraint", "fall_constraint"), ".1f",
                        lambda cell, pin, kind=kind: _timing(cell, data, pin, kind))
@@ -428,10 +435,10 @@ def _cam_bit(name, libraries, values, skew):
               "edge between its two pins, and the write figure below is the sum of both.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Event"]
     lines += [f"     - {corner} rise / fall (fJ)" for corner in corners]
-    events = [(f"{data} moving {output}", [data]), (f"{enable} and {complement} moving {output}", [enable, complement])]
-    events += [(f"{key} moving {output}", [key]) for key in keys]
-    for label, related in events:
-        lines += _rows(cells, label, related, ("rise_power", "fall_power"), ".3f", lambda cell, pin: _energy(cell, output, pin))
+    events = [(f"{data} moving {output}, {key} high", [data], comparing), (f"{enable} and {complement} moving {output}", [enable, complement], None)]
+    events += [(f"{pin} moving {output}", [pin], None) for pin in keys]
+    for label, related, when in events:
+        lines += _rows(cells, label, related, ("rise_power", "fall_power"), ".3f", lambda cell, pin, when=when: _energy(cell, output, pin, when))
     lines += _leakage(cells)
 
     lines += _margins(values, corners, MARGINS)

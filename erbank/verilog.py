@@ -11,6 +11,7 @@ TIMESCALE = re.compile(r"`timescale\s+(\d+)\s*([munpf]?)s\s*/\s*(\d+)\s*([munpf]
 PATH = re.compile(r"^\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*[+-]?[=*]>\s*\(?\s*(\w+)[^=]*\)\s*=\s*\(([^()]*)\)$", re.S)
 CHECK = re.compile(r"^\$(setuphold|width)\s*\((.*)\)$", re.S)
 EVENT = re.compile(r"^(?:(posedge|negedge)\s+)?(\w+)$")
+CONDITION = re.compile(r"^if\s*\(([^()]*)\)\s*(\(.*)$", re.S)
 
 
 def centre(group):
@@ -27,14 +28,22 @@ def _cell(library, name):
     return found[0]
 
 
-def _timing(cell, pin, related, kinds):
+def _condition(text):
+    """A state condition in one spelling for Verilog and Liberty: no spaces, single & and |, and ! for not."""
+    return re.sub(r"\s+", "", text).replace("&&", "&").replace("||", "|").replace("~", "!")
+
+
+def _timing(cell, pin, related, kinds, when=None):
+    """The one timing group of the arc, or of the arc in the state when, if given."""
     pins = [group for group in cell.all("pin") if group.names == [pin]]
     if len(pins) != 1:
         raise CharacterisationError(f"the Liberty cell {cell.names[0]} has no pin {pin}")
     found = [group for group in pins[0].all("timing")
-             if group.attributes.get("related_pin") == [related] and group.attributes.get("timing_type", ["combinational"])[0] in kinds]
+             if group.attributes.get("related_pin") == [related] and group.attributes.get("timing_type", ["combinational"])[0] in kinds
+             and (when is None or [_condition(text) for text in group.attributes.get("when", [])] == [_condition(when)])]
     if len(found) != 1:
-        raise CharacterisationError(f"the Liberty has {len(found)} timing groups of {pin} from {related} of type {' or '.join(kinds)}")
+        state = f" when {when}" if when is not None else ""
+        raise CharacterisationError(f"the Liberty has {len(found)} timing groups of {pin} from {related} of type {' or '.join(kinds)}{state}")
     return found[0]
 
 
@@ -74,11 +83,13 @@ def fill(model, library_text):
 
     def statement(text):
         body = " ".join(text.split())
-        if path := PATH.match(body):
+        condition = CONDITION.match(body)
+        when, path_text = (condition[1], condition[2]) if condition else (None, body)
+        if path := PATH.match(path_text):
             edge, source, target, delays = path.groups()
             count = len(delays.split(","))
             if count == 2:
-                timing = _timing(cell, target, source, ["rising_edge" if edge == "posedge" else "falling_edge"] if edge else ["combinational"])
+                timing = _timing(cell, target, source, ["rising_edge" if edge == "posedge" else "falling_edge"] if edge else ["combinational"], when)
                 values = [_table(timing, "cell_rise"), _table(timing, "cell_fall")]
             elif count == 6 and not edge:
                 enable, disable = (_timing(cell, target, source, [kind]) for kind in ("three_state_enable", "three_state_disable"))

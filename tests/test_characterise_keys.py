@@ -51,6 +51,7 @@ def cam_results():
     result["capacitance"] |= {"KEY": [0.9e-15, 1.1e-15], "KEY_N": [1.3e-15, 1.5e-15]}
     result["key_arc"] = {"KEY": tables(90e-9, 70e-9, 0.6e-15), "KEY_N": tables(130e-9, 50e-9, 0.8e-15)}
     result["key_energy"] = {"KEY": [[0.02e-15, 0.03e-15]] * 5, "KEY_N": [[0.04e-15, 0.05e-15]] * 5}
+    result["mismatch_arc"] = tables(270e-9, 90e-9, 0.9e-15)
     return result
 
 
@@ -76,11 +77,37 @@ def test_each_key_has_its_own_negative_arc(key):
     assert table(arc, "fall_transition") == scaled(result["key_arc"][key]["slew"][0], 1e-9)
 
 
-@pytest.mark.parametrize("related, kind", [("D", "combinational"), ("WWL", "rising_edge"), ("WWL_N", "falling_edge")])
-def test_data_and_write_arcs_hold_while_the_keys_compare_on_one(related, kind):
+def state(group, related, kind, when):
+    found, = [entry for entry in group.all("timing") if entry.attributes["related_pin"] == [related]
+              and entry.attributes["timing_type"] == [kind] and entry.attributes.get("when") == [when]]
+    return found
+
+
+def energies(group, related):
+    return {entry.attributes.get("when", [""])[0]: entry for entry in group.all("internal_power") if entry.attributes["related_pin"] == [related]}
+
+
+@pytest.mark.parametrize("related, kind", [("WWL", "rising_edge"), ("WWL_N", "falling_edge")])
+def test_write_arcs_hold_while_the_keys_compare_on_one(related, kind):
     arc = timing(pin(cam_cell(), "MATCH"), related, kind)
     assert arc.attributes["when"] == ["KEY&!KEY_N"]
     assert power(pin(cam_cell(), "MATCH"), related).attributes["when"] == ["KEY&!KEY_N"]
+
+
+def test_the_data_arc_follows_the_keys_in_both_senses():
+    result = cam_results()
+    match = pin(cam_cell(result), "MATCH")
+    following = state(match, "D", "combinational", "KEY&!KEY_N")
+    inverting = state(match, "D", "combinational", "!KEY&KEY_N")
+    assert following.attributes["timing_sense"] == ["positive_unate"]
+    assert inverting.attributes["timing_sense"] == ["negative_unate"]
+    assert table(inverting, "cell_rise") == scaled(result["mismatch_arc"]["delay"][1], 1e-9)
+    assert table(inverting, "cell_fall") == scaled(result["mismatch_arc"]["delay"][0], 1e-9)
+    assert table(following, "cell_rise") == scaled(result["data_arc"]["delay"]["MATCH"][1], 1e-9)
+    powers = energies(match, "D")
+    assert sorted(powers) == ["!KEY&KEY_N", "KEY&!KEY_N"]
+    tail = result["tails"]["data_arc"][1]
+    assert table(powers["!KEY&KEY_N"], "rise_power") == scaled([[value + tail for value in row] for row in result["mismatch_arc"]["energy"][1]], 1e-15)
 
 
 def test_key_energy_goes_to_the_output_where_it_moves_and_to_the_pin_where_it_stands():
@@ -108,11 +135,11 @@ def test_leakage_states_name_the_keys():
 
 
 def test_the_output_carries_every_arc():
-    assert arcs(pin(cam_cell(), "MATCH")) == sorted([("D", "combinational"), ("WWL", "rising_edge"), ("WWL_N", "falling_edge"),
-                                                      ("KEY", "combinational"), ("KEY_N", "combinational")])
+    assert arcs(pin(cam_cell(), "MATCH")) == sorted([("D", "combinational"), ("D", "combinational"), ("WWL", "rising_edge"),
+                                                      ("WWL_N", "falling_edge"), ("KEY", "combinational"), ("KEY_N", "combinational")])
 
 
-@pytest.mark.parametrize("key", ["key_arc", "key_energy"])
+@pytest.mark.parametrize("key", ["key_arc", "key_energy", "mismatch_arc"])
 def test_a_missing_key_table_fails(key):
     result = cam_results()
     result.pop(key)

@@ -286,7 +286,9 @@ def test_the_cam_bit_takes_each_key_arc_from_its_own_group():
     for key in ("KEY", "KEY_N"):
         rise, fall = (result["key_arc"][key]["delay"][edge][2][2] * 1e9 for edge in (1, 0))
         assert row(f"{key} to MATCH (fall / rise of {key})", f"{rise:.1f} / {fall:.1f}", f"{rise:.1f} / {fall:.1f}") in text
-    assert "The arcs from D and WWL are taken with KEY high and KEY_N low" in text
+    assert "The arcs from WWL are taken with KEY high and KEY_N low" in text
+    rise, fall = (result["mismatch_arc"]["delay"][edge][2][2] * 1e9 for edge in (1, 0))
+    assert row("D to MATCH, KEY_N high (fall / rise of D)", f"{rise:.1f} / {fall:.1f}", f"{rise:.1f} / {fall:.1f}") in text
 
 
 def test_a_cam_bit_without_its_key_arcs_fails():

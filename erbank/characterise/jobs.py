@@ -627,3 +627,23 @@ def key_inputs(bench, scale):
                 capacitance[pin] += [_charge_capacitance(bench, waves, pin, window) for _, window in edges]
             energy[pin].append([_energy(bench, waves, window) for _, window in edges])
     return capacitance, energy
+
+
+def mismatch_arc(bench, scale):
+    """Tables of the data input to the output with the keys comparing on 0, where the output shows the stored bit's
+    complement, {kind: [edge][slew][load]} by the output's edge: the output rises as the data falls."""
+    cell = bench.cell
+    output, pin = cell.outputs[0], cell.data[0]
+    tables = {kind: _grid() for kind in ("delay", "slew", "energy")}
+    for row, slew in enumerate(scale.slews):
+        for column, load in enumerate(scale.loads):
+            for rising in (1, 0):
+                start = {**cell.levels(rising, 1), cell.keys[0]: 0, cell.keys[1]: 1}
+                run = Sequence(cell, scale, start, lead=ramp(scale.quick))
+                window = run.toggle(pin, slew, load)
+                waves = bench.run(run.inputs(), _loads(cell, load), run.now, scale.step(load))
+                delay, edge_slew = edge(waves.time, bench.volts(waves, output), (0.0, bench.corner.vdd), rising, *window)
+                energy = internal(bench, _energy(bench, waves, window), load, rising, 1)
+                for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", energy)):
+                    tables[kind][rising][row][column] = value
+    return tables

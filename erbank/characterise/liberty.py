@@ -49,6 +49,11 @@ def _reading(cell):
     return "".join(f"{_level(pin, level)}&" for pin, level in cell.levels(0, 0).items() if pin in (*cell.read_pins, *cell.keys))
 
 
+def _mismatching(cell):
+    """The keys comparing on 0, where a CAM bit's output shows the stored bit's complement."""
+    return f"!{cell.keys[0]}&{cell.keys[1]}"
+
+
 def _held(cell, stored):
     """Every bit holding the stored level on both its input and its output."""
     return _reading(cell) + "&".join(f"{_level(data, stored)}&{_level(output, stored)}" for data, output in cell.bits)
@@ -125,7 +130,7 @@ def _templates(cell, scale):
 def _cell(cell, corner, width, result):
     missing = [key for key in ("scale", "capacitance", "data_arc", "enable_arc", "tails", "constraint_rise", "constraint_fall",
                                "pulse", "leakage", "input_energy", *(("read_arc",) if cell.reads else ()),
-                               *(("key_arc", "key_energy") if cell.keys else ())) if result.get(key) is None]
+                               *(("key_arc", "key_energy", "mismatch_arc") if cell.keys else ())) if result.get(key) is None]
     if missing:
         raise CharacterisationError(f"the results of {cell.name} at {corner.name} lack {', '.join(missing)}")
     prefix, leakage, loads = cell.name.removeprefix("erbank__"), result["leakage"], result["scale"].loads
@@ -185,6 +190,8 @@ def _output(cell, data, output, states, result, prefix):
         return {kind: result[key][kind][output] for kind in ("delay", "slew")}
 
     lines += _timing(data, "positive_unate", "combinational", tables("data_arc"), delay, comparing)
+    if cell.keys:
+        lines += _timing(data, "negative_unate", "combinational", result["mismatch_arc"], delay, _mismatching(cell))
     for pin, kind in zip(cell.write, ("rising_edge", "falling_edge")):
         lines += _timing(pin, "non_unate", kind, tables("enable_arc"), delay, comparing)
     for pin in cell.keys:
@@ -196,6 +203,9 @@ def _output(cell, data, output, states, result, prefix):
             lines += _timing(pin, closes, "three_state_disable", port["disable"], delay)
 
     lines += _power(data, *_with_tail(result["data_arc"]["energy"][output], result["tails"]["data_arc"])[::-1], energy_template, comparing)
+    if cell.keys:
+        # the data tail is the storage settling, whichever key the output follows
+        lines += _power(data, *_with_tail(result["mismatch_arc"]["energy"], result["tails"]["data_arc"])[::-1], energy_template, _mismatching(cell))
     # outputs that read one bit each carry its whole write energy, which a write while both ports read counts twice
     share = len(cell.data) * len(cell.write)
     energy = _with_tail(result["enable_arc"]["energy"][output], result["tails"]["enable_arc"])

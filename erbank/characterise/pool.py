@@ -38,6 +38,7 @@ def _measure(bench, timed):
         keys, found["key_energy"] = timed("key_inputs", jobs.key_inputs, bench, scale)
         found["capacitance"] = {**capacitance, **keys}
         found["key_arc"] = timed("key_arc", jobs.key_arc, bench, scale)
+        found["mismatch_arc"] = timed("mismatch_arc", jobs.mismatch_arc, bench, scale)
     return found
 
 
