@@ -38,7 +38,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
      - high
      - The CI search range is 0.400 to 0.700 V (13 supplies and one repeat a corner). The bench exits at once at ff with a printed reason, and `make vmin` judges ff. Setup and hold use 3 x 3 grids, and each step is budgeted as its run count times measured seconds.
-     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With lat1_1 and lat4_1 characterised and the four drawn cells signed off, the run takes about 38 minutes: 859 s of Liberty and 1,153 s of sign-off, of which the spec check with its 120 mismatch samples takes 1,053 s, over the 10 minutes budgeted for sign-off, a finding for the next review. The block, search and later cells are not in it yet.
+     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With the four drawn cells characterised, blocks/allcells placed and routed inside the sign-off step and the four cells signed off, the clean-clone run at commit c498103 took 49 minutes: 1,190 s of Liberty, 1,184 s of sign-off and 522 s of tests. Other ngspice runs of this work shared cores 0 and 1 during that run, so these figures are upper bounds. An earlier run at commit dfc5020 with fewer runs beside it took 813 s of Liberty and 595 s of sign-off. Sign-off stays over the 10 minutes budgeted for it, a finding for the next review. The search and later cells are not in it yet.
    * - R6
      - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
      - low
