@@ -1,5 +1,7 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-CELLS := erbank__lat1_1 erbank__lat4_1 erbank__rfbit_1 erbank__rfbit2r_1
+CELLS := erbank__lat1_1 erbank__lat4_1 erbank__rfbit_1 erbank__rfbit2r_1 erbank__cambit_1
+# the cells that the characteriser describes; the others stand in signoff/pending
+CHARACTERISED := erbank__lat1_1 erbank__lat4_1 erbank__rfbit_1 erbank__rfbit2r_1
 CORNERS := tt_025C_0v50 ss_025C_0v50
 CONFIG := signoff/erbank.toml
 
@@ -7,8 +9,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/erbank__%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
-DATASHEETS := $(CELLS:%=doc/cells/%.rst)
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+DATASHEETS := $(CHARACTERISED:%=doc/cells/%.rst)
 VALUES := build/signoff/erbank/spec/values.csv
 LAYOUT_SOURCES := erbank/frame.py $(wildcard erbank/layout/*.py)
 CHARACTERISER := $(wildcard erbank/characterise/*.py)
@@ -30,8 +32,8 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG)
 lib: $(LIB)
 
 # one ngspice process for each cell and corner, so both corners are made together
-$(LIB) &: $(CELLS:%=build/extracted/%.spice) $(CHARACTERISER) erbank/frame.py $(CONFIG)
-	$(PYTHON) -m erbank.characterise --config $(CONFIG) $(CORNERS:%=--corner %) --out 'build/lib/erbank__{corner}.lib' $(CELLS)
+$(LIB) &: $(CHARACTERISED:%=build/extracted/%.spice) $(CHARACTERISER) erbank/frame.py $(CONFIG)
+	$(PYTHON) -m erbank.characterise --config $(CONFIG) $(CORNERS:%=--corner %) --out 'build/lib/erbank__{corner}.lib' $(CHARACTERISED)
 
 verilog: $(VERILOG)
 
