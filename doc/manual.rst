@@ -135,6 +135,51 @@ The Liberty of a register-file bit has one latch (IQ, enabled by WWL) and each R
 
 The read enables carry the three_state_enable and three_state_disable arcs. An enable arc starts with RBL at the other rail, held there by a switch in the deck until the port opens. A disable arc is timed on the current that the driver gives a source holding RBL at mid-supply, from the enable's 50 % point to the last time that it exceeds 20 % of its on value, and is the same at every load. Below threshold the driver's current halves for every 60 to 80 mV that the enable falls, so the driver lets go before the enable reaches mid-supply, and the disable delays are negative at every slew but the fastest. signoff does not simulate disable arcs, and runs/disable_check.md compares them with a separate simulation. The energy of a pair's edge is split in half between its two pins, and an output's enable arcs carry the energy of the port opening and closing again.
 
+cambit_1
+--------
+
+erbank__cambit_1 is a CAM bit: a storage bit written from D while WWL is high and WWL_N low, and a static match output that compares the stored bit with a key. MATCH is high while KEY equals the stored bit, and KEY = KEY_N = 0 masks the bit, so that MATCH stays high whatever the bit holds. KEY and KEY_N are complementary or both low, never both high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - write data
+   * - WWL, WWL_N
+     - input
+     - write word line and its complement, switched together
+   * - KEY, KEY_N
+     - input
+     - search key and its complement, or both low to mask the bit
+   * - MATCH
+     - output
+     - high while KEY equals the stored bit or the bit is masked
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+.. list-table::
+   :header-rows: 1
+
+   * - KEY, KEY_N
+     - MATCH
+   * - 1, 0
+     - the stored bit
+   * - 0, 1
+     - the complement of the stored bit
+   * - 0, 0
+     - 1 (masked)
+
+The storage is rfbit_1's: the input clocked inverter drives x = !D while WWL is high, the feedback clocked inverter closes the loop while WWL is low, and y = !x. MATCH is the AOI22 of y, KEY_N, x and KEY, MATCH = !(y & KEY_N | x & KEY), the XNOR of the stored bit and KEY. Its n network is two stacks from MATCH to VGND, KEY_N then y and x then KEY, and its p network is (x | KEY) in series with (y | KEY_N), so no network has more than two devices in series. x and y meet the match devices only at their gates, so the key and the load on MATCH never reach the loop. The schematic is cells/erbank__cambit_1.cdl (18 devices).
+
+The layout (erbank/layout/cambit_1.py) is 12 sites wide (15.014 um2), against 10 sites for the stretch target and 23.77 um2 for the kit's dlxtp_1 and xnor2_1. From left to right it holds rfbit_1's loop inverter, the match port in place of the read port, and rfbit_1's storage, with x and y on rfbit_1's met1 lines. With the pull-up ending on VPWR at both rails that it shares, the p row of the port holds the gates x, KEY_N, y and KEY with the contacts VPWR, pm, MATCH, pm and VPWR between and beside them, while the n row holds the two stacks side by side. KEY and KEY_N are straight columns, and MATCH is a straight li strip between the rows. x and y change rows in the two other columns. In the left one the n gate is y, which drops to its pad on met1 from the y line, and the p gate is x, joined to the loop gate by poly above the p row. In the right one the n gate is x, tapped to the x line through the series gap beside it, and the p gate is y, contacted above the p row under the y line. The two pm contacts are joined on met1 over the MATCH strip.
+
+With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for the match port and 11 sites 1.86 um. Its four p gates with a contact between each pair need 1.72 um before any wiring, and the pads of the two columns where x and y change rows, each kept 0.21 um from the loop's x pad, the KEY_N pad or the KEY column, bring the port to 2.225 um. Every pin keeps a stretch of li where an mcon and its met1 landing clear the cell's met1 by 0.14 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original. It has no Liberty, Verilog or datasheet yet, because the characteriser does not describe the match output.
+
 Margin benches
 --------------
 
@@ -160,6 +205,8 @@ Every storage cell has three margin benches, run by ``signoff`` on the extracted
      - vmin_mv, the lowest supply from which every higher one passes
 
 The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. The write and bitline benches take the input slew and load from the centre of each cell's own delay tables. A read of a 1 pulls RBL up through the single p finger of the read port, and misses the read limits (604 ns at tt, 2.1 us at ss), while a read of a 0 through the two n fingers meets them. runs/bitline_check.md compares the bitline capacitance of the bench, 21.3 fF, with a hand calculation from the kit's junction, overlap and wire figures, 22.4 fF.
+
+The CAM bit is written with KEY high and KEY_N low, so that MATCH shows the stored bit and the write check reads it, and its hold margin is the worst of KEY high, KEY low and both low. Until cambit_1 has a Liberty, its write and vmin benches take the input slew and load from the centre of lat1_1's delay template, and print so. Its write path is rfbit_1's, and its shortest write pulse at ss (1.25 us) misses the 500 ns limit as the register-file bits do.
 
 At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
 

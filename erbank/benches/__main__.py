@@ -20,9 +20,17 @@ def written(outcome):
 
 def stimulus(cell, liberty):
     """(input slew, load) from the centre of the delay template, printed with where they came from."""
-    slew, load = centre(liberty, cell.name)
-    print(f"input slew {slew * 1e9:g} ns and load {load * 1e15:g} fF, the centre of {cell.name}'s delay template in {liberty}")
+    slew, load = centre(liberty, cell.liberty_cell)
+    source = f"{cell.liberty_cell}'s delay template in {liberty}"
+    if cell.template:
+        source += f", since {cell.name} has no Liberty yet"
+    print(f"input slew {slew * 1e9:g} ns and load {load * 1e15:g} fF, the centre of {source}")
     return slew, load
+
+
+def keys(cell, message):
+    for key in cell.keys:
+        print(message.format(key=key.key, key_n=key.key_n, outputs=" and ".join(bit.output for bit in cell.bits)))
 
 
 def complements(cell):
@@ -35,6 +43,9 @@ def complements(cell):
 def hold(run, cell, _):
     if cell.ports:
         print(f"{cell.gate} low and {cell.gate_n} high; every read port on, or every read port off with its bitline held at either rail")
+    if cell.keys:
+        print(f"{cell.gate} low and {cell.gate_n} high")
+    keys(cell, "hold swept with {key} high and {key_n} low, {key} low and {key_n} high, and both low (masked)")
     with Fixture(run, cell, hold=True) as fixture:
         found = margins(fixture, run.supply)
         for margin in found:
@@ -48,6 +59,7 @@ def write(run, cell, liberty):
     complements(cell)
     if cell.ports:
         print(f"read ports enabled, each bitline loaded by {load * 1e15:g} fF")
+    keys(cell, f"{{key}} held high and {{key_n}} low, so that {{outputs}} shows the stored bit, loaded by {load * 1e15:g} fF")
     with Fixture(run, cell, write=True, load=load) as fixture:
         (width, resolution), tried = pulse(fixture, run.supply, slew)
         for tried_width, outcome in tried:
@@ -88,6 +100,7 @@ def bitline(run, cell, liberty):
 def vmin(run, cell, liberty):
     slew, load = stimulus(cell, liberty)
     complements(cell)
+    keys(cell, "hold swept with {key} high, {key} low and both low (masked); writes with {key} held high and {key_n} low")
     candidates = supplies(run.supply)
 
     # a session for the hold sweeps, another for the writes and a third for a register bit's reads, since a DC sweep

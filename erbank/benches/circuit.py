@@ -14,6 +14,9 @@ RAIL = 0.10
 # a resistor that ties an idle read port's bitline to its level, and the value that sets it loose
 TIED = 1.0
 LOOSE = 1e15
+# KEY and KEY_N in the hold sweeps: KEY high, KEY low, and masked; the writes hold KEY high, so that MATCH shows the bit
+KEY_LEVELS = ((1, 0), (0, 1), (0, 0))
+WRITE_KEY = (1, 0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -54,19 +57,24 @@ def net(pin):
 
 
 def port_states(cell):
-    """The states of the read ports in the hold sweeps: every port on, or every port off with its bitline held low or
-    high by another word's driver. A read port meets the loop only at the gates of its data devices, and the kit's
-    models carry no gate current, so mixed states of two ports are not swept; all nine of rfbit2r_1 gave the same
-    lobes to 0.1 mV at tt."""
-    if not cell.ports:
-        return [()]
-    return [tuple(choice for _ in cell.ports) for choice in ("on", 0, 1)]
+    """The states of the read ports and keys in the hold sweeps: every port on, or every port off with its bitline held
+    low or high by another word's driver; and every key high, low or masked. A read port or a key meets the loop only at
+    gates, and the kit's models carry no gate current, so mixed states of two ports are not swept; all nine of rfbit2r_1
+    gave the same lobes to 0.1 mV at tt."""
+    ports = [tuple(choice for _ in cell.ports) for choice in ("on", 0, 1)] if cell.ports else [()]
+    keys = [tuple(levels for _ in cell.keys) for levels in KEY_LEVELS] if cell.keys else [()]
+    return [port + key for port in ports for key in keys]
 
 
 def describe_state(cell, state):
     words = []
     for port, choice in zip(cell.ports, state):
         words.append(f"{port.enable} on" if choice == "on" else f"{port.enable} off with {port.bitline} {'high' if choice else 'low'}")
+    for key, (level, level_n) in zip(cell.keys, state[len(cell.ports):]):
+        if level or level_n:
+            words.append(f"{key.key} {'high' if level else 'low'} and {key.key_n} {'high' if level_n else 'low'}")
+        else:
+            words.append(f"{key.key} and {key.key_n} low, masked")
     return ", ".join(words)
 
 
@@ -122,6 +130,8 @@ class Fixture:
             bitline = net(port.bitline)
             commands += [f"alter vhold_{net(port.enable)} dc = {supply if on else 0:.9g}", f"alter vhold_{net(port.enable_n)} dc = {0 if on else supply:.9g}",
                          f"alter rhold_{bitline} = {LOOSE if on else TIED:g}", f"alter vhold_{bitline} dc = {0 if on else choice * supply:.9g}"]
+        for key, (level, level_n) in zip(self.cell.keys, state[len(self.cell.ports):]):
+            commands += [f"alter vhold_{net(key.key)} dc = {level * supply:.9g}", f"alter vhold_{net(key.key_n)} dc = {level_n * supply:.9g}"]
         return commands
 
     def sweep(self, supply, level, start, stop, count, state=()):
@@ -143,7 +153,7 @@ class Fixture:
         """(writes 1, writes 0): whether a GATE pulse of the width, between its edges' middles, writes a 1 over a stored
         0 into every bit, and then a 0 over the 1. D moves one input slew before each pulse and holds until the next
         write, and each write is judged over the last quarter of the window of the settle time after GATE falls, on
-        the storage nodes and on every output, read ports enabled. The step is ngspice's largest time step."""
+        the storage nodes and on every output, read ports enabled and keys high. The step is ngspice's largest time step."""
         self.transients += 1
         full = ramp(slew)
         gate_edges, data_edges, windows, now = [(full, slew)], [], [], full
@@ -163,6 +173,10 @@ class Fixture:
             commands.append(self._alter(self.cell.gate_n, [(time, supply - volts) for time, volts in gate]))
         for port in self.cell.ports:
             commands += [self._alter(port.enable, [(0, supply), (stop, supply)]), self._alter(port.enable_n, [(0, 0), (stop, 0)])]
+        level, level_n = WRITE_KEY
+        for key in self.cell.keys:
+            commands += [self._alter(key.key, [(0, level * supply), (stop, level * supply)]),
+                         self._alter(key.key_n, [(0, level_n * supply), (stop, level_n * supply)])]
         vectors = [f"v(xwrite.{net(bit.storage)})" for bit in self.cell.bits] + [f"v({net(pin)})" for pin in self.cell.outputs]
         name = f"write{self.transients}.txt"
         self.session.run([*commands, f"tran {step / 10:.6g} {stop:.12g} 0 {step:.6g}", f"wrdata {name} {' '.join(vectors)}", "destroy all"])
