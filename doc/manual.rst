@@ -178,7 +178,9 @@ The storage is rfbit_1's: the input clocked inverter drives x = !D while WWL is 
 
 The layout (erbank/layout/cambit_1.py) is 12 sites wide (15.014 um2), against 10 sites for the stretch target and 23.77 um2 for the kit's dlxtp_1 and xnor2_1. From left to right it holds rfbit_1's loop inverter, the match port in place of the read port, and rfbit_1's storage, with x and y on rfbit_1's met1 lines. With the pull-up ending on VPWR at both rails that it shares, the p row of the port holds the gates x, KEY_N, y and KEY with the contacts VPWR, pm, MATCH, pm and VPWR between and beside them, while the n row holds the two stacks side by side. KEY and KEY_N are straight columns, and MATCH is a straight li strip between the rows. x and y change rows in the two other columns. In the left one the n gate is y, which drops to its pad on met1 from the y line, and the p gate is x, joined to the loop gate by poly above the p row. In the right one the n gate is x, tapped to the x line through the series gap beside it, and the p gate is y, contacted above the p row under the y line. The two pm contacts are joined on met1 over the MATCH strip.
 
-With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for the match port and 11 sites 1.86 um. Its four p gates with a contact between each pair need 1.72 um before any wiring, and the pads of the two columns where x and y change rows, each kept 0.21 um from the loop's x pad, the KEY_N pad or the KEY column, bring the port to 2.225 um. Every pin keeps a stretch of li where an mcon and its met1 landing clear the cell's met1 by 0.14 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original. It has no Liberty, Verilog or datasheet yet, because the characteriser does not describe the match output.
+With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for the match port and 11 sites 1.86 um. Its four p gates with a contact between each pair need 1.72 um before any wiring, and the pads of the two columns where x and y change rows, each kept 0.21 um from the loop's x pad, the KEY_N pad or the KEY column, bring the port to 2.225 um. Every pin keeps a stretch of li where an mcon and its met1 landing clear the cell's met1 by 0.14 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original.
+
+The Liberty describes MATCH as ``!(IQ&KEY_N|IQ_N&KEY)``. Its arcs from WWL and WWL_N hold with KEY high and KEY_N low (``when : "KEY&!KEY_N"``), where MATCH shows the stored bit, and D has a positive arc in that state and a negative one with the keys the other way round. Each key has a negative arc of its own, taken with the other key low on the stored level at which it moves MATCH, as an input of an AOI22, and its own energy on the other stored level, where MATCH stands. signoff drives the keys under ``legal = "(WWL ^ WWL_N) & !(KEY & KEY_N)"``, so both keys low (the mask) is a legal state and each key may move alone. The Verilog model gives the two data arcs as state-dependent paths.
 
 Margin benches
 --------------
@@ -206,7 +208,7 @@ Every storage cell has three margin benches, run by ``signoff`` on the extracted
 
 The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. The write and bitline benches take the input slew and load from the centre of each cell's own delay tables. Both reads meet the limits: a 1 reads in 362 ns at tt and 1.28 us at ss, and a 0 in 243 ns and 1.49 us. runs/bitline_check.md compares the bitline capacitance of the bench, 24.1 fF, with a hand calculation from the kit's junction, overlap and wire figures, 25.0 fF.
 
-The CAM bit is written with KEY high and KEY_N low, so that MATCH shows the stored bit and the write check reads it, and its hold margin is the worst of KEY high, KEY low and both low. Until cambit_1 has a Liberty, its write and vmin benches take the input slew and load from the centre of lat1_1's delay template, and print so. Its write path is rfbit_1's, and its shortest write pulse at ss (1.25 us) misses the 500 ns limit as the register-file bits do.
+The CAM bit is written with KEY high and KEY_N low, so that MATCH shows the stored bit and the write check reads it, and its hold margin is the worst of KEY high, KEY low and both low. Its write and vmin benches take the input slew and load from the centre of its own delay tables. Its write path is rfbit_1's, and its shortest write pulse at ss (1.63 us) misses the 500 ns limit as the register-file bits do.
 
 At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
 
