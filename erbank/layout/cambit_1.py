@@ -4,8 +4,9 @@ from .rfbit_1 import LOOP_RAIL, LOOP_X, LOWER, N, N_ROW, P, P_ROW, STORAGE, TOP,
 NAME = "erbank__cambit_1"
 SITES = 12
 
-# match port, from the loop's rail to the storage's; x and y each have their n and p gates in
-# different columns, so that neither crosses the MATCH strip
+# match port, from the loop's rail to the storage's; a pull-up that ends on VPWR at both rails can't stand its
+# gates over the n gates of the same inputs, so x and y change rows in two columns, and each of their four gates
+# takes its signal from the line or gate on its own side of the MATCH strip
 SPLIT_LEFT, KEY_N_GATE, MATCH_STRIP, SPLIT_RIGHT, KEY_GATE, PORT = 420, 905, 1250, 1465, 2010, 2225
 PM_LEFT, PM_RIGHT = 690, 1760
 PM_LINE = (1665, 1955)
