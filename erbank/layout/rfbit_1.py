@@ -40,7 +40,7 @@ def strip(canvas, x, bottom, top=P + 165):
     canvas.box("li", x - 85, bottom, x + 85, top)
 
 
-def loop(canvas):
+def loop(canvas, reach=LOOP_RAIL + LEFT_DATA + 75):
     box, contact, via = canvas.box, canvas.contact, canvas.via
     box("diff", Y_STRIP - 125, P_ROW[0], LOOP_RAIL + 125, P_ROW[1])
 
@@ -50,7 +50,7 @@ def loop(canvas):
     rail(canvas, LOOP_RAIL)
 
     # x pad over the rail, joined to the port's left data gate and dropping to the x line on met1
-    box("poly", LOOP_X - 75, UPPER - 135, LOOP_RAIL + LEFT_DATA + 75, UPPER + 135)
+    box("poly", LOOP_X - 75, UPPER - 135, reach, UPPER + 135)
     contact(LOOP_X + 125, UPPER)
     box("li", LOOP_X + 40, UPPER - 165, LOOP_X + 215, UPPER + 195)
     via(LOOP_X + 125, UPPER)
