@@ -32,11 +32,12 @@ def match_port(canvas):
     gate(canvas, SPLIT_LEFT, bottom=1470, top=BAR[1])
     box("poly", LOOP_X - LOOP_RAIL - 75, BAR[0], SPLIT_LEFT + 75, BAR[1])
 
-    # KEY_N column
+    # KEY_N column; the pin reaches left toward the split pad, because a via in line with the column
+    # leaves its met1 0.08 um from that of a via on the MATCH strip
     gate(canvas, KEY_N_GATE)
     pad(canvas, KEY_N_GATE, KEY_N_GATE)
-    box("li", KEY_N_GATE - 85, LOWER - 165, KEY_N_GATE + 85, 1400)
-    canvas.pin("KEY_N", KEY_N_GATE - 85, LOWER - 165, KEY_N_GATE + 85, 1400)
+    box("li", KEY_N_GATE - 230, LOWER - 165, KEY_N_GATE + 85, 1400)
+    canvas.pin("KEY_N", KEY_N_GATE - 230, LOWER - 165, KEY_N_GATE + 85, 1400)
 
     # pm, joined across the MATCH strip on met1
     for x in (PM_LEFT, PM_RIGHT):
