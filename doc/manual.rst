@@ -247,9 +247,11 @@ The arc energies leave out the load's C x V^2. At 0.5 V the node between the two
 blocks/allcells
 ---------------
 
-blocks/allcells is the library's placed and routed block, the [routed] block of signoff/erbank.toml. It holds every drawn row cell in hd rows beside hd gates: a 4-word by 2-bit 1W1R file of rfbit_1, one 2-bit 1W2R word of rfbit2r_1, one lat4_1 and two lat1_1 on a shared gate. Its netlist, blocks/allcells/allcells.v, is structural Verilog written by ``python -m erbank.blocks write allcells``, which refuses a netlist whose read decoding fails.
+blocks/allcells is the library's placed and routed block, the [routed] block of signoff/erbank.toml. It holds every drawn row cell in hd rows beside hd gates: a 4-word by 2-bit 1W1R file of rfbit_1, one 2-bit 1W2R word of rfbit2r_1, a 4-word by 2-bit CAM of cambit_1, one lat4_1 and two lat1_1 on a shared gate. Its netlist, blocks/allcells/allcells.v, is structural Verilog written by ``python -m erbank.blocks write allcells``. The generator refuses a netlist in which, at some level of the inputs that reach them through the hd gates, a bitline has no enabled driver or more than one, a read or write enable pair is not complementary, or a CAM bit has KEY and KEY_N both high.
 
-Until rdsel4_1, wwldrv_2 and wwldrv_4 are built, the word lines are made from hd gates. Each address is decoded by two inv_1 and four nor2_1, a write word line is the and2_1 of its decoded address and WE, and every complement (WWL_N, RWL_N) is an inv_1 of its line. The read decoder is always enabled, so each bitline of the file has exactly one driver at every read address. The two read ports of a 1W2R bit share one bitline, and PS enables port 0 when low and port 1 when high. Every bitline reaches its output through an hd buf_1. Because each complement comes from an hd inv_1, whose output rises in 877 ns into 4 fF at 0.5 V and tt (the Erbank architecture, Circuits), WWL_N rises well after WWL falls, and WD must be held until it has.
+Until rdsel4_1, wwldrv_2, wwldrv_4 and camand4_1 are built, the word lines and the match ANDs are made from hd gates. Each address is decoded by two inv_1 and four nor2_1, a write word line of the file is the and2_1 of its decoded address and WE, and every complement (WWL_N, RWL_N) is an inv_1 of its line. The read decoder is always enabled, so each bitline of the file has exactly one driver at every read address. The two read ports of a 1W2R bit share one bitline, and PS enables port 0 when low and port 1 when high. Every bitline reaches its output through an hd buf_1. Because each complement comes from an hd inv_1, whose output rises in 877 ns into 4 fF at 0.5 V and tt (the Erbank architecture, Circuits), WWL_N rises well after WWL falls, and WD must be held until it has.
+
+The CAM shares the file's write address decoder and write data. Its word line k is the and2_1 of decoded address k and CWE, with an inv_1 for WWL_N. Each key bit is made by an inv_1 and two nor2_1, KEY = SKi & !SMi and KEY_N = !SKi & !SMi, so SMi high masks bit i and the two keys are never high together. The match of a word is the and2_1 of its two bits' MATCH outputs, and reaches MATCHk directly.
 
 .. list-table::
    :header-rows: 1
@@ -259,10 +261,10 @@ Until rdsel4_1, wwldrv_2 and wwldrv_4 are built, the word lines are made from hd
      - Function
    * - WE, WA0, WA1
      - input
-     - write enable and write address of the file
+     - write enable of the file, and write address of the file and the CAM
    * - WD0, WD1
      - input
-     - write data of the file and of the 1W2R word
+     - write data of the file, the CAM and the 1W2R word
    * - RA0, RA1
      - input
      - read address of the file
@@ -278,6 +280,18 @@ Until rdsel4_1, wwldrv_2 and wwldrv_4 are built, the word lines are made from hd
    * - PD0, PD1
      - output
      - read data of the 1W2R word
+   * - CWE
+     - input
+     - write enable of the CAM
+   * - SK0, SK1
+     - input
+     - search key
+   * - SM0, SM1
+     - input
+     - search mask, high to leave the bit out of the compare
+   * - MATCH0 to MATCH3
+     - output
+     - MATCHk is high while CAM word k equals the search key in every bit that is not masked
    * - LG
      - input
      - gate of the latches, transparent while high
@@ -303,4 +317,4 @@ Until rdsel4_1, wwldrv_2 and wwldrv_4 are built, the word lines are made from hd
    * - fill
      - hd decap and fill cells, then every rail and body pin joined to VDD and VSS
 
-The routed block holds the 44 cells of the netlist, 60 taps and 355 decap and fill cells, and the same inputs give the same DEF. signoff's routed check passes KLayout's and Magic's DRC and LVS (980 devices) on it. tests/test_blocks.py checks that the routed DEF holds exactly the netlist's cells and connections besides taps, fill and decap, and that the read decoding enables exactly one driver on each bitline for every level of RA0, RA1 and PS. tests/test_allcells_sim.py simulates the netlist in Icarus Verilog with Erbank's models and the kit's functional hd models. The testbench (tests/cases/blocks/allcells_tb.v) writes both levels into every bit, reads every word of the file and the 1W2R word on both ports, checks that the latches pass data while LG is high and hold it while LG is low, and flags a bitline that is x or z while a read is open. Copies of the netlist with two words on one read decode, with both ports of a 1W2R bit enabled at once and with a latch on the wrong gate must fail it, and do.
+The routed block holds the 70 cells of the netlist, 60 taps and 355 decap and fill cells, and the same inputs give the same DEF. signoff's routed check passes KLayout's and Magic's DRC and LVS (1194 devices) on it. tests/test_blocks.py checks that the routed DEF holds exactly the netlist's cells and connections besides taps, fill and decap, that the read decoding enables exactly one driver on each bitline for every level of RA0, RA1 and PS, that each write address raises exactly one word line of the file or the CAM, and that the keys follow SK and SM with KEY and KEY_N never both high. A planted netlist with both keys of a CAM bit high at SK = 1, SM = 0 (tests/cases/blocks/keys_both_high.v) must be refused by the generator, and is. tests/test_allcells_sim.py simulates the netlist in Icarus Verilog with Erbank's models and the kit's functional hd models. The testbench (tests/cases/blocks/allcells_tb.v) writes both levels into every bit, reads every word of the file and the 1W2R word on both ports, checks that the latches pass data while LG is high and hold it while LG is low, and flags a bitline that is x or z while a read is open. It writes the CAM four times, so that each bit of any two words differs at some point and no CAM word equals the file's word while the file is read, and after each write searches with all 16 combinations of key and mask and checks every MATCHk against a model. The searches cover an exact match, a mismatch in either bit or both, a masked bit that makes a mismatching word match, and both bits masked. Erbank's models come from verilog/, and from cells/ for a cell whose Verilog view is not built yet (cambit_1). Copies of the netlist with two words on one read decode, with both ports of a 1W2R bit enabled at once, with a latch on the wrong gate, with KEY and KEY_N of a CAM bit swapped, with a CAM bit on another word line and with a match AND on another word's bit must fail it, and do.

@@ -29,6 +29,10 @@ READ_PORTS = {
     f"{ERBANK}rfbit2r_1": [("RWL0", "RWL0_N", "RBL0"), ("RWL1", "RWL1_N", "RBL1")],
 }
 
+# write pairs, which must be complementary, and key pairs, which must never be high together
+WRITE_PAIRS = {f"{ERBANK}{cell}": [("WWL", "WWL_N")] for cell in ("rfbit_1", "rfbit2r_1", "cambit_1")}
+KEY_PAIRS = {f"{ERBANK}cambit_1": [("KEY", "KEY_N")]}
+
 
 class BlockError(Exception):
     pass
@@ -59,8 +63,10 @@ class Block:
 
 def allcells():
     inputs = ["WE", *(f"WA{bit}" for bit in range(2)), *(f"WD{bit}" for bit in range(BITS)), *(f"RA{bit}" for bit in range(2)),
-              "PWE", "PS", "LG", *(f"LD{bit}" for bit in range(LATCHES))]
-    outputs = [*(f"RD{bit}" for bit in range(BITS)), *(f"PD{bit}" for bit in range(BITS)), *(f"LQ{bit}" for bit in range(LATCHES))]
+              "PWE", "PS", "CWE", *(f"SK{bit}" for bit in range(BITS)), *(f"SM{bit}" for bit in range(BITS)),
+              "LG", *(f"LD{bit}" for bit in range(LATCHES))]
+    outputs = [*(f"RD{bit}" for bit in range(BITS)), *(f"PD{bit}" for bit in range(BITS)), *(f"MATCH{word}" for word in range(WORDS)),
+               *(f"LQ{bit}" for bit in range(LATCHES))]
     block = Block("allcells", inputs, outputs)
 
     # word lines from hd gates until rdsel4_1 and the wwldrv cells are drawn
@@ -91,6 +97,24 @@ def allcells():
         block.add(f"{ERBANK}rfbit2r_1", f"port_bit{bit}", D=f"WD{bit}", WWL="PWE", WWL_N="pwe_n",
                   RWL0="ps_n", RWL0_N="ps_p", RWL1="ps_p", RWL1_N="ps_n", RBL0=f"pbl{bit}", RBL1=f"pbl{bit}")
         block.add(f"{HD}buf_1", f"port_buffer{bit}", A=f"pbl{bit}", X=f"PD{bit}")
+
+    # CAM on the file's write address and data, with its own write enable
+    for word in range(WORDS):
+        block.add(f"{HD}and2_1", f"cam_write_enable{word}", A=f"wsel{word}", B="CWE", X=f"cwl{word}")
+        block.add(f"{HD}inv_1", f"cam_write_complement{word}", A=f"cwl{word}", Y=f"cwl{word}_n")
+
+    # search keys: KEY = SK & !SM and KEY_N = !SK & !SM, so a mask holds both low
+    for bit in range(BITS):
+        block.add(f"{HD}inv_1", f"key_invert{bit}", A=f"SK{bit}", Y=f"sk{bit}_n")
+        block.add(f"{HD}nor2_1", f"key_true{bit}", A=f"sk{bit}_n", B=f"SM{bit}", Y=f"key{bit}")
+        block.add(f"{HD}nor2_1", f"key_complement{bit}", A=f"SK{bit}", B=f"SM{bit}", Y=f"key{bit}_n")
+
+    # a word matches while both of its bits do; an hd and2_1 until camand4_1 is drawn
+    for word in range(WORDS):
+        for bit in range(BITS):
+            block.add(f"{ERBANK}cambit_1", f"cam{word}_bit{bit}", D=f"WD{bit}", WWL=f"cwl{word}", WWL_N=f"cwl{word}_n",
+                      KEY=f"key{bit}", KEY_N=f"key{bit}_n", MATCH=f"match{word}_bit{bit}")
+        block.add(f"{HD}and2_1", f"match_and{word}", A=f"match{word}_bit0", B=f"match{word}_bit1", X=f"MATCH{word}")
 
     # latch banks on one gate
     block.add(f"{ERBANK}lat4_1", "latch_word", GATE="LG", **{f"D{bit}": f"LD{bit}" for bit in range(4)},
@@ -168,10 +192,10 @@ def evaluate(block, values):
     return nets
 
 
-def read_controls(block):
-    """The block's inputs that reach a read enable through the hd gates."""
+def controls(block, ports):
+    """The block's inputs that reach the first two pins of the given ports through the hd gates."""
     drivers = {instance.pins[GATES[instance.cell][0]]: instance for instance in block.instances if instance.cell in GATES}
-    enables = {instance.pins[pin] for instance in block.instances for port in READ_PORTS.get(instance.cell, []) for pin in port[:2]}
+    enables = {instance.pins[pin] for instance in block.instances for port in ports.get(instance.cell, []) for pin in port[:2]}
     found, seen = set(), set()
     while enables:
         net = enables.pop()
@@ -183,14 +207,23 @@ def read_controls(block):
     return [port for port in block.inputs if port in found]
 
 
+def read_controls(block):
+    return controls(block, READ_PORTS)
+
+
+def levels(block, ports):
+    """Each level of the inputs that reach the given ports, with every other input low, and the nets that it sets."""
+    found = controls(block, ports)
+    for level in itertools.product((False, True), repeat=len(found)):
+        values = dict(zip(found, level))
+        yield values, evaluate(block, values | {port: False for port in block.inputs if port not in values})
+
+
 def read_faults(block):
     """For every level of the read controls, each bitline that has no driver or more than one enabled, and each
     enable pair that is not complementary."""
-    controls = read_controls(block)
     faults = []
-    for levels in itertools.product((False, True), repeat=len(controls)):
-        values = dict(zip(controls, levels))
-        nets = evaluate(block, values | {port: False for port in block.inputs if port not in values})
+    for values, nets in levels(block, READ_PORTS):
         drivers = {}
         for instance in block.instances:
             for enable, complement, bitline in READ_PORTS.get(instance.cell, []):
@@ -201,6 +234,25 @@ def read_faults(block):
         faults += [f"{net} has {len(names) or 'no'} enabled driver{'s' * (len(names) > 1)} at {describe(values)}"
                    + (f" ({', '.join(names)})" if names else "") for net, names in drivers.items() if len(names) != 1]
     return faults
+
+
+def pair_faults(block, pairs, legal, problem):
+    """For every level of the inputs that reach the pairs, each pair that they leave unset or that breaks its rule."""
+    faults = []
+    for values, nets in levels(block, pairs):
+        for instance in block.instances:
+            for pin, complement in pairs.get(instance.cell, []):
+                first, second = (nets.get(instance.pins[name]) for name in (pin, complement))
+                if first is None or second is None:
+                    faults.append(f"{instance.name} {pin}/{complement} not set by the inputs at {describe(values)}")
+                elif not legal(first, second):
+                    faults.append(f"{instance.name} {pin}/{complement} {problem} at {describe(values)}")
+    return faults
+
+
+def faults(block):
+    return (read_faults(block) + pair_faults(block, WRITE_PAIRS, lambda on, off: on != off, "not complementary")
+            + pair_faults(block, KEY_PAIRS, lambda key, complement: not (key and complement), "both high"))
 
 
 def describe(values):
@@ -273,9 +325,9 @@ def main(arguments=None):
 
     if options.command == "write":
         block = BLOCKS[options.block]()
-        faults = read_faults(block)
-        if faults:
-            print("\n".join(faults), file=sys.stderr)
+        found = faults(block)
+        if found:
+            print("\n".join(found), file=sys.stderr)
             return 1
         options.out.parent.mkdir(parents=True, exist_ok=True)
         options.out.write_text(verilog(block))

@@ -9,6 +9,7 @@ from erbank import blocks
 ROOT = Path(__file__).parent.parent
 BENCH = Path(__file__).parent / "cases" / "blocks" / "allcells_tb.v"
 NETLIST = ROOT / "blocks" / "allcells" / "allcells.v"
+CONFIG = ROOT / "signoff" / "erbank.toml"
 
 
 def kit_models():
@@ -16,16 +17,22 @@ def kit_models():
     return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
 
 
+def models():
+    """Erbank's Verilog of every library cell, from cells/ while a cell has no view in verilog/ yet."""
+    return [next(path for path in (ROOT / "verilog" / f"{cell}.v", ROOT / "cells" / f"{cell}.v") if path.exists())
+            for cell in blocks.row_cells(CONFIG)]
+
+
 def simulate(netlist, folder):
     """The testbench's printed result on a netlist, with Erbank's models and the kit's functional hd models."""
     program = folder / "allcells.vvp"
-    sources = [BENCH, netlist, *sorted((ROOT / "verilog").glob("erbank__*.v")), *kit_models()]
+    sources = [BENCH, netlist, *models(), *kit_models()]
     subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "allcells_tb", "-o", str(program), *map(str, sources)],
                    check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True, timeout=120)
-    result = re.search(r"^reads (\d+), latch checks (\d+), errors (\d+)\nRESULT (PASS|FAIL)$", run.stdout, re.M)
+    result = re.search(r"^reads (\d+), searches (\d+), latch checks (\d+), errors (\d+)\nRESULT (PASS|FAIL)$", run.stdout, re.M)
     assert result, f"the testbench did not finish:\n{run.stdout}"
-    return int(result[1]), int(result[2]), int(result[3]), result[4], run.stdout
+    return int(result[1]), int(result[2]), int(result[3]), int(result[4]), result[5], run.stdout
 
 
 def broken(folder, name, **pins):
@@ -36,13 +43,19 @@ def broken(folder, name, **pins):
     return path
 
 
+def test_every_cell_has_a_model():
+    found = models()
+    assert [path.stem for path in found] == blocks.row_cells(CONFIG)
+    assert all(path.parent.name == "verilog" for path in found if (ROOT / "verilog" / path.name).exists())
+
+
 def test_every_word_and_port_reads_back(tmp_path):
-    reads, latches, errors, verdict, output = simulate(NETLIST, tmp_path)
-    assert (reads, latches, errors, verdict) == (12, 5, 0, "PASS"), output
+    reads, searches, latches, errors, verdict, output = simulate(NETLIST, tmp_path)
+    assert (reads, searches, latches, errors, verdict) == (12, 64, 5, 0, "PASS"), output
 
 
 def test_two_words_enabled_at_once_fail(tmp_path):
-    reads, _, _, verdict, output = simulate(broken(tmp_path, "read_decode1", A="RA0"), tmp_path)
+    reads, _, _, _, verdict, output = simulate(broken(tmp_path, "read_decode1", A="RA0"), tmp_path)
     assert verdict == "FAIL" and reads == 12
     assert "bitlines rbl1..0 0x" in output and "bitlines rbl1..0 zz" in output
 
@@ -55,3 +68,18 @@ def test_both_ports_of_the_two_read_word_enabled_fail(tmp_path):
 def test_a_latch_on_the_wrong_gate_fails(tmp_path):
     *_, verdict, output = simulate(broken(tmp_path, "latch5", GATE="PWE"), tmp_path)
     assert verdict == "FAIL" and "latches" in output
+
+
+def test_swapped_keys_of_a_bit_fail(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "cam2_bit1", KEY="key1_n", KEY_N="key1"), tmp_path)
+    assert verdict == "FAIL" and "key 10 mask 00 matched" in output
+
+
+def test_a_cam_bit_on_another_word_line_fails(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "cam1_bit0", WWL="cwl3", WWL_N="cwl3_n"), tmp_path)
+    assert verdict == "FAIL" and "matched" in output
+
+
+def test_a_match_from_another_word_fails(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "match_and3", B="match0_bit1"), tmp_path)
+    assert verdict == "FAIL" and "matched" in output

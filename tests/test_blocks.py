@@ -1,4 +1,5 @@
 import copy
+import itertools
 from pathlib import Path
 
 import pytest
@@ -52,7 +53,7 @@ def test_a_statement_that_is_not_read_fails(statement):
 
 def test_every_row_cell_is_used():
     cells = blocks.row_cells(CONFIG)
-    assert len(cells) == 4
+    assert len(cells) == 5
     assert blocks.missing(committed(), cells) == []
 
 
@@ -105,6 +106,70 @@ def test_write_refuses_a_netlist_with_read_faults(tmp_path, monkeypatch):
     monkeypatch.setitem(blocks.BLOCKS, "allcells", lambda: changed(blocks.allcells(), "read_decode1", A="RA0"))
     assert blocks.main(["write", "allcells", str(tmp_path / "allcells.v")]) == 1
     assert not (tmp_path / "allcells.v").exists()
+
+
+# write word lines
+
+def test_write_controls_are_the_write_address_and_enables():
+    assert blocks.controls(committed(), blocks.WRITE_PAIRS) == ["WE", "WA0", "WA1", "PWE", "CWE"]
+
+
+def test_one_word_line_at_each_write_address():
+    block = committed()
+    assert blocks.faults(block) == []
+    for address in range(4):
+        for file, cam in ((False, False), (True, False), (False, True)):
+            inputs = {"WA0": bool(address & 1), "WA1": bool(address & 2), "WE": file, "CWE": cam}
+            nets = blocks.evaluate(block, {port: False for port in block.inputs} | inputs)
+            assert [word for word in range(4) if nets[f"wwl{word}"]] == ([address] if file else [])
+            assert [word for word in range(4) if nets[f"cwl{word}"]] == ([address] if cam else [])
+
+
+def test_a_write_pair_that_is_not_complementary_fails():
+    faults = blocks.faults(changed(committed(), "cam1_bit1", WWL_N="cwl2_n"))
+    assert "cam1_bit1 WWL/WWL_N not complementary at WE=0 WA0=1 WA1=0 PWE=0 CWE=1" in faults
+
+
+# search keys
+
+def test_key_controls_are_the_search_key_and_mask():
+    assert blocks.controls(committed(), blocks.KEY_PAIRS) == ["SK0", "SK1", "SM0", "SM1"]
+
+
+def test_keys_follow_the_search_key_unless_masked():
+    block = committed()
+    for key, mask in itertools.product(range(4), repeat=2):
+        inputs = {f"SK{bit}": bool(key >> bit & 1) for bit in range(2)} | {f"SM{bit}": bool(mask >> bit & 1) for bit in range(2)}
+        nets = blocks.evaluate(block, {port: False for port in block.inputs} | inputs)
+        for bit in range(2):
+            masked = bool(mask >> bit & 1)
+            assert (nets[f"key{bit}"], nets[f"key{bit}_n"]) == (bool(key >> bit & 1) and not masked, not key >> bit & 1 and not masked)
+
+
+def test_each_word_matches_on_both_of_its_bits():
+    block = committed()
+    drivers = {instance.pins.get("X"): instance for instance in block.instances}
+    for word in range(4):
+        gate = drivers[f"MATCH{word}"]
+        bits = [instance.pins["MATCH"] for instance in block.instances if instance.name in (f"cam{word}_bit0", f"cam{word}_bit1")]
+        assert (gate.cell, sorted([gate.pins["A"], gate.pins["B"]])) == ("sky130_fd_sc_hd__and2_1", sorted(bits))
+
+
+def test_both_keys_high_fail():
+    block = blocks.read_verilog((CASES / "keys_both_high.v").read_text())
+    assert blocks.faults(block) == ["bit KEY/KEY_N both high at SK=1 SM=0"]
+
+
+def test_a_key_that_no_input_sets_fails():
+    faults = blocks.faults(changed(committed(), "cam3_bit0", KEY_N="spare"))
+    assert any(fault.startswith("cam3_bit0 KEY/KEY_N not set by the inputs") for fault in faults)
+
+
+def test_write_refuses_a_netlist_with_both_keys_high(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(blocks.BLOCKS, "allcells", lambda: blocks.read_verilog((CASES / "keys_both_high.v").read_text()))
+    assert blocks.main(["write", "allcells", str(tmp_path / "allcells.v")]) == 1
+    assert not (tmp_path / "allcells.v").exists()
+    assert "bit KEY/KEY_N both high at SK=1 SM=0" in capsys.readouterr().err
 
 
 # routed DEF
