@@ -176,9 +176,9 @@ erbank__cambit_1 is a CAM bit: a storage bit written from D while WWL is high an
 
 The storage is rfbit_1's: the input clocked inverter drives x = !D while WWL is high, the feedback clocked inverter closes the loop while WWL is low, and y = !x. MATCH is the AOI22 of y, KEY_N, x and KEY, MATCH = !(y & KEY_N | x & KEY), the XNOR of the stored bit and KEY. Its n network is two stacks from MATCH to VGND, KEY_N then y and x then KEY, and its p network is (x | KEY) in series with (y | KEY_N), so no network has more than two devices in series. x and y meet the match devices only at their gates, so the key and the load on MATCH never reach the loop. The schematic is cells/erbank__cambit_1.cdl (18 devices).
 
-The layout (erbank/layout/cambit_1.py) is 12 sites wide (15.014 um2), against 10 sites for the stretch target and 23.77 um2 for the kit's dlxtp_1 and xnor2_1. From left to right it holds rfbit_1's loop inverter, the match port in place of the read port, and rfbit_1's storage, with x and y on rfbit_1's met1 lines. With the pull-up ending on VPWR at both rails that it shares, the p row of the port holds the gates x, KEY_N, y and KEY with the contacts VPWR, pm, MATCH, pm and VPWR between and beside them, while the n row holds the two stacks side by side. KEY and KEY_N are straight columns, and MATCH is a straight li strip between the rows. x and y change rows in the two other columns. In the left one the n gate is y, which drops to its pad on met1 from the y line, and the p gate is x, joined to the loop gate by poly above the p row. In the right one the n gate is x, tapped to the x line through the series gap beside it, and the p gate is y, contacted above the p row under the y line. The two pm contacts are joined on met1 over the MATCH strip.
+The layout (erbank/layout/cambit_1.py) is 12 sites wide (15.014 um2), against 10 sites for the stretch target and 23.77 um2 for the kit's dlxtp_1 and xnor2_1. From left to right it holds rfbit_1's loop inverter, the match port in place of the read port, and rfbit_1's storage, with x and y on rfbit_1's met1 lines. With the pull-up ending on VPWR at both rails that it shares, the p row of the port holds the gates x, KEY_N, y and KEY with the contacts VPWR, pm, MATCH, pm and VPWR between and beside them, while the n row holds the two stacks side by side. KEY and KEY_N are straight columns, and MATCH is a straight li strip between the rows. x and y change rows in the two other columns. In the left one the n gate is y, which drops to its pad on met1 from the y line, and the p gate is x, joined to the loop gate by poly above the p row. In the right one the n gate is x, tapped to the x line through the series gap beside it, and the p gate is y, contacted above the p row under the y line. The two pm contacts are joined on met1 over the MATCH strip. The KEY_N column is 0.345 um from the MATCH strip, and both pins can take a via only between the x line and the pm line, so a via in line with each leaves their met1 0.08 um apart and OpenROAD finds no pin access for the cell. The KEY_N pin therefore reaches 0.23 um left of its column, toward the left split pad.
 
-With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for the match port and 11 sites 1.86 um. Its four p gates with a contact between each pair need 1.72 um before any wiring, and the pads of the two columns where x and y change rows, each kept 0.21 um from the loop's x pad, the KEY_N pad or the KEY column, bring the port to 2.225 um. Every pin keeps a stretch of li where an mcon and its met1 landing clear the cell's met1 by 0.14 um. The KEY_N column is 0.345 um from the MATCH strip, and both pins can take a via only between the x line and the pm line, so a via in line with each leaves their met1 0.08 um apart and OpenROAD finds no pin access for the cell. The KEY_N pin therefore reaches 0.23 um left of its column, toward the left split pad. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original. It has no Liberty, Verilog or datasheet yet, because the characteriser does not describe the match output.
+With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for the match port and 11 sites 1.86 um. Its four p gates with a contact between each pair need 1.72 um before any wiring, and the pads of the two columns where x and y change rows, each kept 0.21 um from the loop's x pad, the KEY_N pad or the KEY column, bring the port to 2.225 um. Every pin keeps a stretch of li where an mcon and its met1 landing clear the cell's met1 by 0.14 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original. It has no Liberty, Verilog or datasheet yet, because the characteriser does not describe the match output.
 
 Margin benches
 --------------

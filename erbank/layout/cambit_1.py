@@ -81,7 +81,7 @@ def build():
     storage_origin = LOOP_RAIL + PORT
     canvas.box("diff", Y_STRIP - 125, N_ROW[0], storage_origin + STORAGE + 125, N_ROW[1])
 
-    # the x pad stops over the rail, 0.21 um short of the left split column's y pad
+    # the match port has no data gate beside the rail, so the x pad stops short of it
     loop(canvas, reach=LOOP_X + 290)
     match_port(canvas.shifted(LOOP_RAIL))
     storage(canvas.shifted(storage_origin))

@@ -41,6 +41,7 @@ def strip(canvas, x, bottom, top=P + 165):
 
 
 def loop(canvas, reach=LOOP_RAIL + LEFT_DATA + 75):
+    """The loop inverter, its x pad reaching right to reach."""
     box, contact, via = canvas.box, canvas.contact, canvas.via
     box("diff", Y_STRIP - 125, P_ROW[0], LOOP_RAIL + 125, P_ROW[1])
 
