@@ -68,7 +68,7 @@ erbank__lat1_1 is a positive-level latch: Q follows D while GATE is high and hol
 
 GATE drives two inverters that make the phases gn and gp. A clocked inverter drives the storage node x to !D while GATE is high. While GATE is low a second clocked inverter, fed from y = !x, closes the loop, so no feedback path is ever ratioed. Q is a separate inverter from x, so a load on Q does not disturb the loop. In each clocked inverter the data device sits next to x and the clock device next to the rail. The schematic is cells/erbank__lat1_1.cdl (16 devices).
 
-The layout (erbank/layout/lat1_1.py) is 14 sites wide (17.517 um2), against 12 sites for the kit's dlxtp_1. From left to right it holds the output inverters, the storage stacks and the gate buffer. In the storage stacks the n and p rows share their clock columns, and D and y cross between the rows. D steps under the x contact from the n device of one column to the p device of the next, and y reaches the other two devices through li1 in the series gap and above the p row. gn and x reach their gates on met1 (two horizontal wires, as in the kit's dlxtp_1), and the gate buffer's rail reaches VPWR through met1 so that gn can cross above the p row on li1. The met1 wires are placed so that each of the D, GATE and Q pins keeps a stretch of li1 where an mcon and its met1 landing clear them by 0.14 um. No block has been routed with the cell yet.
+The layout (erbank/layout/lat1_1.py) is 14 sites wide (17.517 um2), against 12 sites for the kit's dlxtp_1. From left to right it holds the output inverters, the storage stacks and the gate buffer. In the storage stacks the n and p rows share their clock columns, and D and y cross between the rows. D steps under the x contact from the n device of one column to the p device of the next, and y reaches the other two devices through li1 in the series gap and above the p row. gn and x reach their gates on met1 (two horizontal wires, as in the kit's dlxtp_1), and the gate buffer's rail reaches VPWR through met1 so that gn can cross above the p row on li1. The met1 wires are placed so that each of the D, GATE and Q pins keeps a stretch of li1 where an mcon and its met1 landing clear them by 0.14 um. blocks/allcells places and routes the cell beside the other row cells.
 
 lat4_1
 ------

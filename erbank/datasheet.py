@@ -269,18 +269,23 @@ def _skew_section(cells, corners, data, enable, complement, skew, word):
     return lines
 
 
-def _register_file(name, libraries, values, skew):
+def _paired(name, libraries, skew):
+    """(corners, {corner: cell group}, {corner: library group}, data pin, enable, its complement) of a one-bit cell
+    written through a complementary enable pair, whose datasheet states the stand-in driver's skew."""
     if skew is None:
         raise CharacterisationError(f"the datasheet of {name} needs the skew of its write enable pair")
-    corners = list(libraries)
     cells = {corner: _cell(text, name) for corner, text in libraries.items()}
     heads = {corner: liberty.read(text) for corner, text in libraries.items()}
-    first = cells[corners[0]]
-    latches = first.all("latch")
+    latches = next(iter(cells.values())).all("latch")
     if len(latches) != 1:
         raise CharacterisationError(f"{name} has {len(latches)} latches, not one")
     data, enable = _attribute(latches[0], "data_in"), _attribute(latches[0], "enable")
-    complement = f"{enable}_N"
+    return list(libraries), cells, heads, data, enable, f"{enable}_N"
+
+
+def _register_file(name, libraries, values, skew):
+    corners, cells, heads, data, enable, complement = _paired(name, libraries, skew)
+    first = cells[corners[0]]
     pins = first.all("pin")
     ports = [_read_port(pin) for pin in pins if pin.attributes.get("direction") == ["output"]]
     if not ports:
@@ -368,17 +373,8 @@ def _register_file(name, libraries, values, skew):
 
 
 def _cam_bit(name, libraries, values, skew):
-    if skew is None:
-        raise CharacterisationError(f"the datasheet of {name} needs the skew of its write enable pair")
-    corners = list(libraries)
-    cells = {corner: _cell(text, name) for corner, text in libraries.items()}
-    heads = {corner: liberty.read(text) for corner, text in libraries.items()}
+    corners, cells, heads, data, enable, complement = _paired(name, libraries, skew)
     first = cells[corners[0]]
-    latches = first.all("latch")
-    if len(latches) != 1:
-        raise CharacterisationError(f"{name} has {len(latches)} latches, not one")
-    data, enable = _attribute(latches[0], "data_in"), _attribute(latches[0], "enable")
-    complement = f"{enable}_N"
     outputs = [pin for pin in first.all("pin") if pin.attributes.get("direction") == ["output"]]
     if len(outputs) != 1:
         raise CharacterisationError(f"{name} has {len(outputs)} outputs, not one")

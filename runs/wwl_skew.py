@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from erbank.benches.bitline import sections
 from erbank.benches.cells import CELLS
 from erbank.benches.netlist import check_ports, has_net, read_subckt
 from erbank.characterise.measure import CharacterisationError, crossings, edge, greatest
@@ -70,13 +71,7 @@ def wire():
 
 def line(name):
     """The met1 line of a word line as pi sections between the 32 taps, bit k at tap k and the driver at tap 0."""
-    ohms, farads = wire()
-    section = LENGTH_UM / (BITS - 1)
-    lines = [f"r{name}_{k} {name}_{k} {name}_{k + 1} {ohms * section:.6g}" for k in range(BITS - 1)]
-    for k in range(BITS):
-        share = 0.5 if k in (0, BITS - 1) else 1.0
-        lines.append(f"c{name}_{k} {name}_{k} 0 {share * farads * section:.6g}")
-    return lines
+    return sections(name, LENGTH_UM, BITS, *wire())
 
 
 def stage(name, source, output):

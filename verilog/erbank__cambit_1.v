@@ -58,18 +58,18 @@ module erbank__cambit_1 (
     assign MATCH = powered ? !(stored & KEY_N | !stored & KEY) : 1'bx;
 
     specify
-        if (KEY & !KEY_N) (D +=> MATCH) = (419.670, 432.190);
-        if (!KEY & KEY_N) (D -=> MATCH) = (585.590, 477.170);
-        (posedge WWL => (MATCH +: D)) = (431.640, 450.580);
-        (negedge WWL_N => (MATCH +: D)) = (431.640, 450.580);
-        (KEY -=> MATCH) = (256.340, 224.050);
-        (KEY_N -=> MATCH) = (210.800, 191.130);
-        $width(posedge WWL, 390.520, 0, notifier);
-        $width(negedge WWL_N, 390.520, 0, notifier);
-        $setuphold(negedge WWL, posedge D, 313.780, -300.810, notifier);
-        $setuphold(negedge WWL, negedge D, 372.650, -359.690, notifier);
-        $setuphold(posedge WWL_N, posedge D, 313.780, -300.810, notifier);
-        $setuphold(posedge WWL_N, negedge D, 372.650, -359.690, notifier);
+        if (KEY & !KEY_N) (D +=> MATCH) = (419.880, 432.360);
+        if (!KEY & KEY_N) (D -=> MATCH) = (585.940, 477.630);
+        (posedge WWL => (MATCH +: D)) = (431.860, 450.740);
+        (negedge WWL_N => (MATCH +: D)) = (431.860, 450.740);
+        (KEY -=> MATCH) = (256.450, 224.100);
+        (KEY_N -=> MATCH) = (210.820, 191.120);
+        $width(posedge WWL, 390.500, 0, notifier);
+        $width(negedge WWL_N, 390.500, 0, notifier);
+        $setuphold(negedge WWL, posedge D, 313.770, -305.130, notifier);
+        $setuphold(negedge WWL, negedge D, 372.640, -363.990, notifier);
+        $setuphold(posedge WWL_N, posedge D, 313.770, -305.130, notifier);
+        $setuphold(posedge WWL_N, negedge D, 372.640, -363.990, notifier);
     endspecify
 
 endmodule

@@ -37,15 +37,20 @@ def wire():
     return SHEET_OHMS / WIDTH_UM, (AREA_AF * WIDTH_UM + 2 * FRINGE_AF) * 1e-18
 
 
+def sections(name, length, taps, ohms, farads):
+    """A wire of the length in um as pi sections between its taps, node name_k at tap k, from its ohms and farads
+    per um."""
+    section = length / (taps - 1)
+    lines = [f"r{name}_{k} {name}_{k} {name}_{k + 1} {ohms * section:.6g}" for k in range(taps - 1)]
+    for k in range(taps):
+        share = 0.5 if k in (0, taps - 1) else 1.0
+        lines.append(f"c{name}_{k} {name}_{k} 0 {share * farads * section:.6g}")
+    return lines
+
+
 def line(bitline):
     """The met2 line of a bitline as fifteen pi sections between the sixteen taps, bit k at tap k."""
-    ohms, farads = wire()
-    section = LENGTH_UM / (WORDS - 1)
-    lines = [f"r{bitline}_{k} {bitline}_{k} {bitline}_{k + 1} {ohms * section:.6g}" for k in range(WORDS - 1)]
-    for k in range(WORDS):
-        share = 0.5 if k in (0, WORDS - 1) else 1.0
-        lines.append(f"c{bitline}_{k} {bitline}_{k} 0 {share * farads * section:.6g}")
-    return lines
+    return sections(bitline, LENGTH_UM, WORDS, *wire())
 
 
 def receiver_text(root=None):
