@@ -38,7 +38,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
      - high
      - The CI search range is 0.400 to 0.700 V (13 supplies and one repeat a corner). The bench exits at once at ff with a printed reason, and `make vmin` judges ff. Setup and hold use 3 x 3 grids, and each step is budgeted as its run count times measured seconds.
-     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With the four drawn cells characterised, blocks/allcells placed and routed inside the sign-off step and the four cells signed off, the clean-clone run at commit c498103 took 49 minutes: 1,190 s of Liberty, 1,184 s of sign-off and 522 s of tests. Other ngspice runs of this work shared cores 0 and 1 during that run, so these figures are upper bounds. An earlier run at commit dfc5020 with fewer runs beside it took 813 s of Liberty and 595 s of sign-off. Sign-off stays over the 10 minutes budgeted for it, a finding for the next review. The search and later cells are not in it yet.
+     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With the five central cells characterised, blocks/allcells placed and routed inside the sign-off step and the five cells signed off, the clean-clone run at commit 129be75, with nothing else on cores 0 and 1, took 25 minutes: 631 s of Liberty, 714 s of sign-off and 150 s of tests. Sign-off stays over the 10 minutes budgeted for it, a finding for the next review. The search and later cells are not in it yet.
    * - R6
      - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
      - low
@@ -58,7 +58,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - rfbit_1 on a 32-bit word at ss, 0.5 V. WWL_N lags WWL by about 0.57 us, and while it lags the input pfet is still on and the feedback nfet still off, so data that falls after WWL falls overwrites a stored 0. A hold measured with ideal complementary inputs understates this by up to 0.5 us.
      - medium
      - WWL and WWL_N, RWL and RWL_N, and KEY and KEY_N are characterised as pairs with the driver skew measured into 32 bits. Hold is taken at the later edge, and the datasheet states the skew.
-     - signoff drives each pair switching together, so the characteriser does too, and every pin of a pair carries its own arcs and constraints. A timer then takes the hold against WWL_N at its later arrival. runs/wwl_skew.md measures a stand-in for wwldrv_4's output stage on 32 extracted rfbit_1: WWL_N lags by 1.12 us at ss and 0.27 us at tt, twice the plan's estimate, and the datasheets state it. runs/hold_check.md compares the Liberty's hold against WWL_N with a transient of that stand-in on 32 extracted bits. The hold of D falling is 53 ns (ss) and 11 ns (tt) longer in the transient than in the Liberty, which is listed in signoff/pending. The hold of D rising is shorter than the Liberty's by about the skew, because WWL closes the input n devices first. The extracted wwldrv_4 replaces the stand-in in issue 10.
+     - signoff drives each pair switching together, so the characteriser does too, and every pin of a pair carries its own arcs and constraints. A timer then takes the hold against WWL_N at its later arrival. runs/wwl_skew.md measures a stand-in for wwldrv_4's output stage on 32 extracted rfbit_1: WWL_N lags by 1.12 us at ss and 0.27 us at tt, twice the plan's estimate, and the datasheets state it. runs/hold_check.md compares the Liberty's hold against WWL_N with a transient of that stand-in on 32 extracted bits. The hold of D falling is 53 ns (ss) and 11 ns (tt) longer in the transient than in the Liberty, which is listed in signoff/pending. The hold of D rising is shorter than the Liberty's by about the skew, because WWL closes the input n devices first. The extracted wwldrv_4 replaces the stand-in in issue 10. KEY and KEY_N of cambit_1 are not a switching pair: both low masks the bit, so signoff's ``legal`` lets each key move alone, and the Liberty gives each key its own arc with the other low, which a timer applies at each key's own arrival. cambit_1's datasheet states the WWL skew of the same stand-in.
    * - S1
      - Supply search at tt, 25 C. The program ripples only rising carries (about 14 us at 0.5 V), while eight falling carries take 25.1 us. At 0.475 V the rising ripple takes about 26 us and passes, but a falling one takes about 48 us and misses the 40 us phase, so search and sweep agree on 475 mV although the add first meets the clock at 500 mV.
      - high
