@@ -28,7 +28,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - Bitline read at ss, 0.5 V, sixteen words. About 18 to 22 fF of bitline on a two-device stack of 0.42 um devices gives about 1.2 us to fall, and wider devices add drain capacitance as fast as current, so 500 ns cannot be met at any width.
      - high
      - Read limit of 500 ns at tt and 2 us at ss, against the block's 40 us read phase, with 1 us at ss as a stretch row.
-     - The benches bitline_rfbit_1 and bitline_rfbit2r_1 in signoff's spec check, and runs/bitline_check.md, whose hand calculation of the bitline capacitance (25.0 fF) is within 4.0 % of the bench's netlist (24.1 fF). Both reads meet both limits, a 0 in 243 ns at tt and 1.49 us at ss and a 1 in 362 ns and 1.28 us.
+     - The benches bitline_rfbit_1 and bitline_rfbit2r_1 in signoff's spec check, and runs/bitline_check.md, whose hand calculation of the bitline capacitance (25.0 fF) is within 4.0 % of the bench's netlist (24.1 fF). In the sign-off run of commit 129be75 both reads meet both limits, worst of both cells and every port: a 0 in 244 ns at tt and 1.50 us at ss and a 1 in 362 ns and 1.29 us.
    * - R4
      - Cell minimum supply of 450 mV. If it must also meet the 0.5 V timing rows, a write and a read at ss, 0.45 V each take about 1 us, and every storage cell fails.
      - high
@@ -93,4 +93,4 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - A read driver of one 0.42 um finger a row on sixteen words. The read is at least 2.8 times lat1_1's D to Q, about 2.6 us at ss against the locked 2 us. A schematic bench of sixteen drivers read a 0 in 2.17 us at ss with one n finger.
      - high
      - Both stacks of the read inverter are drawn as two parallel fingers that share the RBL drain (a 0 in 1.26 us at ss in the same bench). The p stack was first drawn as one finger, with which that bench read a 1 in 0.48 us at ss.
-     - The benches bitline_rfbit_1 and bitline_rfbit2r_1 on the extracted cells. Through the single p finger a 1 took 2.10 us at ss, not the 0.48 us of the plan's bench, and missed the 2 us limit. With two p fingers it reads in 1.28 us, and a 0 in 1.49 us, against 1.34 us before the second p finger added 2.8 fF to the bitline.
+     - The benches bitline_rfbit_1 and bitline_rfbit2r_1 on the extracted cells. Through the single p finger a 1 took 2.10 us at ss, not the 0.48 us of the plan's bench, and missed the 2 us limit. With two p fingers it reads in 1.29 us, and a 0 in 1.50 us, against 1.34 us before the second p finger added 2.8 fF to the bitline (sign-off run of commit 129be75).

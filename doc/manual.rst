@@ -206,7 +206,7 @@ Every storage cell has three margin benches, run by ``signoff`` on the extracted
      - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us write pulse (the proof block's phase) must write both levels. A register-file bit's read must also leave RBL within 10 % of its rail at the end of a 40 us phase. The scan stops at the first supply that fails.
      - vmin_mv, the lowest supply from which every higher one passes
 
-The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. The write and bitline benches take the input slew and load from the centre of each cell's own delay tables. Both reads meet the limits: a 1 reads in 362 ns at tt and 1.28 us at ss, and a 0 in 243 ns and 1.49 us. runs/bitline_check.md compares the bitline capacitance of the bench, 24.1 fF, with a hand calculation from the kit's junction, overlap and wire figures, 25.0 fF.
+The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. The write and bitline benches take the input slew and load from the centre of each cell's own delay tables. Both reads meet the limits in the sign-off run of commit 129be75, worst of both cells and every port: a 1 reads in 362 ns at tt and 1.29 us at ss, and a 0 in 244 ns and 1.50 us. runs/bitline_check.md compares the bitline capacitance of the bench, 24.1 fF, with a hand calculation from the kit's junction, overlap and wire figures, 25.0 fF.
 
 The CAM bit is written with KEY high and KEY_N low, so that MATCH shows the stored bit and the write check reads it, and its hold margin is the worst of KEY high, KEY low and both low. Its write and vmin benches take the input slew and load from the centre of its own delay tables. Its write path is rfbit_1's, and its shortest write pulse at ss (1.63 us) misses the 500 ns limit as the register-file bits do.
 
