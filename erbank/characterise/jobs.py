@@ -480,21 +480,21 @@ def read_capacitance(bench, scale):
 
         # the output alone, its driver off, on each stored level
         run = Sequence(cell, scale, _read_levels(cell, 0, 1), lead=ramp(slew))
-        run.toggle(cell.write, slew)
         edges, windows = [], []
-        for _ in range(2):
-            middle = run.now + ramp(slew) / 2
-            edges.append((middle, slew))
-            run.now = middle + scale.window(slew)
-            windows.append((middle, middle - ramp(slew) / 2, run.now))
+
+        def held_edges():
+            for _ in range(2):
+                middle = run.now + ramp(slew) / 2
+                edges.append((middle, slew))
+                run.now = middle + scale.window(slew)
+                windows.append((middle, middle - ramp(slew) / 2, run.now))
+
+        run.toggle(cell.write, slew)
+        held_edges()
         run.toggle(cell.write, slew)
         run.toggle(cell.data, slew)
         run.toggle(cell.write, slew)
-        for _ in range(2):
-            middle = run.now + ramp(slew) / 2
-            edges.append((middle, slew))
-            run.now = middle + scale.window(slew)
-            windows.append((middle, middle - ramp(slew) / 2, run.now))
+        held_edges()
         loads = {pin: LEAST_LOAD for pin in cell.outputs}
         waves = bench.run(run.inputs(), loads, run.now, scale.step(), holds={output: ((0, edges), [(0.0, run.now - 2 * ramp(slew))])})
         found[output] += [_gripped(bench, waves, output, window) - LEAST_LOAD for window in windows]
@@ -625,7 +625,8 @@ def key_inputs(bench, scale):
             for stored in (_moving(cell, pin), 1 - _moving(cell, pin)):
                 edges, waves = key_run(bench, scale, slew, scale.load, pin, stored)
                 capacitance[pin] += [_charge_capacitance(bench, waves, pin, window) for _, window in edges]
-            energy[pin].append([_energy(bench, waves, window) for _, window in edges])
+                if stored != _moving(cell, pin):
+                    energy[pin].append([_energy(bench, waves, window) for _, window in edges])
     return capacitance, energy
 
 
