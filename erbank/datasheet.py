@@ -8,6 +8,7 @@ from pathlib import Path
 from erbank.characterise import liberty
 from erbank.characterise.measure import CharacterisationError
 from erbank.frame import HD
+from erbank.gates import GATES
 
 FUNCTIONS = {
     "erbank__lat1_1": "A positive-level latch: Q follows D while GATE is high and holds while GATE is low.",
@@ -19,16 +20,23 @@ FUNCTIONS = {
                          "onto its shared bitline RBLk while RWLk is high (RWLk_N low), and RBLk is high-impedance otherwise.",
     "erbank__cambit_1": "A CAM bit, written from D while WWL is high (WWL_N low). MATCH is high when the stored bit equals KEY, with "
                         "KEY_N its complement, and low otherwise. KEY and KEY_N both low mask the bit, and MATCH is then high.",
+    "erbank__wwldrv_2": "A write word-line driver: WWL = SEL & WE and WWL_N = !(SEL & WE), with output stages of two 0.42 um fingers.",
+    "erbank__wwldrv_4": "A write word-line driver: WWL = SEL & WE and WWL_N = !(SEL & WE), with output stages of four 0.42 um fingers.",
+    "erbank__rdsel4_1": "A read select for four words: RWLk is high while EN is high and A1 A0 equals k, and RWLk_N is its complement.",
 }
 REGISTER_FILES = {"erbank__rfbit_1", "erbank__rfbit2r_1"}
 CAM_BITS = {"erbank__cambit_1"}
 MARGINS = [("hold", "snm_pct", "hold noise margin", "% of supply"), ("write", "pulse_ns", "shortest write pulse", "ns"),
            ("vmin", "vmin_mv", "lowest supply of the margins", "mV")]
+NOISE = [("noise", "nm_pct", "logic noise margin, smaller of NML and NMH", "% of supply"),
+         ("vmin", "vmin_mv", "lowest supply of the margins", "mV")]
 BITLINE = [("bitline_read", "read_ns", "bitline read, read enable rise to bitline at 50 %", "ns"),
            ("bitline_level", "level_pct", "settled bitline level from its rail", "% of supply")]
 # signoff judges the read at ss in a separate row, with a longer limit
 ROWS = {"bitline_read": ("bitline_read", "bitline_read_slow")}
-SKEW_COLUMNS = ["corner", "edge", "skew_ns", "wwl_slew_ns", "wwl_n_slew_ns"]
+SKEW_COLUMNS = ["cell", "output", "complement", "corner", "edge", "skew_ns", "output_slew_ns", "complement_slew_ns"]
+# the driver of a register-file or CAM word, whose skew the bits' datasheets quote
+WRITE_DRIVER = ("erbank__wwldrv_4", "WWL")
 
 
 def _cell(text, name):
@@ -89,7 +97,7 @@ def _attribute(group, key):
 def margins(path, cell):
     """{(bench, corner): value} of the cell's margin figures in the values that signoff wrote."""
     short = cell.removeprefix("erbank__")
-    names = {f"{row}_{short}": bench for bench, *_ in MARGINS + BITLINE for row in ROWS.get(bench, (bench,))}
+    names = {f"{row}_{short}": bench for bench, *_ in MARGINS + NOISE + BITLINE for row in ROWS.get(bench, (bench,))}
     found = {}
     with Path(path).open() as stream:
         for row in csv.DictReader(stream):
@@ -99,9 +107,10 @@ def margins(path, cell):
 
 
 def skews(path):
-    """{(corner, edge of WWL): (skew, WWL slew, WWL_N slew)} in ns, from the stand-in driver's run."""
+    """{(cell, output, complement): {(corner, edge of the output): (skew, output slew, complement slew)}} in ns, from the
+    word-line drivers' runs into a 32-bit word."""
     if not Path(path).is_file():
-        raise CharacterisationError(f"there is no skew file {path}, which runs/wwl_skew.py writes")
+        raise CharacterisationError(f"there is no skew file {path}, which runs/word_skew.py writes")
     lines = Path(path).read_text().splitlines()
     if not lines or not lines[0].startswith("#"):
         raise CharacterisationError(f"{path} does not begin with its comment line")
@@ -110,20 +119,29 @@ def skews(path):
         raise CharacterisationError(f"{path} has the columns {rows[0] if rows else 'of no line'}, not {', '.join(SKEW_COLUMNS)}")
     found = {}
     for number, row in enumerate(rows[1:], 3):
-        if len(row) != len(SKEW_COLUMNS) or row[1] not in ("rise", "fall"):
-            raise CharacterisationError(f"line {number} of {path} is not a corner, rise or fall and three figures: {','.join(row)!r}")
+        if len(row) != len(SKEW_COLUMNS) or row[4] not in ("rise", "fall"):
+            raise CharacterisationError(f"line {number} of {path} is not a cell, two pins, a corner, rise or fall and three figures: {','.join(row)!r}")
         try:
-            figures = tuple(float(word) for word in row[2:])
+            figures = tuple(float(word) for word in row[5:])
         except ValueError:
             raise CharacterisationError(f"line {number} of {path} holds a figure that is not a number: {','.join(row)!r}") from None
         if not all(math.isfinite(figure) for figure in figures) or min(figures[1:]) <= 0:
             raise CharacterisationError(f"line {number} of {path} has a figure that is not finite or a slew that is not positive")
-        if (row[0], row[1]) in found:
-            raise CharacterisationError(f"{path} gives the {row[1]} of WWL at {row[0]} twice")
-        found[row[0], row[1]] = figures
+        pair = found.setdefault(tuple(row[:3]), {})
+        if (row[3], row[4]) in pair:
+            raise CharacterisationError(f"{path} gives the {row[4]} of {row[1]} of {row[0]} at {row[3]} twice")
+        pair[row[3], row[4]] = figures
     if not found:
         raise CharacterisationError(f"{path} holds no skew")
     return found
+
+
+def driver_skew(found, driver=WRITE_DRIVER):
+    """The write pair's skew of the driver that a bit's datasheet quotes."""
+    pairs = [pair for (cell, output, _), pair in found.items() if (cell, output) == driver]
+    if len(pairs) != 1:
+        raise CharacterisationError(f"the skew file has no rows of {driver[1]} of {driver[0]}")
+    return pairs[0]
 
 
 def _opening(name, cell, sources):
@@ -167,6 +185,8 @@ def write(name, libraries, values, skew=None):
         return _register_file(name, libraries, values, skew)
     if name in CAM_BITS:
         return _cam_bit(name, libraries, values, skew)
+    if name in GATES:
+        return _gate(name, libraries, values, skew)
     corners = list(libraries)
     cells = {corner: _cell(text, name) for corner, text in libraries.items()}
     heads = {corner: liberty.read(text) for corner, text in libraries.items()}
@@ -243,11 +263,11 @@ def _rows(cells, label, pins, kinds, form, group):
 
 
 def _skew_section(cells, corners, data, enable, complement, skew, word):
-    """The stand-in driver's skew and the hold against the enable's fall behind it, for the write pair of a bit whose
-    word line of 32 bits the stand-in drives."""
-    lines = [f"The skew below is that of a stand-in for wwldrv_4's output stage, an inverter of four 0.42 um fingers driving the "
-             f"{complement} line of a 32-bit word of {word}, and it stands until wwldrv_4 exists. runs/wwl_skew.py measures "
-             f"it as {complement}'s 50 % crossing less {enable}'s, with slews from 20 % to 80 %.", "",
+    """The write driver's skew and the hold against the enable's fall behind it, for the write pair of a bit whose
+    word line of 32 bits the driver drives."""
+    lines = [f"The skew below is that of wwldrv_4 driving the {enable} and {complement} lines of a 32-bit word of {word}, measured "
+             f"by runs/word_skew.py on the extracted driver as {complement}'s 50 % crossing less {enable}'s at the far end of the word, "
+             f"with slews from 20 % to 80 %.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", f"     - {enable} edge", f"     - {complement} behind {enable} (ns)",
              f"     - {enable} slew (ns)", f"     - {complement} slew (ns)"]
     for corner in corners:
@@ -264,14 +284,14 @@ def _skew_section(cells, corners, data, enable, complement, skew, word):
     lines += [f"     - {holds[corner][0]:.1f} / {holds[corner][1]:.1f}" for corner in corners]
     lines += [f"   * - {complement} rise behind {enable} fall"]
     lines += [f"     - {skew[corner, 'fall'][0]:.1f}" for corner in corners]
-    lines += [f"   * - hold, {data} rise / fall to {enable} fall behind the stand-in"]
+    lines += [f"   * - hold, {data} rise / fall to {enable} fall behind wwldrv_4"]
     lines += [f"     - {' / '.join(format(hold + skew[corner, 'fall'][0], '.1f') for hold in holds[corner])}" for corner in corners]
     return lines
 
 
 def _paired(name, libraries, skew):
     """(corners, {corner: cell group}, {corner: library group}, data pin, enable, its complement) of a one-bit cell
-    written through a complementary enable pair, whose datasheet states the stand-in driver's skew."""
+    written through a complementary enable pair, whose datasheet states the write driver's skew."""
     if skew is None:
         raise CharacterisationError(f"the datasheet of {name} needs the skew of its write enable pair")
     cells = {corner: _cell(text, name) for corner, text in libraries.items()}
@@ -305,7 +325,7 @@ def _register_file(name, libraries, values, skew):
             _timing(cell, data, complement, kind)
         _centre(_timing(cell, complement, complement, "min_pulse_width"), "fall_constraint")
 
-    lines = _opening(name, first, "lib/erbank__CORNER.lib, signoff's margin benches and the stand-in write driver of runs/wwl_skew.py")
+    lines = _opening(name, first, "lib/erbank__CORNER.lib, signoff's margin benches and the skew of wwldrv_4 from runs/word_skew.py")
 
     single = len(ports) == 1
     outputs = _listed([output for *_, output in ports])
@@ -392,7 +412,7 @@ def _cam_bit(name, libraries, values, skew):
             _timing(cell, data, complement, kind)
     prefix = name.removeprefix("erbank__")
 
-    lines = _opening(name, first, "lib/erbank__CORNER.lib, signoff's margin benches and the stand-in write driver of runs/wwl_skew.py")
+    lines = _opening(name, first, "lib/erbank__CORNER.lib, signoff's margin benches and the skew of wwldrv_4 from runs/word_skew.py")
     lines += ["Pins", "----", "", ".. list-table::", "   :header-rows: 1", "", "   * - Pin", "     - Direction"]
     lines += [f"     - Capacitance, {corner} (fF)" for corner in corners]
     for pin in first.all("pin"):
@@ -441,24 +461,89 @@ def _cam_bit(name, libraries, values, skew):
     return "\n".join(lines) + "\n"
 
 
+def _pairs_of(found, cell):
+    """{(output, complement): {(corner, edge): figures}} of one cell's pairs in the skew file."""
+    pairs = {(output, complement): pair for (name, output, complement), pair in found.items() if name == cell}
+    if not pairs:
+        raise CharacterisationError(f"the skew file has no rows of {cell}")
+    return pairs
+
+
+def _gate(name, libraries, values, skew):
+    if not skew:
+        raise CharacterisationError(f"the datasheet of {name} needs the skew of its output pairs")
+    gate, corners = GATES[name], list(libraries)
+    cells = {corner: _cell(text, name) for corner, text in libraries.items()}
+    heads = {corner: liberty.read(text) for corner, text in libraries.items()}
+    first, prefix = cells[corners[0]], name.removeprefix("erbank__")
+    missing = [(output, corner, edge) for output, _ in skew for corner in corners for edge in ("rise", "fall") if (corner, edge) not in skew[output, _]]
+    if missing:
+        raise CharacterisationError("the skew file has no " + ", ".join(f"{edge} of {output} at {corner}" for output, corner, edge in missing))
+
+    lines = _opening(name, first, "lib/erbank__CORNER.lib, signoff's margin benches and runs/word_skew.py")
+    lines += ["Pins", "----", "", ".. list-table::", "   :header-rows: 1", "", "   * - Pin", "     - Direction", "     - Function"]
+    lines += [f"     - Capacitance, {corner} (fF)" for corner in corners]
+    for pin in gate.inputs:
+        lines += [f"   * - {pin}", "     - input", "     -"]
+        lines += [f"     - {float(_attribute(_pin(cell, pin), 'capacitance')):.3f}" for cell in cells.values()]
+    for output in gate.outputs:
+        function = _attribute(_pin(first, output), "function")
+        if function != gate.function(output):
+            raise CharacterisationError(f"the Liberty gives {output} the function {function}, not {gate.function(output)}")
+        lines += [f"   * - {output}", "     - output", f"     - {function}"] + ["     -" for _ in corners]
+
+    lines += ["", "Timing", "------", "", _scales(heads, prefix) + " Each arc is taken in the state of the other inputs that lets "
+              "its input move the output.", "", ".. list-table::", "   :header-rows: 1", "", "   * - Arc"]
+    lines += [f"     - {corner} rise / fall of the output (ns)" for corner in corners]
+    for pin, output in gate.arcs():
+        lines += _rows(cells, f"{pin} to {output}", [pin], ("cell_rise", "cell_fall"), ".1f",
+                       lambda cell, related, output=output: _timing(cell, output, related, "combinational"))
+
+    lines += ["", "Word-line skew", "--------------", "",
+              "Each complementary pair below drives a 32-bit word of extracted rfbit_1 through its met1 lines. runs/word_skew.py measures "
+              "the skew on the extracted cell as the complement's 50 % crossing less the true output's at the far end of the word, with "
+              "slews from 20 % to 80 %. It adds to the hold of every bit on the word.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Pair", "     - Corner", "     - Output edge", "     - Skew (ns)",
+              "     - Output slew (ns)", "     - Complement slew (ns)"]
+    for (output, complement), pair in sorted(skew.items()):
+        for corner in corners:
+            for edge in ("rise", "fall"):
+                lines += [f"   * - {output} / {complement}", f"     - {corner}", f"     - {edge}", *(f"     - {figure:.1f}" for figure in pair[corner, edge])]
+
+    lines += ["", "Energy and leakage", "------------------", "",
+              "Internal energy is taken beyond the load's C x V^2, at the same table centres. An input edge that moves several outputs "
+              "shares its energy among them.", "", ".. list-table::", "   :header-rows: 1", "", "   * - Arc"]
+    lines += [f"     - {corner} rise / fall of the output (fJ)" for corner in corners]
+    for pin, output in gate.arcs():
+        lines += _rows(cells, f"{pin} to {output}", [pin], ("rise_power", "fall_power"), ".3f",
+                       lambda cell, related, output=output: _energy(cell, output, related))
+    lines += _leakage(cells)
+
+    lines += _margins(values, corners, NOISE, "The noise margin is the smaller of NML and NMH from the unity-gain points of the DC "
+                      "transfer of every input to every output it moves, the other inputs at the levels that let it.")
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m erbank.datasheet", description="Write a cell's datasheet from its Liberty and margins.")
     parser.add_argument("cell")
     parser.add_argument("--liberty", nargs="+", required=True, help="Liberty files, one a corner, each named erbank__CORNER.lib")
     parser.add_argument("--values", required=True, help="spec/values.csv that signoff wrote")
-    parser.add_argument("--skew", default="runs/wwl_skew.csv", help="write enable skew of the stand-in driver, for the register-file bits")
+    parser.add_argument("--skew", default="runs/word_skew.csv", help="skews of the word-line drivers into a 32-bit word")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
     paired = options.cell in REGISTER_FILES | CAM_BITS
+    driving = options.cell in FUNCTIONS and options.cell in GATES
     try:
         libraries = {re.fullmatch(r"erbank__(.+)\.lib", Path(path).name)[1]: Path(path).read_text() for path in options.liberty}
-        text = write(options.cell, libraries, margins(options.values, options.cell), skews(options.skew) if paired else None)
+        skew = driver_skew(skews(options.skew)) if paired else _pairs_of(skews(options.skew), options.cell) if driving else None
+        text = write(options.cell, libraries, margins(options.values, options.cell), skew)
     except (OSError, TypeError, KeyError, ValueError, CharacterisationError) as error:
         print(f"erbank.datasheet: {error}", file=sys.stderr)
         return 1
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    sources = ", ".join([*options.liberty, options.values, *([options.skew] if paired else [])])
+    sources = ", ".join([*options.liberty, options.values, *([options.skew] if paired or driving else [])])
     out.write_text(f".. generated by erbank.datasheet from {sources}; do not edit\n\n{text}")
     return 0
 

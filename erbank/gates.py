@@ -102,17 +102,21 @@ class Gate:
         """Every input vector, as {pin: level}, in binary order with the first input least significant."""
         return [dict(zip(self.inputs, reversed(bits))) for bits in itertools.product((0, 1), repeat=len(self.inputs))]
 
+    def sides(self, pin):
+        """Every state of the inputs other than pin, as {input: level}, in binary order with the first least
+        significant."""
+        others = [name for name in self.inputs if name != pin]
+        return [{name: (index >> at) & 1 for at, name in enumerate(others)} for index in range(2 ** len(others))]
+
+    def moves(self, pin, side):
+        """{output: its level with pin high} of the outputs that pin moves in the side state."""
+        return {output: high for output in self.outputs
+                if (high := self.value(output, {**side, pin: 1})) != self.value(output, {**side, pin: 0})}
+
     def sensitised(self, pin, output):
         """[(side levels, sense)] of every state of the other inputs in which the output follows pin: sense is 1 where
         it follows it and 0 where it takes its complement."""
-        others = [name for name in self.inputs if name != pin]
-        found = []
-        for bits in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, reversed(bits)))
-            low, high = (self.value(output, {**side, pin: level}) for level in (0, 1))
-            if low != high:
-                found.append((side, high))
-        return found
+        return [(side, moved[output]) for side in self.sides(pin) if output in (moved := self.moves(pin, side))]
 
     def arcs(self):
         """[(input, output)] of every pair in which some state lets the input move the output."""

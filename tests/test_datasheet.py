@@ -63,7 +63,7 @@ def test_committed_datasheets_are_rebuilt_alike(tmp_path):
         out = tmp_path / committed.name
         lib = ["lib/erbank__tt_025C_0v50.lib", "lib/erbank__ss_025C_0v50.lib"]
         assert datasheet.main([name, "--liberty", *[str(ROOT / path) for path in lib], "--values", str(VALUES),
-                               "--skew", str(ROOT / "runs/wwl_skew.csv"), "--out", str(out)]) == 0
+                               "--skew", str(ROOT / "runs/word_skew.csv"), "--out", str(out)]) == 0
         body = out.read_text().split("\n", 1)[1]
         assert committed.read_text().split("\n", 1)[1] == body, f"{committed} differs from the one rebuilt; run make datasheets"
 
@@ -128,7 +128,7 @@ def register_files(name="erbank__rfbit_1"):
 
 def sheet(name="erbank__rfbit_1", libraries=None):
     values = datasheet.margins(CASES / "values.csv", name)
-    return datasheet.write(name, libraries or register_files(name), values, datasheet.skews(CASES / "wwl_skew.csv"))
+    return datasheet.write(name, libraries or register_files(name), values, datasheet.driver_skew(datasheet.skews(CASES / "word_skew.csv")))
 
 
 def row(label, *cells):
@@ -158,7 +158,7 @@ def test_the_hold_against_wwl_adds_the_skew_of_a_falling_wwl():
     text = sheet()
     assert row("hold, D rise / fall to WWL_N rise", "-153.0 / -154.0", "-612.0 / -616.0") in text
     assert row("WWL_N rise behind WWL fall", "30.2", "120.2") in text
-    assert row("hold, D rise / fall to WWL fall behind the stand-in", "-122.8 / -123.8", "-491.8 / -495.8") in text
+    assert row("hold, D rise / fall to WWL fall behind wwldrv_4", "-122.8 / -123.8", "-491.8 / -495.8") in text
     assert row("tt_025C_0v50", "rise", "70.5", "210.5", "130.5") in text
     assert row("ss_025C_0v50", "fall", "120.2", "610.5", "850.5") in text
 
@@ -195,35 +195,37 @@ def test_the_register_file_command_writes_its_sources(tmp_path):
         (tmp_path / f"erbank__{corner}.lib").write_text(text)
     out = tmp_path / "doc" / "erbank__rfbit_1.rst"
     assert datasheet.main(["erbank__rfbit_1", "--liberty", *[str(tmp_path / f"erbank__{corner}.lib") for corner in SCALES],
-                           "--values", str(CASES / "values.csv"), "--skew", str(CASES / "wwl_skew.csv"), "--out", str(out)]) == 0
+                           "--values", str(CASES / "values.csv"), "--skew", str(CASES / "word_skew.csv"), "--out", str(out)]) == 0
     first, body = out.read_text().split("\n", 1)
-    assert first.endswith(f"{CASES / 'wwl_skew.csv'}; do not edit")
+    assert first.endswith(f"{CASES / 'word_skew.csv'}; do not edit")
     assert body == "\n" + sheet()
 
 
 SKEWS = {
     "no comment": ("# a hand-made case for tests/test_datasheet.py, not measured\n", ""),
-    "columns": ("wwl_slew_ns,wwl_n_slew_ns", "wwl_n_slew_ns,wwl_slew_ns"),
+    "columns": ("output_slew_ns,complement_slew_ns", "complement_slew_ns,output_slew_ns"),
     "word": ("30.25,95.5", "30.2S,95.5"),
     "not finite": ("30.25,95.5", "nan,95.5"),
     "short": (",260.5\n", "\n"),
-    "edge": ("tt_025C_0v50,fall", "tt_025C_0v50,falling"),
-    "no fall at ss": ("ss_025C_0v50,fall,120.25,610.5,850.5\n", ""),
-    "twice": ("ss_025C_0v50,fall,120.25,610.5,850.5\n", "ss_025C_0v50,fall,120.25,610.5,850.5\nss_025C_0v50,fall,120.25,610.5,850.5\n"),
-    "blank line": ("tt_025C_0v50,fall", "\ntt_025C_0v50,fall"),
-    "no rows": ("tt_025C_0v50,rise", "x"),
+    "edge": ("WWL_N,tt_025C_0v50,fall,30.25", "WWL_N,tt_025C_0v50,falling,30.25"),
+    "no fall at ss": ("erbank__wwldrv_4,WWL,WWL_N,ss_025C_0v50,fall,120.25,610.5,850.5\n", ""),
+    "twice": ("erbank__wwldrv_4,WWL,WWL_N,ss_025C_0v50,fall,120.25,610.5,850.5\n",
+              "erbank__wwldrv_4,WWL,WWL_N,ss_025C_0v50,fall,120.25,610.5,850.5\nerbank__wwldrv_4,WWL,WWL_N,ss_025C_0v50,fall,120.25,610.5,850.5\n"),
+    "blank line": ("erbank__wwldrv_4,WWL,WWL_N,tt_025C_0v50,fall", "\nerbank__wwldrv_4,WWL,WWL_N,tt_025C_0v50,fall"),
+    "no driver rows": ("erbank__wwldrv_4,WWL,WWL_N,tt_025C_0v50,rise", "erbank__wwldrv_8,WWL,WWL_N,tt_025C_0v50,rise"),
+    "no rows": ("erbank__wwldrv_4,WWL,WWL_N,tt_025C_0v50,rise", "x"),
 }
 
 
 @pytest.mark.parametrize("how", SKEWS)
 def test_a_garbled_skew_file_fails(tmp_path, how):
     old, new = SKEWS[how]
-    text = (CASES / "wwl_skew.csv").read_text()
+    text = (CASES / "word_skew.csv").read_text()
     assert text.count(old) == 1
-    garbled = tmp_path / "wwl_skew.csv"
+    garbled = tmp_path / "word_skew.csv"
     garbled.write_text(text.replace(old, new) if how != "no rows" else text.split("\n", 2)[0] + "\n" + text.split("\n", 2)[1] + "\n")
     with pytest.raises(CharacterisationError):
-        datasheet.write("erbank__rfbit_1", register_files(), {}, datasheet.skews(garbled))
+        datasheet.write("erbank__rfbit_1", register_files(), {}, datasheet.driver_skew(datasheet.skews(garbled)))
 
 
 @pytest.mark.parametrize("skew", ["missing.csv", "empty.csv"])
@@ -282,7 +284,7 @@ def cam_libraries(result=None):
 
 def test_the_cam_bit_takes_each_key_arc_from_its_own_group():
     result = cam_results()
-    text = datasheet.write("erbank__cambit_1", cam_libraries(result), {}, datasheet.skews(CASES / "wwl_skew.csv"))
+    text = datasheet.write("erbank__cambit_1", cam_libraries(result), {}, datasheet.driver_skew(datasheet.skews(CASES / "word_skew.csv")))
     for key in ("KEY", "KEY_N"):
         rise, fall = (result["key_arc"][key]["delay"][edge][2][2] * 1e9 for edge in (1, 0))
         assert row(f"{key} to MATCH (fall / rise of {key})", f"{rise:.1f} / {fall:.1f}", f"{rise:.1f} / {fall:.1f}") in text
@@ -294,9 +296,44 @@ def test_the_cam_bit_takes_each_key_arc_from_its_own_group():
 def test_a_cam_bit_without_its_key_arcs_fails():
     libraries = {corner: text.replace('"negative_unate"', '"positive_unate"') for corner, text in cam_libraries().items()}
     with pytest.raises(CharacterisationError):
-        datasheet.write("erbank__cambit_1", libraries, {}, datasheet.skews(CASES / "wwl_skew.csv"))
+        datasheet.write("erbank__cambit_1", libraries, {}, datasheet.driver_skew(datasheet.skews(CASES / "word_skew.csv")))
 
 
 def test_a_cam_bit_without_skew_fails():
     with pytest.raises(CharacterisationError):
         datasheet.write("erbank__cambit_1", cam_libraries(), {}, None)
+
+
+def driver_libraries():
+    from tests.test_characterise_gates import DRIVER, driver_results
+    return {corner.name: liberty.write(corner, [(DRIVER, "netlist.spice", 3.68, driver_results())]) for corner in (TYPICAL, SLOW)}
+
+
+def driver_sheet(libraries=None, skew=None):
+    pairs = datasheet._pairs_of(datasheet.skews(CASES / "word_skew.csv"), "erbank__wwldrv_2") if skew is None else skew
+    return datasheet.write("erbank__wwldrv_2", libraries or driver_libraries(), datasheet.margins(CASES / "values.csv", "erbank__wwldrv_2"), pairs)
+
+
+def test_a_driver_sheet_has_its_functions_arcs_and_skews():
+    text = driver_sheet()
+    assert row("WWL_N", "output", "!(SEL&WE)", "", "").replace("- \n", "-\n") in text
+    assert row("SEL to WWL", "595.2 / 496.0", "595.2 / 496.0") in text
+    assert row("WE to WWL_N", "595.2 / 496.0", "595.2 / 496.0") in text
+    assert row("SEL to WWL", "2.480 / 1.240", "2.480 / 1.240") in text
+    assert row("WWL / WWL_N", "ss_025C_0v50", "fall", "140.2", "650.5", "900.5") in text
+    assert "logic noise margin" in text
+
+
+def test_a_driver_sheet_without_its_skews_fails():
+    with pytest.raises(CharacterisationError):
+        driver_sheet(skew={})
+    with pytest.raises(CharacterisationError):
+        datasheet._pairs_of(datasheet.skews(CASES / "word_skew.csv"), "erbank__rdsel4_1")
+    with pytest.raises(CharacterisationError):
+        datasheet.write("erbank__wwldrv_2", driver_libraries(), {}, None)
+
+
+def test_a_driver_sheet_with_another_function_fails():
+    libraries = {corner: text.replace('function : "SEL&WE"', 'function : "SEL|WE"') for corner, text in driver_libraries().items()}
+    with pytest.raises(CharacterisationError, match="function"):
+        driver_sheet(libraries)

@@ -1,5 +1,6 @@
 import dataclasses
 
+from ..gates import GATES, Gate
 from .measure import CharacterisationError
 
 
@@ -67,6 +68,32 @@ class Latch:
         return found
 
 
+@dataclasses.dataclass(frozen=True)
+class Combinational:
+    """A combinational cell, described by its gate. load is the centre of its load axis where that is not FANOUT of its
+    own first input."""
+
+    gate: Gate
+    load: float = 0.0
+    reads = ()
+    keys = ()
+
+    @property
+    def name(self):
+        return self.gate.name
+
+    @property
+    def inputs(self):
+        return self.gate.inputs
+
+    @property
+    def outputs(self):
+        return self.gate.outputs
+
+
+# a 32-bit word line takes about 55 fF (runs/wwl_skew.md), so the drivers' grids are centred at 7 fF and reach 63 fF
+WORD_CENTRE = 7e-15
+
 CELLS = {cell.name: cell for cell in [
     Latch("erbank__lat1_1"),
     Latch("erbank__lat4_1", ("D0", "D1", "D2", "D3"), ("Q0", "Q1", "Q2", "Q3")),
@@ -74,6 +101,7 @@ CELLS = {cell.name: cell for cell in [
     Latch("erbank__rfbit2r_1", outputs=("RBL0", "RBL1"), enable="WWL", complement="WWL_N", reads=(("RWL0", "RWL0_N"), ("RWL1", "RWL1_N")),
           sources=("D", "D")),
     Latch("erbank__cambit_1", outputs=("MATCH",), enable="WWL", complement="WWL_N", keys=("KEY", "KEY_N")),
+    *(Combinational(GATES[name], WORD_CENTRE) for name in ("erbank__wwldrv_2", "erbank__wwldrv_4", "erbank__rdsel4_1")),
 ]}
 
 

@@ -4,6 +4,7 @@ import re
 
 import numpy as np
 
+from .cells import Combinational
 from .config import HEIGHT_UM
 from .measure import THRESHOLDS, CharacterisationError, mean
 
@@ -105,13 +106,17 @@ def write(corner, entries):
     lines += ["    slew_derate_from_library : 1;",
               f"    default_max_transition : {_number(max(result['scale'].slews[-1] for *_, result in entries) / NS)};"]
     for cell, _, _, result in entries:
-        lines += _templates(cell, result["scale"])
+        lines += _templates(cell, result["scale"], GATE_TEMPLATES if isinstance(cell, Combinational) else TEMPLATES)
     for cell, _, width, result in entries:
-        lines += _cell(cell, corner, width, result)
+        lines += (_gate_cell if isinstance(cell, Combinational) else _cell)(cell, corner, width, result)
     return "\n".join([*lines, "}", ""])
 
 
-def _templates(cell, scale):
+TEMPLATES = ("delay", "constraint", "pulse", "energy", "input_energy")
+GATE_TEMPLATES = ("delay", "energy", "input_energy")
+
+
+def _templates(cell, scale, names):
     prefix = cell.name.removeprefix("erbank__")
     slews, loads, constraint_slews = (_row(scale.slews, NS), _row(scale.loads, FF), _row(scale.constraint_slews, NS))
     found = []
@@ -120,6 +125,8 @@ def _templates(cell, scale):
                              ("lu_table_template", "pulse", (("related_pin_transition", constraint_slews),)),
                              ("power_lut_template", "energy", (("input_transition_time", slews), ("total_output_net_capacitance", loads))),
                              ("power_lut_template", "input_energy", (("input_transition_time", slews),))):
+        if name not in names:
+            continue
         found += [f'    {kind} ("{prefix}_{name}") {{']
         found += [f'        variable_{at} : "{variable}";' for at, (variable, _) in enumerate(axes, 1)]
         found += [f'        index_{at} ("{index}");' for at, (_, index) in enumerate(axes, 1)]
@@ -271,6 +278,66 @@ def _input(cell, pin, result, prefix):
         lines += _table(f"{edge}_constraint", f"{prefix}_pulse", result["pulse"], NS, " " * 16)
         lines += ["            }"]
     return lines + ["        }"]
+
+
+def _states(gate, states):
+    """A condition that holds in exactly the given states of some inputs, each {pin: level}."""
+    terms = ["&".join(_level(pin, level) for pin, level in state.items()) for state in states]
+    return terms[0] if len(terms) == 1 else "|".join(f"({term})" for term in terms)
+
+
+def _gate_cell(cell, corner, width, result):
+    missing = [key for key in ("scale", "capacitance", "arcs", "leakage", "input_energy") if result.get(key) is None]
+    if missing:
+        raise CharacterisationError(f"the results of {cell.name} at {corner.name} lack {', '.join(missing)}")
+    gate, prefix, leakage, scale = cell.gate, cell.name.removeprefix("erbank__"), result["leakage"], result["scale"]
+    if len(leakage) != 2 ** len(gate.inputs):
+        raise CharacterisationError(f"the leakage of {cell.name} holds {len(leakage)} states, not {2 ** len(gate.inputs)}")
+    lines = [f'    cell ("{cell.name}") {{',
+             f"        area : {_number(width * HEIGHT_UM, 6)};",
+             f"        cell_leakage_power : {_number(mean(leakage.values()) / PW)};"]
+    for state in sorted(leakage, reverse=True):
+        lines += ["        leakage_power () {", f'            when : "{_states(gate, [dict(zip(gate.inputs, state))])}";',
+                  f"            value : {_number(leakage[state] / PW)};", "        }"]
+    for pin, kind, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
+        lines += [f'        pg_pin ("{pin}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pin}";']
+        lines += [f'            related_bias_pin : "{bias}";'] if bias else ['            physical_connection : "device_layer";']
+        lines += ["        }"]
+    for pin in gate.inputs:
+        lines += [f'        pin ("{pin}") {{',
+                  '            direction : "input";',
+                  f"            capacitance : {_number(mean(result['capacitance'][pin]) / FF)};",
+                  f"            max_transition : {_number(scale.slews[-1] / NS)};",
+                  '            related_power_pin : "VPWR";',
+                  '            related_ground_pin : "VGND";']
+        quiet = [side for side in gate.sides(pin) if not gate.moves(pin, side)]
+        if quiet:
+            energies = result["input_energy"][pin]
+            if len(energies) != len(scale.slews):
+                raise CharacterisationError(f"the input energy of {cell.name}.{pin} has {len(energies)} slews, not {len(scale.slews)}")
+            lines += ["            internal_power () {", f'                when : "{_states(gate, quiet)}";']
+            for edge, at in (("rise", 1), ("fall", 0)):
+                lines += _table(f"{edge}_power", f"{prefix}_input_energy", [pair[at] for pair in energies], FJ, " " * 16)
+            lines += ["            }"]
+        lines += ["        }"]
+    for output in gate.outputs:
+        lines += [f'        pin ("{output}") {{', '            direction : "output";', f'            function : "{gate.function(output)}";',
+                  f"            max_capacitance : {_number(scale.loads[-1] / FF)};", '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        entries = [(pin, sense, entry) for (pin, name, sense), entry in sorted(result["arcs"].items()) if name == output]
+        for pin in gate.inputs:
+            senses = [(sense, entry) for name, sense, entry in entries if name == pin]
+            if not senses and gate.sensitised(pin, output):
+                raise CharacterisationError(f"the results of {cell.name} hold no arc from {pin} to {output}")
+            for sense, entry in senses:
+                when = _states(gate, entry["states"]) if len(senses) > 1 else ""
+                lines += _timing(pin, "positive_unate" if sense else "negative_unate", "combinational", entry, f"{prefix}_delay", when)
+        for pin in gate.inputs:
+            for name, sense, entry in entries:
+                if name == pin:
+                    when = _states(gate, entry["states"]) if sum(other == pin for other, _, _ in entries) > 1 else ""
+                    lines += _power(pin, entry["energy"][1], entry["energy"][0], f"{prefix}_energy", when)
+        lines += ["        }"]
+    return lines + ["    }"]
 
 
 # reading

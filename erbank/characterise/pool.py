@@ -4,8 +4,9 @@ import json
 import time
 from pathlib import Path
 
-from . import jobs
+from . import combinational, jobs
 from .bench import Bench
+from .cells import Combinational
 from .measure import CharacterisationError
 
 BISECTION = ("constraint_rise", "constraint_fall", "pulse")
@@ -19,8 +20,17 @@ class Record:
     cpu: float = 0.0
 
 
+def _measure_gate(bench, timed):
+    scale, capacitance = timed("centre", combinational.centre, bench)
+    tables, still = timed("arcs", combinational.arcs, bench, scale)
+    return {"scale": scale, "capacitance": capacitance, "leakage": timed("leakage", combinational.leakage, bench, scale),
+            "arcs": tables, "input_energy": still}
+
+
 def _measure(bench, timed):
     """Every measurement of one cell at one corner, in order, on one bench."""
+    if isinstance(bench.cell, Combinational):
+        return _measure_gate(bench, timed)
     scale, capacitance = timed("centre", jobs.centre, bench)
     sources, supplies = timed("leakage", jobs.leakage, bench, scale)
     data = timed("data_arc", jobs.data_arc, bench, scale)
