@@ -76,7 +76,7 @@ signoff: cells lib verilog blocks
 # from the committed Liberty and the margins of the last sign-off run, which make signoff leaves
 datasheets: $(DATASHEETS)
 
-doc/cells/%.rst: $(CORNERS:%=lib/erbank__%.lib) $(VALUES) runs/wwl_skew.csv erbank/datasheet.py
+doc/cells/%.rst: $(CORNERS:%=lib/erbank__%.lib) $(VALUES) runs/word_skew.csv erbank/datasheet.py
 	$(PYTHON) -m erbank.datasheet $* --liberty $(CORNERS:%=lib/erbank__%.lib) --values $(VALUES) --out $@
 
 test:
