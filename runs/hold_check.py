@@ -9,9 +9,11 @@ from erbank.characterise import liberty
 from erbank.characterise.measure import CharacterisationError, bisect, ends_at, strays
 from erbank.characterise.spice import Session, pwl, ramp
 
-from wwl_skew import (BITS, CELL, CORNERS, FAR, INPUT_SLEW, NGSPICE_JOBS, STEPS, SUPPLY, WINDOW, CheckError, cell_netlist, crossing, deck,
-                      transient)
+from word_skew import (BIT, BITS, CORNERS, DRIVERS, FAR, INPUT_SLEW, NGSPICE_JOBS, STEPS, SUPPLY, CheckError, bit_netlist, crossing, deck,
+                       driver_netlist, input_slew, transient)
 
+CELL = BIT
+DRIVER = DRIVERS["erbank__wwldrv_4"]
 PIN = "D"
 RELATED = "WWL_N"
 TIMING_TYPE = "hold_rising"
@@ -28,6 +30,8 @@ FLOOR = 2e-9
 # the two holds must agree within this share of the larger, or two bisection steps if that is more
 TOLERANCE = 0.25
 WIDENINGS = 12
+# the rest before WE falls, and the run after the later of WWL_N's crossing and D's edge
+WINDOW = {"tt": 2e-6, "ss": 8e-6}
 
 
 def _one(found, what):
@@ -120,17 +124,18 @@ def kept(time, stored, old, supply=SUPPLY):
 
 
 class Word:
-    """The stand-in driver and 32 bits in one ngspice session, bit 31 with its own D. Each run starts at the operating
-    point with WWL high and bit 31 written with the old level of D, then drops WWL through the driver."""
+    """wwldrv_4 and 32 bits in one ngspice session, bit 31 with its own D. Each run starts at the operating point with
+    SEL and WE high, so WWL is high and bit 31 is written with the old level of D, and then drops WE."""
 
-    VECTORS = [f"v(wwl_{FAR})", f"v(wwl_n_{FAR})", "v(d_far)", f"v(xbit{FAR}.x)"]
+    VECTORS = [f"v(wl_{FAR})", f"v(wl_n_{FAR})", "v(d_far)", f"v(xbit{FAR}.x)"]
 
-    def __init__(self, folder, corner, netlist, subckt, rising, data_slew, step, minutes):
-        self.process, self.rising, self.data_slew, self.step = CORNERS[corner], rising, data_slew, step
+    def __init__(self, folder, corner, netlists, subckts, rising, slews, step, minutes):
+        self.process, self.rising, self.step = CORNERS[corner], rising, step
+        self.input_slew, self.data_slew = slews
         self.old = 0 if rising else 1
         self.rest = WINDOW[self.process]
-        text = deck(f"hold of D {'rising' if rising else 'falling'} at bit {FAR} of {CELL} behind the stand-in wwldrv_4 at {corner}",
-                    self.process, netlist, subckt, far_data=True)
+        text = deck(f"hold of D {'rising' if rising else 'falling'} at bit {FAR} of {CELL} behind {DRIVER.name} at {corner}", self.process,
+                    netlists, subckts[0], DRIVER, subckts[1], far_data=True)
         self.session = Session(folder, text, minutes)
         self.runs = 0
         self.reference = self.wwl = None
@@ -145,7 +150,7 @@ class Word:
         else:
             at = self.reference + gap
             stop, edges = max(self.reference, at + ramp(self.data_slew) / 2) + window, [(at, self.data_slew)]
-        sources = {"vin": pwl(0, [(self.rest, INPUT_SLEW)], SUPPLY, stop), "vd_far": pwl(self.old, edges, SUPPLY, stop)}
+        sources = {"vin": pwl(1, [(self.rest, self.input_slew)], SUPPLY, stop), "vd_far": pwl(self.old, edges, SUPPLY, stop)}
         waves = transient(self.session, f"hold{self.runs}.txt", sources, stop, self.step, self.VECTORS)
         time, wwl, wwl_n, data, stored = (waves.time, *(waves[vector] for vector in self.VECTORS))
         wwl_at = crossing(time, wwl, False, 0.0, stop)
@@ -163,11 +168,12 @@ class Word:
         self.session.close()
 
 
-def hold(folder, corner, netlist, subckt, edge_name, stated, data_slew, minutes, steps=STEPS):
-    """{figures} of one edge of D: the least gap, to the resolution, at which bit 31 keeps its level."""
+def hold(folder, corner, netlists, subckts, edge_name, stated, slews, minutes, steps=STEPS):
+    """{figures} of one edge of D: the least gap, to the resolution, at which bit 31 keeps its level. slews is (the
+    driver's input slew, D's slew)."""
     resolution = resolution_of(stated)
     started = time.monotonic()
-    word = Word(folder / f"{corner}_{edge_name}", corner, netlist, subckt, edge_name == "rise", data_slew, WINDOW[CORNERS[corner]] / steps, minutes)
+    word = Word(folder / f"{corner}_{edge_name}", corner, netlists, subckts, edge_name == "rise", slews, WINDOW[CORNERS[corner]] / steps, minutes)
     try:
         word.run()
         skew = word.reference - word.wwl
@@ -188,10 +194,11 @@ def hold(folder, corner, netlist, subckt, edge_name, stated, data_slew, minutes,
 
 
 def main():
-    parser = argparse.ArgumentParser(description=f"hold of D of {CELL} behind the stand-in wwldrv_4 against the Liberty's hold_rising on WWL_N")
+    parser = argparse.ArgumentParser(description=f"hold of D of {CELL} behind {DRIVER.name} against the Liberty's hold_rising on WWL_N")
     parser.add_argument("--liberty", required=True)
     parser.add_argument("--corner", required=True, choices=list(CORNERS))
-    parser.add_argument("--netlist", default=f"build/extracted/{CELL}.spice")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted bit and driver")
+    parser.add_argument("--drivers", help="folder of the driver's netlist, if not the extracted one")
     parser.add_argument("--folder", default="build/hold_check")
     parser.add_argument("--steps", type=int, default=STEPS, help="least time steps in a window")
     parser.add_argument("--minutes", type=float, default=30)
@@ -201,10 +208,13 @@ def main():
         path = Path(options.liberty)
         if not path.is_file():
             raise CheckError(f"there is no Liberty {path}")
-        stated = liberty_hold(path.read_text(), options.corner)
-        subckt = cell_netlist(options.netlist)
+        text = path.read_text()
+        stated = liberty_hold(text, options.corner)
+        driving = input_slew(text, DRIVER.name, options.corner) or INPUT_SLEW
+        netlists = (Path(options.extracted, f"{CELL}.spice"), Path(options.drivers or options.extracted, f"{DRIVER.name}.spice"))
+        subckts = (bit_netlist(netlists[0]), driver_netlist(netlists[1], DRIVER))
         with ThreadPoolExecutor(NGSPICE_JOBS) as pool:
-            futures = {edge_name: pool.submit(hold, Path(options.folder), options.corner, options.netlist, subckt, edge_name, value, data_slew,
+            futures = {edge_name: pool.submit(hold, Path(options.folder), options.corner, netlists, subckts, edge_name, value, (driving, data_slew),
                                               options.minutes, options.steps) for edge_name, (value, _, data_slew) in stated.items()}
             found = {edge_name: future.result() for edge_name, future in futures.items()}
         rows = []
@@ -216,7 +226,8 @@ def main():
         print(f"hold_check: {error}", file=sys.stderr)
         return 1
 
-    print(f"{CELL} at {options.corner}, bit {FAR} of {BITS} behind the stand-in wwldrv_4, Liberty {options.liberty}")
+    print(f"{CELL} at {options.corner}, bit {FAR} of {BITS} behind {DRIVER.name} with {DRIVER.moving} falling in {driving / NS:.1f} ns, "
+          f"Liberty {options.liberty}")
     print()
     print("| D | Liberty hold (ns) | Liberty WWL_N slew (ns) | D slew (ns) | Transient hold from WWL_N (ns) | From WWL (ns) | "
           "Resolution (ns) | Liberty less transient (ns) | Allowed (ns) | Covers | Runs | Seconds |")

@@ -128,3 +128,28 @@ def test_a_liberty_without_the_group_fails_with_a_clear_error(monkeypatch, tmp_p
     (tmp_path / "case.lib").write_text(CASE.read_text().replace('related_pin : "WWL_N";', 'related_pin : "WWL";'))
     assert run_main(monkeypatch, "--liberty", str(tmp_path / "case.lib"), "--corner", CORNER) == 1
     assert "related_pin WWL_N" in capsys.readouterr().err
+
+
+def with_driver(text):
+    """The case with an erbank__wwldrv_4 cell and no template of its own."""
+    head, tail = text.rsplit("}", 1)
+    return head + '    cell ("erbank__wwldrv_4") {\n        area : 8.7584;\n    }\n}' + tail
+
+
+def test_a_liberty_with_the_driver_but_without_its_template_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "case.lib").write_text(with_driver(CASE.read_text()))
+    assert run_main(monkeypatch, "--liberty", str(tmp_path / "case.lib"), "--corner", CORNER) == 1
+    assert "lu_table_template (wwldrv_4_delay)" in capsys.readouterr().err
+
+
+def test_a_driver_netlist_without_the_subckt_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "erbank__rfbit_1.spice").write_text((ROOT / "cells" / "erbank__rfbit_1.cdl").read_text())
+    (tmp_path / "erbank__wwldrv_4.spice").write_text((tmp_path / "erbank__rfbit_1.spice").read_text())
+    assert run_main(monkeypatch, "--liberty", str(CASE), "--corner", CORNER, "--extracted", str(tmp_path)) == 1
+    assert ".subckt erbank__wwldrv_4, not one" in capsys.readouterr().err
+
+
+def test_a_missing_driver_netlist_fails(monkeypatch, tmp_path, capsys):
+    (tmp_path / "erbank__rfbit_1.spice").write_text((ROOT / "cells" / "erbank__rfbit_1.cdl").read_text())
+    assert run_main(monkeypatch, "--liberty", str(CASE), "--corner", CORNER, "--extracted", str(tmp_path)) == 1
+    assert "there is no netlist" in capsys.readouterr().err
