@@ -554,8 +554,10 @@ def main():
     print(f"{sum(result['runs'] for result in results.values())} ngspice runs, {time.monotonic() - began:.0f} s in all, "
           f"{options.steps} steps a window")
     verdict = all(row["agrees"] for row in hands)
-    if hands and not any(not row["swap_agrees"] for row in hands):
-        print("note: no corner tells the other edge's device apart from the right one")
+    if not hands:
+        print(f"note: {HAND} was not run, so there is no hand figure")
+    elif all(row["swap_agrees"] for row in hands):
+        print("note: no row tells the other edge's device apart from the right one")
     print("PASS" if verdict else f"FAIL: a hand figure lies more than {100 * TOLERANCE:g} % from the simulated skew")
     return 0 if verdict else 1
 
