@@ -44,8 +44,8 @@ def centre_index(text, key, where):
     return values[len(values) // 2]
 
 
-def centre(path, cell):
-    """(input slew in seconds, load in farads) at the centre of the delay template of the cell's tables."""
+def library(path):
+    """(the text without comments, seconds per time unit, farads per load unit) of a Liberty file."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"there is no Liberty {path}")
@@ -56,6 +56,26 @@ def centre(path, cell):
     load_unit = re.findall(r"\bcapacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)\s*;", text)
     if time_unit not in TIME or len(load_unit) != 1 or load_unit[0].lower() not in CAPACITANCE:
         raise BenchError(f"{path} has the time unit {time_unit!r} and load units {load_unit}, which the bench does not read")
+    return text, TIME[time_unit], CAPACITANCE[load_unit[0].lower()]
+
+
+def capacitance(path, cell, pin):
+    """The input capacitance of a pin of a cell, in farads."""
+    text, _, farads = library(path)
+    where = f"pin {pin} of {cell} in {path}"
+    value = attribute(group(group(text, "cell", cell, path), "pin", pin, f"{cell} in {path}"), "capacitance", where)
+    try:
+        value = float(value)
+    except ValueError:
+        raise BenchError(f"the capacitance of {where} is {value!r}, not a number") from None
+    if not value > 0:
+        raise BenchError(f"the capacitance of {where} is {value:g}")
+    return value * farads
+
+
+def centre(path, cell):
+    """(input slew in seconds, load in farads) at the centre of the delay template of the cell's tables."""
+    text, seconds, farads = library(path)
     body = group(text, "cell", cell, path)
     templates = set(re.findall(r'\bcell_(?:rise|fall)\s*\(\s*"?(\w+)"?\s*\)', body))
     if len(templates) != 1:
@@ -66,4 +86,4 @@ def centre(path, cell):
     variables = attribute(template, "variable_1", where), attribute(template, "variable_2", where)
     if variables != ("input_net_transition", "total_output_net_capacitance"):
         raise BenchError(f"{where} indexes {' and '.join(variables)}, not the input slew and then the load")
-    return centre_index(template, "index_1", where) * TIME[time_unit], centre_index(template, "index_2", where) * CAPACITANCE[load_unit[0].lower()]
+    return centre_index(template, "index_1", where) * seconds, centre_index(template, "index_2", where) * farads
