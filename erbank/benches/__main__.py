@@ -3,12 +3,15 @@ import sys
 import time
 
 from ..characterise.measure import CharacterisationError
+from ..gates import GATES
 from . import BenchError
+from . import logic
 from .bitline import FINE, LENGTH_UM, RECEIVER, WIDTH_UM, WORDS, Array, reads_within, wire, worst as worst_read
 from .cells import cell_named
-from .circuit import Fixture, Run
+from .circuit import RAIL, Fixture, Run
 from .hold import describe, margins, worst
 from .liberty import centre
+from .transfer import NoGain, worst as worst_curve
 from .vmin import LOWEST, PHASE, PHASE_STEP, holds, lowest_supply, supplies
 from .write import pulse
 
@@ -137,19 +140,89 @@ def vmin(run, cell, liberty):
     return {"vmin_mv": lowest * 1000}
 
 
-BENCHES = {"hold": hold, "write": write, "vmin": vmin, "bitline": bitline}
+def transfer_text(curve, supply):
+    figures = ", ".join(f"{name} {1000 * value:.1f}" for name, value in
+                        (("VIL", curve.vil), ("VIH", curve.vih), ("VOL", curve.vol), ("VOH", curve.voh), ("NML", curve.nml), ("NMH", curve.nmh)))
+    return f"{curve.label}: {figures} mV; {'follows' if curve.sense else 'inverts'}, least margin {100 * curve.volts / supply:.2f} % of {supply:g} V"
+
+
+def worst_text(curve, supply):
+    side = "NML" if curve.nml <= curve.nmh else "NMH"
+    return f"worst: {side} of {curve.label}, {1000 * curve.volts:.1f} mV, {100 * curve.volts / supply:.2f} % of {supply:g} V"
+
+
+def noise(run, gate, _):
+    with logic.GateFixture(run, gate) as fixture:
+        curves = fixture.noise(run.supply)
+        for curve in curves:
+            print(transfer_text(curve, run.supply))
+        print(f"ngspice: one process, {fixture.sweeps} DC sweeps, for each input and state one of {logic.COARSE} steps across the supply "
+              f"and one of {1000 * run.supply / logic.POINTS:g} mV steps over its steep stretch")
+    least = worst_curve(curves)
+    print(worst_text(least, run.supply))
+    return {"nm_pct": 100 * least.volts / run.supply}
+
+
+def gate_vmin(run, gate, liberty):
+    slew, _ = centre(liberty, gate.name)
+    print(f"input edges of {slew * 1e9:g} ns, the centre slew of {gate.name}'s delay template in {liberty}")
+    order = logic.walk(len(gate.inputs))
+    print(f"the walk moves one input a phase of {PHASE * 1e6:g} us, {len(order) - 1} phases in all, every rise and fall of every input "
+          f"in every state of the others; each output is judged at the end of every phase at its last bit")
+    with logic.GateFixture(run, gate, liberty) as fixture:
+        for output, (pin, farads, ohms, per_um) in fixture.loads.items():
+            print(f"{output} drives {logic.BITS} x {farads * 1e15:.4g} fF ({pin} of {logic.READER}) on {logic.LENGTH_UM:g} um of met1 "
+                  f"{logic.WIDTH_UM:g} um wide: {per_um * logic.LENGTH_UM * 1e15:.4g} fF and {ohms * logic.LENGTH_UM:.4g} ohm in {logic.TAPS - 1} pi sections")
+
+        def check(supply):
+            try:
+                least = worst_curve(fixture.noise(supply))
+                quiet = logic.meets(least.volts, supply)
+                noise_text = f"noise margin {'passes' if quiet else 'fails'}; {worst_text(least, supply)}"
+            except NoGain as error:
+                quiet, noise_text = False, f"noise margin fails; {error}"
+            missed, ends, _ = fixture.transient(supply, slew, order)
+            if missed:
+                phase, output, volts, level = missed[0]
+                walk_text = (f"walk fails on {len(missed)} outputs and phases, first {output} at {volts:.4f} V, not within {100 * RAIL:g} % of "
+                             f"{'the supply' if level else 'ground'}, at the end of phase {phase + 1} of {len(ends)}, where "
+                             f"{logic.describe_edge(gate, order[phase], order[phase + 1])}")
+            else:
+                walk_text = f"walk passes, every output within {100 * RAIL:g} % of its rail at the end of all {len(ends)} phases"
+            print(f"{supply:.3f} V: {noise_text}; {walk_text}")
+            return quiet and not missed
+
+        lowest, bottom = lowest_supply(check, supplies(run.supply))
+        print(f"ngspice: one process, {fixture.sweeps} DC sweeps and {fixture.transients} transients")
+    if bottom:
+        print(f"the bottom of the range passes, so the minimum supply is {LOWEST * 1000:g} mV or lower")
+    return {"vmin_mv": lowest * 1000}
+
+
+STORAGE_BENCHES = {"hold": hold, "write": write, "vmin": vmin, "bitline": bitline}
+GATE_BENCHES = {"noise": noise, "vmin": gate_vmin}
+
+
+def bench(name, cell):
+    """(the bench, the cell's description) of a storage cell or a gate."""
+    benches, described = (GATE_BENCHES, GATES[cell]) if cell in GATES else (STORAGE_BENCHES, cell_named(cell))
+    if name not in benches:
+        raise BenchError(f"{cell} has the benches {', '.join(sorted(benches))}, not {name}")
+    return benches[name], described
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m erbank.benches", description="margin and bitline benches of the storage cells, run by signoff")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser = argparse.ArgumentParser(prog="python -m erbank.benches",
+                                     description="margin and bitline benches of the storage cells and noise and minimum-supply benches of the gates, run by signoff")
+    parser.add_argument("bench", choices=sorted({*STORAGE_BENCHES, *GATE_BENCHES}))
     parser.add_argument("cell")
-    parser.add_argument("--liberty", default="lib/erbank__{corner}.lib", help="the Liberty of the corner, for the input slew")
+    parser.add_argument("--liberty", default="lib/erbank__{corner}.lib", help="the Liberty of the corner, for the input slew and the loads")
     options = parser.parse_args(arguments)
     started = time.monotonic()
     try:
         run = Run.from_environment()
-        figures = BENCHES[options.bench](run, cell_named(options.cell), options.liberty.replace("{corner}", run.corner))
+        function, cell = bench(options.bench, options.cell)
+        figures = function(run, cell, options.liberty.replace("{corner}", run.corner))
     except (BenchError, CharacterisationError) as error:
         print(f"{options.bench} {options.cell}: {error}", file=sys.stderr)
         return 1
