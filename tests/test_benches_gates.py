@@ -133,10 +133,11 @@ def test_each_input_is_swept_once_for_every_state_that_sensitises_it():
 
 class Recorder:
     """A session that answers each DC sweep with the gate's function, the swept input switching smoothly at a share
-    of the supply."""
+    of the supply over a width that is a share of the supply too. The share moves by drift for each volt that the
+    supply lies below 0.5 V."""
 
-    def __init__(self, folder, gate, switch=0.56, width=0.01):
-        self.folder, self.gate, self.switch, self.width, self.sent = folder, gate, switch, width, []
+    def __init__(self, folder, gate, switch=0.56, width=0.02, drift=0.0):
+        self.folder, self.gate, self.switch, self.width, self.drift, self.sent = folder, gate, switch, width, drift, []
 
     def run(self, commands):
         self.sent.append(commands)
@@ -146,7 +147,8 @@ class Recorder:
         name, *vectors = next(command for command in commands if command.startswith("wrdata")).split()[1:]
         swept = np.arange(float(start), float(stop) + float(step) / 2, float(step))
         pin = next(pin for pin in self.gate.inputs if pin.lower() == source[1:])
-        share = 1 / (1 + np.exp(-(swept - self.switch * supply) / self.width))
+        middle = (self.switch + self.drift * (SUPPLY - supply)) * supply
+        share = 1 / (1 + np.exp(-(swept - middle) / (self.width * supply)))
         columns = []
         for vector in vectors:
             output = next(output for output in self.gate.outputs if f"v({output.lower()}_0)" == vector)
@@ -160,9 +162,15 @@ class Recorder:
 
 def recorded(tmp_path, gate):
     fixture = logic.GateFixture.__new__(logic.GateFixture)
-    fixture.gate, fixture.folder, fixture.sweeps, fixture.transients, fixture.loads = gate, tmp_path, 0, 0, {}
+    fixture.gate, fixture.folder, fixture.loads, fixture.spans = gate, tmp_path, {}, {}
+    fixture.sweeps = fixture.transients = fixture.reswept = 0
     fixture.session = Recorder(tmp_path, gate)
     return fixture
+
+
+def reach(supply, width=0.02):
+    """How far each unity-gain point of the recorded logistic curve lies from its middle."""
+    return 2 * width * supply * np.arccosh(np.sqrt(1 / (4 * width)))
 
 
 def test_every_curve_is_read_from_a_coarse_sweep_and_a_fine_one_over_its_steep_stretch(tmp_path):
@@ -170,14 +178,48 @@ def test_every_curve_is_read_from_a_coarse_sweep_and_a_fine_one_over_its_steep_s
     curves = fixture.noise(SUPPLY)
     assert len(curves) == 24 and fixture.sweeps == 16
     assert curves[0].label == "A0 to RWL0 with A1 low and EN high" and curves[0].sense == 0
-    reach = 2 * 0.01 * np.arccosh(np.sqrt(SUPPLY / (4 * 0.01)))
     for curve in curves:
-        assert (curve.vil, curve.vih) == pytest.approx((0.28 - reach, 0.28 + reach), abs=0.2e-3)
+        assert (curve.vil, curve.vih) == pytest.approx((0.28 - reach(SUPPLY), 0.28 + reach(SUPPLY)), abs=0.2e-3)
     coarse, fine = (next(command for command in sent if command.startswith("dc ")) for sent in fixture.session.sent[:2])
     assert coarse == f"dc va0 0 0.5 {SUPPLY / logic.COARSE:.9g}"
     _, _, start, stop, step = fine.split()
     assert float(step) == pytest.approx(SUPPLY / logic.POINTS) and float(stop) - float(start) < SUPPLY / 3
     assert "alter va1 dc = 0" in fixture.session.sent[0] and "alter ven dc = 0.5" in fixture.session.sent[0]
+
+
+def dc_commands(sent):
+    return [command for commands in sent for command in commands if command.startswith("dc ")]
+
+
+def test_a_lower_supply_sweeps_finely_around_the_last_unity_gain_points_alone(tmp_path):
+    fixture = recorded(tmp_path, RDSEL)
+    fixture.session.drift = 0.1
+    curves = fixture.noise(SUPPLY)
+    first = len(fixture.session.sent)
+    windows = [[float(word) for word in command.split()[2:4]] for command in dc_commands(fixture.session.sent)[1::2]]
+    below, above = curves[0].vil - windows[0][0], windows[0][1] - curves[0].vih
+    for supply in (0.45, 0.4):
+        curves = fixture.noise(supply)
+    later = dc_commands(fixture.session.sent[first:])
+    assert fixture.sweeps == 32 and fixture.reswept == 0 and len(later) == 16
+    for curve in curves:
+        assert (curve.vil, curve.vih) == pytest.approx((0.57 * 0.4 - reach(0.4), 0.57 * 0.4 + reach(0.4)), abs=0.2e-3)
+    _, _, low, high, step = later[8].split()
+    middle = 0.565 * 0.45
+    assert float(low) == pytest.approx((middle - reach(0.45)) / 0.45 * 0.4 - below, abs=float(step))
+    assert float(high) == pytest.approx((middle + reach(0.45)) / 0.45 * 0.4 + above, abs=float(step))
+
+
+@pytest.mark.parametrize("switch", [0.30, 0.46, 0.80])
+def test_a_curve_that_has_moved_out_of_the_last_stretch_is_swept_again_across_the_supply(tmp_path, switch):
+    fixture = recorded(tmp_path, WWLDRV)
+    fixture.noise(SUPPLY)
+    fixture.session.switch = switch
+    first = len(fixture.session.sent)
+    curves = fixture.noise(SUPPLY)
+    assert fixture.reswept == 2 and len(dc_commands(fixture.session.sent[first:])) == 6
+    for curve in curves:
+        assert (curve.vil + curve.vih) / 2 == pytest.approx(switch * SUPPLY, abs=0.5e-3)
 
 
 def test_a_sweep_with_a_missing_row_fails(tmp_path):
@@ -211,7 +253,7 @@ class FakeGate:
     tried = []
 
     def __init__(self, run, gate, liberty=None, minutes=30):
-        self.gate, self.sweeps, self.transients = gate, 0, 0
+        self.gate, self.sweeps, self.transients, self.reswept = gate, 0, 0, 0
         self.loads = {output: logic.word(liberty, output) for output in gate.outputs}
 
     def noise(self, supply):

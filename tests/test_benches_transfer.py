@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from erbank.benches import BenchError
-from erbank.benches.transfer import NoGain, Transfer, read_curve, steep_span, unity_gain, worst
+from erbank.benches.transfer import NoGain, Transfer, flat_ends, read_curve, steep_span, unity_gain, worst
 
 SUPPLY = 0.5
 STEP = 0.1e-3
@@ -164,3 +164,21 @@ def test_a_garbled_coarse_sweep_fails(how):
         vin = vin[::-1]
     with pytest.raises(BenchError):
         steep_span(vin, [vout], 0.5)
+
+
+@pytest.mark.parametrize("end", [0, -1])
+@pytest.mark.parametrize("gain, flat", [(0.499, True), (0.501, False)])
+def test_a_sweep_is_flat_at_its_ends_below_the_threshold(end, gain, flat):
+    vin = np.linspace(0.2, 0.3, 11)
+    vout = np.full(11, 0.5)
+    steps = [(0, 1), (-2, -1)][end]
+    vout[steps[1]] = vout[steps[0]] - gain * 0.01
+    assert flat_ends(vin, [np.full(11, 0.0), vout], 0.5) == flat
+    assert flat_ends(vin, [vout, np.full(11, 0.0)], 0.5) == flat
+
+
+@pytest.mark.parametrize("how", ["short", "one point"])
+def test_a_garbled_sweep_has_no_ends(how):
+    vin = np.linspace(0.2, 0.3, 11) if how == "short" else np.array([0.2])
+    with pytest.raises(BenchError):
+        flat_ends(vin, [np.zeros(10)], 0.5)

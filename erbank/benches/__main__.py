@@ -193,7 +193,8 @@ def gate_vmin(run, gate, liberty):
             return quiet and not missed
 
         lowest, bottom = lowest_supply(check, supplies(run.supply))
-        print(f"ngspice: one process, {fixture.sweeps} DC sweeps and {fixture.transients} transients")
+        print(f"ngspice: one process, {fixture.sweeps} DC sweeps and {fixture.transients} transients; below the top supply each input "
+              f"was swept around the unity-gain points of the supply above, and {fixture.reswept} times across the supply again")
     if bottom:
         print(f"the bottom of the range passes, so the minimum supply is {LOWEST * 1000:g} mV or lower")
     return {"vmin_mv": lowest * 1000}

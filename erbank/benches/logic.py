@@ -7,12 +7,13 @@ from .circuit import RAIL, net
 from .liberty import capacitance
 from .netlist import GROUND, POWER, check_ports, read_subckt
 from .tables import check_grid
-from .transfer import read_curve, steep_span
+from .transfer import flat_ends, read_curve, steep_span
 from .vmin import PHASE, PHASE_STEP
 
 # steps of the coarse DC sweep from 0 to the supply, the gain over a coarse step that marks the steep stretch, and
-# steps across the supply of the fine sweep over that stretch (1 mV at 0.5 V). A point costs ngspice about 25 Newton
-# iterations with the kit's models at these supplies, so only the steep stretch is swept finely.
+# steps across the supply of the fine sweep over that stretch (1 mV at 0.5 V). A DC point of rdsel4_1 costs about 25
+# Newton iterations in a session with ngbehavior=hsa (a chain of three inverters took 15 with it and 2 without), so
+# only the steep stretch is swept finely.
 COARSE = 50
 STEEP = 0.5
 POINTS = 500
@@ -180,7 +181,8 @@ class GateFixture:
                 self.loads[output] = word(liberty, output)
                 _, _, ohms, farads = self.loads[output]
                 lines += sections(net(output), LENGTH_UM, TAPS, ohms, farads)
-        self.sweeps = self.transients = 0
+        self.sweeps = self.transients = self.reswept = 0
+        self.spans = {}
         self.session = Session(self.folder, "\n".join([*lines, ".end", ""]), minutes)
 
     def sweep(self, supply, pin, side, outputs, start, stop, count):
@@ -200,18 +202,44 @@ class GateFixture:
     def noise(self, supply):
         """[Transfer] of every input to every output that it moves, in every state of the others that lets it. A
         coarse sweep across the supply finds the steep stretch, and a sweep in steps of supply / POINTS over it gives
-        the unity-gain points."""
+        the unity-gain points. Once a sweep has been read at one supply, the next supply skips the coarse sweep. It
+        takes the lowest VIL and the highest VIH of the last supply as shares of the supply, and sweeps finely from as
+        many volts below the one to as many above the other as the last sweep after a coarse one reached, since the
+        flanks of a curve below threshold are set by the thermal voltage rather than the supply. Where an output is
+        steeper than STEEP at either end of that stretch, or a curve can't be read from it, the coarse sweep is run
+        after all."""
         found, step = [], supply / POINTS
-        for pin, side, moved in sweeps(self.gate):
+        for index, (pin, side, moved) in enumerate(sweeps(self.gate)):
             outputs = [output for output, _ in moved]
-            swept, values = self.sweep(supply, pin, side, outputs, 0.0, supply, COARSE)
-            first, last = steep_span(swept, values.values(), STEEP)
-            start, stop = step * np.floor(first / step + 1e-9), step * np.ceil(last / step - 1e-9)
-            swept, values = self.sweep(supply, pin, side, outputs, start, stop, round((stop - start) / step))
             where = f" with {describe_side(side)}" if side else ""
-            for output, sense in moved:
-                found.append(read_curve(swept, values[output], sense, step, f"{pin} to {output}{where}"))
+
+            def read(swept, values):
+                return [read_curve(swept, values[output], sense, step, f"{pin} to {output}{where}") for output, sense in moved]
+
+            curves = None
+            if index in self.spans:
+                lowest, highest, below, above = self.spans[index]
+                swept, values = self._fine(supply, pin, side, outputs, max(lowest * supply - below, 0.0), min(highest * supply + above, supply))
+                if flat_ends(swept, values.values(), STEEP):
+                    try:
+                        curves = read(swept, values)
+                    except BenchError:
+                        pass
+                self.reswept += curves is None
+            if curves is None:
+                swept, values = self.sweep(supply, pin, side, outputs, 0.0, supply, COARSE)
+                swept, values = self._fine(supply, pin, side, outputs, *steep_span(swept, values.values(), STEEP))
+                curves = read(swept, values)
+                below, above = min(curve.vil for curve in curves) - swept[0], swept[-1] - max(curve.vih for curve in curves)
+            self.spans[index] = min(curve.vil for curve in curves) / supply, max(curve.vih for curve in curves) / supply, below, above
+            found += curves
         return found
+
+    def _fine(self, supply, pin, side, outputs, first, last):
+        """A sweep in steps of supply / POINTS from the step at or below first to the one at or above last."""
+        step = supply / POINTS
+        start, stop = step * np.floor(first / step + 1e-9), step * np.ceil(last / step - 1e-9)
+        return self.sweep(supply, pin, side, outputs, start, stop, round((stop - start) / step))
 
     def transient(self, supply, slew, order=None):
         """(misses, ends, order) of one transient through the walk, each output judged at its last bit."""

@@ -86,6 +86,21 @@ def steep_span(vin, outputs, threshold):
     return float(vin[max(where[0] - 1, 0)]), float(vin[min(where[-1] + 2, len(vin) - 1)])
 
 
+def flat_ends(vin, outputs, threshold):
+    """Whether every output moves by less than threshold times the input over the first and the last step."""
+    vin = np.asarray(vin, float)
+    if vin.ndim != 1 or len(vin) < 2:
+        raise BenchError("a sweep needs at least two points to have ends")
+    for vout in outputs:
+        vout = np.asarray(vout, float)
+        if vout.shape != vin.shape:
+            raise BenchError("an output of a sweep does not match its input")
+        for k in (0, -2):
+            if not abs(vout[k + 1] - vout[k]) < threshold * (vin[k + 1] - vin[k]):
+                return False
+    return True
+
+
 def read_curve(vin, vout, sense, step, label=""):
     """The Transfer of a curve whose output follows its input (sense 1) or takes its complement (sense 0)."""
     if sense not in (0, 1):
