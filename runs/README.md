@@ -15,3 +15,5 @@ runs/wwl_skew.md measures the skew of WWL_N behind WWL on a 32-bit word of rfbit
 runs/hold_check.md compares the hold of D of rfbit_1 behind that driver with the Liberty's hold of D against WWL_N.
 
 runs/disable_check.md compares the three-state disable arcs of rfbit_1's Liberty with a separate simulation of the read driver letting go of a held bitline.
+
+runs/noise_check.md compares the unity-gain points and noise margins of the gates' noise bench with a separate deck that finds them with ngspice's measures.
