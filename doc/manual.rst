@@ -185,7 +185,7 @@ The Liberty describes MATCH as ``!(IQ&KEY_N|IQ_N&KEY)``. Its arcs from WWL and W
 Margin benches
 --------------
 
-Every storage cell has three margin benches, run by ``signoff`` on the extracted netlist at tt and ss (erbank/benches, ``python -m erbank.benches BENCH CELL``). Their figures are judged by the rows of signoff/erbank.limits.toml and stated in each cell's datasheet in doc/cells/.
+Every storage cell has three margin benches and every gate (wwldrv_2, wwldrv_4 and rdsel4_1) has two, run by ``signoff`` on the extracted netlist at tt and ss (erbank/benches, ``python -m erbank.benches BENCH CELL``). Their figures are judged by the rows of signoff/erbank.limits.toml and stated in each cell's datasheet in doc/cells/.
 
 .. list-table::
    :header-rows: 1
@@ -205,12 +205,20 @@ Every storage cell has three margin benches, run by ``signoff`` on the extracted
    * - vmin_CELL
      - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us write pulse (the proof block's phase) must write both levels. A register-file bit's read must also leave RBL within 10 % of its rail at the end of a 40 us phase. The scan stops at the first supply that fails.
      - vmin_mv, the lowest supply from which every higher one passes
+   * - noise_CELL
+     - For a gate, each input is swept at DC from 0 to the supply in every state of the other inputs in which it moves an output, and every output that it moves is read. VIL and VIH are the inputs at which the gain passes unity, and the outputs there give VOH and VOL (VOL and VOH where the output follows the input). NML is VIL − VOL and NMH is VOH − VIH.
+     - nm_pct, the least NML or NMH of every curve, of the supply
+   * - vmin_CELL of a gate
+     - From 0.500 V down to 0.250 V in 25 mV steps, the noise margin must be at least 20 % of the supply, and a transient that takes every rise and fall of every input in every state of the others, one 40 us phase each, must leave every output within 10 % of its rail at the end of each phase. The scan stops at the first supply that fails.
+     - vmin_mv, the lowest supply from which every higher one passes
 
 The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. The write and bitline benches take the input slew and load from the centre of each cell's own delay tables. Both reads meet the limits in the sign-off run of commit 129be75, worst of both cells and every port: a 1 reads in 362 ns at tt and 1.29 us at ss, and a 0 in 244 ns and 1.50 us. runs/bitline_check.md compares the bitline capacitance of the bench, 24.1 fF, with a hand calculation from the kit's junction, overlap and wire figures, 25.0 fF.
 
 The CAM bit is written with KEY high and KEY_N low, so that MATCH shows the stored bit and the write check reads it, and its hold margin is the worst of KEY high, KEY low and both low. Its write and vmin benches take the input slew and load from the centre of its own delay tables. Its write path is rfbit_1's, and its shortest write pulse at ss (1.63 us) misses the 500 ns limit as the register-file bits do.
 
 At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
+
+The gates are judged by their transfer curves and by a walk into a real load. A curve whose gain crosses unity other than once each way fails the bench, as does one that moves against the gate's function. Each input is first swept in 50 steps across the supply, and then in steps of a 500th of the supply (1 mV at 0.5 V) over the stretch where some output moves by at least half the input's step, widened by one coarse step at each side, because every DC point of rdsel4_1 costs about 25 Newton iterations in the benches' ngspice sessions, which set ngbehavior=hsa. Below the top supply of the vmin scan, each input is swept finely around the unity-gain points of the supply above, scaled to the new supply, and across the whole supply again where that stretch does not end flat. The walk is an Eulerian circuit of the cube of input levels (Hierholzer's algorithm), so a gate of n inputs gets n × 2^n edges. Its input edges have the centre slew of the gate's own delay tables. Each output drives a 32-bit word of rfbit_1, the pin that it drives being a table in erbank/benches/logic.py (WWL to WWL, WWL_N to WWL_N, RWLk to RWL and RWLk_N to RWL_N). The word is 32 times that pin's input capacitance from the same Liberty, spread along 161.92 um of met1 0.14 um wide (32 bits of 11 sites) with 0.893 ohm and 84.75 aF per um from the nominal extraction figures of the kit's Magic technology file, in four pi sections. Each output is judged at the far end of its word. runs/noise_check.md compares the bench's unity-gain points with a separate deck of ngspice measures.
 
 Characterisation
 ----------------
