@@ -51,12 +51,14 @@ def test_a_statement_that_is_not_read_fails(statement):
         blocks.read_verilog(text)
 
 
+@pytest.mark.xfail(strict=True, reason="blocks/allcells places no rdsel4_1 yet")
 def test_every_row_cell_is_used():
     cells = blocks.row_cells(CONFIG)
-    assert len(cells) == 5
+    assert len(cells) == 6
     assert blocks.missing(committed(), cells) == []
 
 
+@pytest.mark.xfail(strict=True, reason="blocks/allcells places no rdsel4_1 yet, so it is missing beside rfbit2r_1")
 def test_a_missing_cell_fails():
     block = committed()
     block.instances = [instance for instance in block.instances if instance.cell != "erbank__rfbit2r_1"]

@@ -85,12 +85,13 @@ def test_pending_area_rows_hold_the_lef_size():
         if not (row.get("stretch") and row["name"].startswith("area_") and path.is_file()):
             continue
         built += 1
-        width, height = map(float, re.search(r"SIZE ([\d.]+) BY ([\d.]+)", path.read_text()).groups())
-        assert height * 1000 == HD.height
+        width, height = (round(float(size) * 1000) for size in re.search(r"SIZE ([\d.]+) BY ([\d.]+)", path.read_text()).groups())
+        assert height == HD.height
         reason = rows.get(f"stretch:{row['name']}")
-        if width * height <= row["max"]:
+        # in nm2, because 28 sites in um2 come out one rounding step over the 28-site row
+        if width * height <= round(row["max"] * 1e6):
             assert reason is None
         else:
-            assert f"{round(width * 1000 / HD.site)} sites ({width * height:.3f} um2)" in reason
+            assert f"{round(width / HD.site)} sites ({width * height / 1e6:.3f} um2)" in reason
             assert f"{row['max']} um2" in reason
     assert built

@@ -17,6 +17,10 @@ PLANTED_TOPS = (975, 1000)
 GAP = 20.0
 MARGIN = 2.0
 
+# li1 and the metals are left out, because no lvtn rule reads them and the deck's vpp.5 merges them over the
+# whole flattened array, which alone ran past the time-out once rdsel4_1 was in the array
+INTERCONNECT = (67, 68, 69, 70, 71, 72)
+
 
 def array(path=ARRAY):
     assert path.is_file(), f"{path} is missing: signoff run signoff/erbank.toml must come first"
@@ -90,6 +94,7 @@ def layout(kit, abutment, path):
             x = x1 + GAP
 
     top.flatten()
+    top.remove(*[shape for shape in [*top.polygons, *top.labels] if shape.layer in INTERCONNECT])
     library = gdstk.Library("lvtn", unit=1e-6, precision=1e-9)
     library.add(top)
     library.write_gds(path)
