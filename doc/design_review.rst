@@ -43,7 +43,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
      - low
      - Width targets of 30 and 28 sites, as stretch rows.
-     - signoff's CELL.area_um2 against the stretch row area_lat4_1: lat4_1 was drawn in 35 sites, so the 30-site row is missed and stands in signoff/pending. rdsel4_1 is not drawn yet.
+     - signoff's CELL.area_um2 against the stretch row area_lat4_1: lat4_1 was drawn in 35 sites, so the 30-site row is missed and stands in signoff/pending. rdsel4_1 was drawn in 28 sites (35.034 um2 by its LEF size), which meets its row, and the same layout would need 12.48 um, 60 nm more than 27 sites.
    * - R7
      - blocks/allcells as first listed holds no rfbit2r_1 and no wwldrv_2, so signoff's routed check fails on those two cells.
      - medium

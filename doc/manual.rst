@@ -182,6 +182,41 @@ With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for t
 
 The Liberty describes MATCH as ``!(IQ&KEY_N|IQ_N&KEY)``. Its arcs from WWL and WWL_N hold with KEY high and KEY_N low (``when : "KEY&!KEY_N"``), where MATCH shows the stored bit, and D has a positive arc in that state and a negative one with the keys the other way round. Each key has a negative arc of its own, taken with the other key low on the stored level at which it moves MATCH, as an input of an AOI22, and its own energy on the other stored level, where MATCH stands. signoff drives the keys under ``legal = "(WWL ^ WWL_N) & !(KEY & KEY_N)"``, so both keys low (the mask) is a legal state and each key may move alone. The Verilog model gives the two data arcs as state-dependent paths.
 
+rdsel4_1
+--------
+
+erbank__rdsel4_1 is a read select for four words. RWLk is high while EN is high and A1 A0 equals k, and RWLk_N is its complement. Two cells with EN = A2 and EN = !A2 decode eight words, and for sixteen words a fifth cell with EN tied high predecodes A3 A2 into the four enables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A0, A1
+     - input
+     - word address
+   * - EN
+     - input
+     - enable, every word line low while it is low
+   * - RWL0 to RWL3
+     - output
+     - read word lines, RWLk = EN & (A1 A0 = k)
+   * - RWL0_N to RWL3_N
+     - output
+     - complements, RWLk_N = !RWLk
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+The address inverters make a0b and a1b. Two NAND2 gates make n0 = !(EN & a1b) and n1 = !(EN & A1), each with its EN device next to VGND. The word lines are NOR2 gates, RWL0 of n0 and A0, RWL1 of n0 and a0b, RWL2 of n1 and A0 and RWL3 of n1 and a0b, each with its address device next to the output in the pull-up, so no network has more than two devices in series. Each complement is an inverter of its word line, drawn as two fingers. The schematic is cells/erbank__rdsel4_1.cdl (44 devices).
+
+Each word line drives the read enables of a 32-bit word, RWLk the n devices and RWLk_N the p devices, two gates a bit on each line. RWLk_N follows RWLk through its inverter, so that inverter's delay into the word is the skew of the pair, and two fingers give it twice the drive of one. The 28-site width leaves room for them. A two-finger inverter also has a rail contact on both sides, so it sits inside the diffusion of its word instead of ending it.
+
+The layout (erbank/layout/rdsel4_1.py) is 28 sites wide (35.034 um2), which meets its 28-site target, against 51.30 um2 for the kit's four and3_1 and seven inv_1. From left to right it holds words 0 and 2, the address inverters and the NAND pair, and words 1 and 3. A word is its address column, its select column (n0 or n1) and the two fingers of its inverter. The two words of each side face each other about a shared rail contact, so each side is one diffusion strip in each row, and the cell has three diffusion breaks. Poly above the p row joins the address columns, A0 over the left words to its inverter, a0b over the right words, and A1 from its inverter to the NAND. n0 and n1 run on met1 at y 0.465 to 0.695 um and 1.695 to 1.925 um, tapped from each select column's pad at y 1.28 um. a0b runs on met1 at y 2.11 to 2.34 um from its inverter to the poly over the right words. Each word line joins its p drain at the word's outer end and its n drain beside the address column by li at y 0.855 to 1.025 um, which passes under the select pad to the input pad of the inverter.
+
+The 22 gate columns stand 0.43 um apart where a contact lies between them, with eight wider gaps. Each inverter's output gap is 0.555 um, so that its output strip keeps 0.17 um of li from the input contact, and the gap between a select column and its inverter is 0.48 um, so that their pads keep 0.21 um of poly spacing. The diffusion breaks are 0.95 um, and the left one is 1.11 um, to fit the A0 pin between the word line and a0b strips. With the lvtn inset of 0.515 um at each side the cell needs 12.48 um, 60 nm more than 27 sites. The inputs are li pads between the rows, A0 and A1 in the breaks and EN between its two columns, and each output is a vertical li strip. An mcon and its met1 landing at y 1.19 um on any pin clear the cell's met1 by at least 0.35 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original. Its Liberty, datasheet and margin benches are not written yet.
+
 Margin benches
 --------------
 
