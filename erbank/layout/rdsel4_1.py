@@ -3,19 +3,20 @@ from .draw import Canvas
 NAME = "erbank__rdsel4_1"
 SITES = 28
 
-# contact heights: n and p rows, the lower and upper poly contacts between the rows, and above the p row
+# contact heights in the rows, between them and above the p row
 N, P = 580, 1810
 LOWER, UPPER, TOP, TAP = 1065, 1280, 2340, 2225
 
-# li route between the rows, poly bar above the p row, and the met1 lines of n0, n1 and a0b
+# li route between the rows, poly bar above the p row, met1 lines of n0, n1 and a0b
 ROUTE = (855, 1025)
 BAR = (2360, 2510)
 N0_LINE, N1_LINE, A0B_LINE = (465, 695), (1695, 1925), (2110, 2340)
 
-# one word, from its address column: the NOR2 of the address bit and nX, then its two-finger inverter;
-# the inverter takes its input on the finger facing the NOR, so its output gap is widened by 0.125 um
+# one word from its address column, a NOR2 of the address bit and n0 or n1, then a two-finger inverter.
+# The inverter takes its input on the finger that faces the NOR2, so its output gap is 0.125 um wider.
 ADDRESS, SELECT, FIRST, SECOND = 0, 430, 910, 1465
 OUTER, NODE, RAIL, OUTPUT, MIDDLE = -215, 215, 645, 1250, 1680
+SPAN = 2 * MIDDLE
 
 # columns of the two words of a block, the centre and the second block, from the cell's left edge
 LEFT, RIGHT = 715, 8805
@@ -47,7 +48,7 @@ def strip(canvas, x, bottom=N - 165, top=P + 165):
 
 
 def word(canvas, origin, sign, line, names):
-    """One word line, mirrored when sign is -1; line is the met1 line that its select column taps."""
+    """One word line and its complement, mirrored when sign is -1. The select column taps the met1 line given."""
     box, contact, via = canvas.box, canvas.contact, canvas.via
     line_name, complement = names
 
@@ -96,7 +97,7 @@ def word(canvas, origin, sign, line, names):
 
 
 def block(canvas, left, right, first, second):
-    """Two words facing each other about a shared rail; first taps n0 and second n1."""
+    """Two words that face each other about a shared rail contact, the first on n0 and the second on n1."""
     canvas.diffusion(left + OUTER - 125, right - OUTER + 125)
     word(canvas, left, 1, N0_LINE, first)
     word(canvas, right, -1, N1_LINE, second)
@@ -124,20 +125,23 @@ def centre(canvas):
     box("poly", A1B_PAD - 135, LOWER - 165, A1B_PAD + 135, LOWER + 165)
     box("poly", A1B_PAD, LOWER - 135, NAND0_A1B + 75, LOWER + 15)
 
-    # NAND pair, n0 = !(a1b & EN) and n1 = !(EN & A1), each output stepping over its first n gate
+    # NAND pair, each n drain stepping over its first n gate to the column of its p drain
     for column in (NAND0_A1B, NAND0_EN, NAND1_EN):
         gate(canvas, column)
     gate(canvas, NAND1_A1, top=BAR[1])
-    for inner, outer in ((NAND0_A1B + 215, NAND0_A1B - 215), (NAND1_EN + 215, NAND1_A1 + 215)):
-        contact(outer, N)
-        contact(inner, P)
-        box("li", min(inner, outer) - 85 - (80 if outer < inner else 0), N - 85, max(inner, outer) + 85 + (80 if outer > inner else 0), N + 85)
-        box("li", inner - 85, N - 85, inner + 85, P + 165)
+    for drain, column in ((NAND0_A1B - 215, NAND0_A1B + 215), (NAND1_A1 + 215, NAND1_EN + 215)):
+        contact(drain, N)
+        contact(column, P)
+        box("li", min(drain, column) - 85, N - 85, max(drain, column) + 85, N + 85)
+        box("li", drain - 165, N - 85, drain + 165, N + 85)
+        box("li", column - 85, N - 85, column + 85, P + 165)
     via(NAND0_A1B + 215, N)
     via(NAND1_EN + 215, P)
     supply(canvas, NAND0_A1B - 215)
     ground(canvas, NAND0_EN + 215)
     supply(canvas, NAND0_EN + 215)
+
+    # a narrow supply strap, so that the a0b contact beside it in the break keeps its li spacing
     contact(NAND1_A1 + 215, P)
     box("li", NAND1_A1 + 130, P - 165, NAND1_A1 + 300, canvas.frame.height + 85)
 
@@ -154,7 +158,7 @@ def centre(canvas):
     canvas.pin("A1", A1_PAD - 85, LOWER - 165, A1_PAD + 85, LOWER + 165)
 
     # A0 pad reaching from the last address column of the left block into the left break
-    x = LEFT + 3360
+    x = LEFT + SPAN
     box("poly", x - 75, LOWER - 165, A0_PAD + 135, LOWER + 165)
     contact(A0_PAD, LOWER)
     box("li", A0_PAD - 85, LOWER - 165, A0_PAD + 85, LOWER + 165)
@@ -170,17 +174,17 @@ def centre(canvas):
 
 def build():
     canvas = Canvas(NAME, SITES)
-    block(canvas, LEFT, LEFT + 3360, ("RWL0", "RWL0_N"), ("RWL2", "RWL2_N"))
+    block(canvas, LEFT, LEFT + SPAN, ("RWL0", "RWL0_N"), ("RWL2", "RWL2_N"))
     centre(canvas)
-    block(canvas, RIGHT, RIGHT + 3360, ("RWL1", "RWL1_N"), ("RWL3", "RWL3_N"))
+    block(canvas, RIGHT, RIGHT + SPAN, ("RWL1", "RWL1_N"), ("RWL3", "RWL3_N"))
 
     # poly bars above the p row: A0 over the left block to its inverter, A1 over the NAND pair, a0b over the right block
     canvas.box("poly", LEFT - 75, BAR[0], A0_INVERTER + 75, BAR[1])
     canvas.box("poly", A1_INVERTER - 75, BAR[0], NAND1_A1 + 75, BAR[1])
-    canvas.box("poly", A0B_PAD - 135, BAR[0], RIGHT + 3360 + 75, BAR[1])
+    canvas.box("poly", A0B_PAD - 135, BAR[0], RIGHT + SPAN + 75, BAR[1])
 
     # met1 lines
     canvas.box("met1", LEFT + SELECT - 115, N0_LINE[0], RIGHT + SELECT + 115, N0_LINE[1])
-    canvas.box("met1", LEFT + 3360 - SELECT - 115, N1_LINE[0], RIGHT + 3360 - SELECT + 115, N1_LINE[1])
+    canvas.box("met1", LEFT + SPAN - SELECT - 115, N1_LINE[0], RIGHT + SPAN - SELECT + 115, N1_LINE[1])
     canvas.box("met1", A0_INVERTER - 360, A0B_LINE[0], A0B_PAD + 145, A0B_LINE[1])
     return canvas.cell
