@@ -116,14 +116,13 @@ def test_the_slowest_side_state_sets_each_table_entry(monkeypatch, order):
         return found, [1e-15], quiet_edges if quiet else []
 
     monkeypatch.setattr(combinational, "pin_edges", fake)
-    tables, still = combinational.arcs(Bench(), SCALE)
+    tables = combinational.arcs(Bench(), SCALE)
     entry = tables["A", "Y", 1]
     assert len(entry["states"]) == 3
     assert entry["delay"][1][2][2] == pytest.approx(2 * 500e-9)
     assert entry["delay"][0][0][4] == pytest.approx(500e-9)
     assert entry["slew"][1][2][2] == pytest.approx(50e-9)
     assert entry["energy"][0][2][2] == pytest.approx(5e-15)
-    assert len(still["A"]) == 5 and still["A"][0] == [pytest.approx(0.1e-15)] * 2
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

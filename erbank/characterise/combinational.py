@@ -75,14 +75,13 @@ def _worst(edges):
 
 def arcs(bench, scale):
     """{(pin, output, sense): {"states": [side states], kind: [output edge][slew][load]}} for delay, slew and energy,
-    each entry that of the slowest side state of the sense, and {pin: [[fall, rise] energy per slew]} of the edges that
-    move no output, at the centre load. sense is 1 where the output follows pin."""
+    each entry that of the slowest side state of the sense. sense is 1 where the output follows pin."""
     cell = bench.cell
-    tables, still, middle = {}, {pin: [] for pin in cell.inputs}, len(scale.loads) // 2
+    tables = {}
     for pin in cell.inputs:
         for row, slew in enumerate(scale.slews):
             for column, load in enumerate(scale.loads):
-                found, _, quiet = pin_edges(bench, scale, slew, load, pin, quiet=column == middle)
+                found, _, _ = pin_edges(bench, scale, slew, load, pin, quiet=False)
                 for output, edges in found.items():
                     for sense in (0, 1):
                         chosen = [item for item in edges if (item[1] == item[2]) == bool(sense)]
@@ -96,9 +95,38 @@ def arcs(bench, scale):
                             _, _, _, delay, edge_slew, energy = _worst([item for item in chosen if item[2] == output_rising])
                             for kind, value in (("delay", delay), ("slew", edge_slew), ("energy", energy)):
                                 entry[kind][output_rising][row][column] = value
-                if quiet:
-                    still[pin].append([mean(energy for _, rising, energy in quiet if rising == edge) for edge in (0, 1)])
-    return tables, still
+    return tables
+
+
+def input_energy(bench, scale):
+    """{pin: [[fall, rise] per slew]}: the energy from the supplies as pin toggles in the states of the other inputs in
+    which it moves no output, the mean of those states; pins that move an output in every state have none. Each edge
+    is held long enough for the supply power to stand still at its end, because the node between two series devices
+    that an edge turns off drifts for milliseconds, and the hold doubles until it does."""
+    gate = bench.cell.gate
+    found = {pin: [] for pin in gate.inputs}
+    for pin in gate.inputs:
+        quiet = [side for side in gate.sides(pin) if not gate.moves(pin, side)]
+        for slew in scale.slews if quiet else []:
+            length = scale.hold(bench.corner.vdd)
+            for _ in range(DOUBLINGS + 1):
+                run = Sequence(bench.cell, scale, {**quiet[0], pin: 0}, lead=length)
+                windows = []
+                for side in quiet:
+                    changed = [name for name, level in side.items() if run.levels[name] != level]
+                    if changed:
+                        run.toggle(changed, scale.quick, after=length)
+                    windows += [(rising, run.toggle(pin, slew, after=length)) for rising in (1, 0)]
+                waves = bench.run(run.inputs(), _loads(bench.cell, scale.load), run.now, length / 100)
+                try:
+                    energies = [(rising, _energy(bench, waves, window)) for rising, window in windows]
+                    break
+                except NotSettled:
+                    length *= 2
+            else:
+                raise CharacterisationError(f"the supply power of {bench.cell.name} still moved {length / 2:g} s after an edge of {pin}")
+            found[pin].append([mean(energy for rising, energy in energies if rising == edge) for edge in (0, 1)])
+    return found
 
 
 def leakage(bench, scale):

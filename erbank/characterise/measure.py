@@ -70,7 +70,7 @@ def event_energy(time, energy, start, stop, floor, tolerance=0.05):
     total = energy[-1] - energy[0] - sum(rates) / 2 * (stop - start)
     doubt = abs(rates[0] - rates[1]) * (stop - start)
     if doubt > tolerance * abs(total) + floor:
-        raise CharacterisationError(f"the standing power moves from {rates[0]:.4g} to {rates[1]:.4g} W at the end of {start:g} to {stop:g} s, "
+        raise NotSettled(f"the standing power moves from {rates[0]:.4g} to {rates[1]:.4g} W at the end of {start:g} to {stop:g} s, "
                                     f"which puts {doubt:.3g} J in doubt against {total:.3g} J")
     return float(total)
 

@@ -22,9 +22,9 @@ class Record:
 
 def _measure_gate(bench, timed):
     scale, capacitance = timed("centre", combinational.centre, bench)
-    tables, still = timed("arcs", combinational.arcs, bench, scale)
     return {"scale": scale, "capacitance": capacitance, "leakage": timed("leakage", combinational.leakage, bench, scale),
-            "arcs": tables, "input_energy": still}
+            "input_energy": timed("input_energy", combinational.input_energy, bench, scale),
+            "arcs": timed("arcs", combinational.arcs, bench, scale)}
 
 
 def _measure(bench, timed):
