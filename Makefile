@@ -1,5 +1,5 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-CELLS := erbank__lat1_1 erbank__lat4_1 erbank__rfbit_1 erbank__rfbit2r_1 erbank__cambit_1
+CELLS := erbank__lat1_1 erbank__lat4_1 erbank__rfbit_1 erbank__rfbit2r_1 erbank__cambit_1 erbank__wwldrv_2 erbank__wwldrv_4
 CORNERS := tt_025C_0v50 ss_025C_0v50
 CONFIG := signoff/erbank.toml
 
