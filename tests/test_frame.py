@@ -4,9 +4,9 @@ import gdstk
 import pytest
 
 from erbank.frame import HD
-from erbank.layout import cambit_1, lat1_1
+from erbank.layout import cambit_1, lat1_1, wwldrv_2, wwldrv_4
 
-CELLS = [lat1_1, cambit_1]
+CELLS = [lat1_1, cambit_1, wwldrv_2, wwldrv_4]
 
 
 def layer(cell, name, frame=HD):
