@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 from erbank.frame import HD
-from test_placements import ERBANK, HVTP_NEIGHBOUR, KIT_GDS, ROOT, erbank_cell, kit_root, outline, row, run_deck
+from test_placements import ERBANK, HVTP_NEIGHBOUR, KIT_GDS, ROOT, erbank_cell, front_end, kit_root, outline, row, run_deck
 
 ARRAY = ROOT / "build/signoff/erbank/abutment/placed.gds"
 RULES = ("lvtn.3a", "lvtn.3b", "lvtn.4b", "lvtn.9", "lvtn.13")
@@ -89,7 +89,7 @@ def layout(kit, abutment, path):
         if name != "abutment":
             x = x1 + GAP
 
-    top.flatten()
+    front_end(top.flatten())
     library = gdstk.Library("lvtn", unit=1e-6, precision=1e-9)
     library.add(top)
     library.write_gds(path)

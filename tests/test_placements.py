@@ -34,6 +34,11 @@ COLUMNS = 10
 UPRIGHT = ("N", "FN")
 ROW_FLIPS = (UPRIGHT, ("S", "FS"))
 
+# li, mcon and met1 are left out of the deck's input, because its vpp.5 rule merges poly, li and met1 over the
+# whole layout even where no vpp is drawn, which took 530 of 557 s of an lvtn run on the abutment array of
+# seven cells; no rule of the families read here looks at them
+METALS = (HD.layers["li"][0], HD.layers["met1"][0])
+
 
 def outline(cell):
     number, datatype = HD.layers["areaid.sc"]
@@ -78,6 +83,13 @@ def diagonal(hd_cell, erbank_cell, hd_flip, erbank_flip):
         orient(erbank_cell, upside_down[erbank_flip], -outline(erbank_cell), HEIGHT),
         orient(hd_cell, upside_down[hd_flip], 0, HEIGHT),
     ]
+
+
+def front_end(cell):
+    """Removes every li, mcon and met1 shape and label from a flat cell."""
+    cell.filter(sorted({(polygon.layer, polygon.datatype) for polygon in cell.polygons if polygon.layer in METALS}
+                       | {(label.layer, label.texttype) for label in cell.labels if label.layer in METALS}))
+    return cell
 
 
 def plan():
@@ -167,7 +179,7 @@ def layout(kit, path):
         boxes[name] = (x - PITCH / 2, y - PITCH / 2, x + PITCH / 2, y + PITCH / 2)
 
     # flat, so that every marker is in the top cell's coordinates
-    top.flatten()
+    front_end(top.flatten())
     library = gdstk.Library("placements", unit=1e-6, precision=1e-9)
     library.add(top)
     library.write_gds(path)
@@ -226,6 +238,22 @@ def drc(tmp_path_factory):
     gds = folder / "placements.gds"
     boxes = layout(kit, gds)
     return markers(run_deck(gds, folder), boxes)
+
+
+def test_front_end_keeps_devices_and_implants():
+    cell = gdstk.Cell("probe")
+    HD.draw(cell, 2)
+    HD.box(cell, "diff", 300, 370, 600, 790)
+    HD.box(cell, "poly", 375, 240, 525, 920)
+    HD.box(cell, "licon", 365, 495, 535, 665)
+    HD.box(cell, "li", 365, 415, 535, 745)
+    HD.box(cell, "mcon", 365, 495, 535, 665)
+    HD.label(cell, "li.label", "A", 450, 580)
+    front_end(cell)
+    kept = {(polygon.layer, polygon.datatype) for polygon in cell.polygons}
+    assert {HD.layers[name] for name in ("diff", "poly", "licon", "nwell", "nsdm", "psdm", "lvtn", "hvtp", "npc", "areaid.sc")} <= kept
+    assert not kept & {HD.layers[name] for name in ("li", "li.pin", "mcon", "met1", "met1.pin")}
+    assert not [label for label in cell.labels if label.layer in METALS]
 
 
 def test_abuts_are_listed():
