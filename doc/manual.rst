@@ -182,6 +182,61 @@ With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for t
 
 The Liberty describes MATCH as ``!(IQ&KEY_N|IQ_N&KEY)``. Its arcs from WWL and WWL_N hold with KEY high and KEY_N low (``when : "KEY&!KEY_N"``), where MATCH shows the stored bit, and D has a positive arc in that state and a negative one with the keys the other way round. Each key has a negative arc of its own, taken with the other key low on the stored level at which it moves MATCH, as an input of an AOI22, and its own energy on the other stored level, where MATCH stands. signoff drives the keys under ``legal = "(WWL ^ WWL_N) & !(KEY & KEY_N)"``, so both keys low (the mask) is a legal state and each key may move alone. The Verilog model gives the two data arcs as state-dependent paths.
 
+wwldrv_2 and wwldrv_4
+---------------------
+
+erbank__wwldrv_2 and erbank__wwldrv_4 are write word-line drivers for the register-file bits, with WWL = SEL & WE and WWL_N = !(SEL & WE). wwldrv_4 has twice the output drive of wwldrv_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - SEL
+     - input
+     - decoded word select
+   * - WE
+     - input
+     - write enable
+   * - WWL
+     - output
+     - write word line, high while SEL and WE are both high
+   * - WWL_N
+     - output
+     - complement of WWL
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+A NAND2 of one finger per device makes nd = !(SEL & WE). WWL is an inverter of nd, and WWL_N is an inverter of ndb, a small inner inverter of nd. Each output stage has K fingers in each row (K = 2 in wwldrv_2 and 4 in wwldrv_4), and the inner inverter has one finger in wwldrv_2 and two in wwldrv_4. A bit's input pfet stays on until WWL_N rises, so the lag of WWL_N behind WWL adds to the hold time of every bit on the word line (design review finding R9). If WWL_N were an inverter of WWL, that lag would hold the delay of the loaded WWL driver and of the word line's wire. From the inner inverter it holds only the delay of ndb, which drives nothing but the K gate columns of the WWL_N stage. The schematics are cells/erbank__wwldrv_2.cdl and cells/erbank__wwldrv_4.cdl, with each finger written as its own device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Gate columns
+     - Width
+     - Area (um2)
+     - Width target
+   * - wwldrv_2
+     - 14
+     - 7
+     - 8 sites
+     - 10.010
+     - 8 sites
+   * - wwldrv_4
+     - 24
+     - 12
+     - 13 sites
+     - 16.266
+     - 12 sites
+
+Every n gate has a p gate in the same column, and each row is one unbroken diffusion. The n row runs from nd at the left end through the NAND stack, the WWL fingers and the WWL_N fingers to the inner inverter, which ends the row with ndb in wwldrv_2 and with VGND in wwldrv_4. Every drain between two gates is contacted, since even the NAND's series node on the n side has nd above it on the p side, so the gates stand at the contacted pitch of 0.43 um. With the outer n gates 0.515 um from each side, as the lvtn island's inset and gate enclosure require, wwldrv_2's seven columns need 3.61 um of its 3.68 um, and wwldrv_4's twelve need 5.76 um. That is more than the 5.52 um of 12 sites, so wwldrv_4 is 13 sites wide.
+
+The gates of each output stage are joined by a poly bar above the p row. SEL and WE are contacted between the rows, with the SEL pad 55 nm left of its gate to keep 0.21 um of poly from the WE pad. nd runs on two met1 lines, at y 0.38 to 0.61 um from the NAND's n drain to the inner inverter's gates and at y 2.11 to 2.34 um from the NAND's p drain to the WWL bar, and the two are joined on met1 over the rail column after the first WWL output. The WWL bar is contacted above that output, whose li covers its p contact with a flat pad, so that the li dropping from the bar's contact to the high line keeps 0.17 um from it. ndb runs on li above the p row from its drain to the WWL_N bar, and the rail columns that it passes reach VPWR on met1. In wwldrv_2 the ndb strip steps out past the right end, clear of the pad of the inner inverter's gate beside it. The outputs of wwldrv_4's fingers are joined on li between the rows. Every pin is a li strip 0.17 um wide with a stretch where an mcon and its met1 landing clear the cell's met1 by 0.14 um. Both cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and they have no Liberty yet.
+
 Margin benches
 --------------
 

@@ -14,7 +14,7 @@ Erbank is a library of low-voltage register-file, latch-array and CAM standard c
 | wwldrv_2, wwldrv_4 | write wordline drivers |
 | camand4_1 | AND of four match lines |
 
-Cell names carry the prefix erbank__ in every view. lat1_1, lat4_1, rfbit_1, rfbit2r_1 and cambit_1 are drawn and characterised, and signoff/pending lists every cell and view that is not built yet and every figure that is not met. doc/manual.rst describes the frame and the cells, and doc/cells/ holds a datasheet for each built cell.
+Cell names carry the prefix erbank__ in every view. lat1_1, lat4_1, rfbit_1, rfbit2r_1 and cambit_1 are drawn and characterised, wwldrv_2 and wwldrv_4 are drawn but not characterised yet, and signoff/pending lists every cell and view that is not built yet and every figure that is not met. doc/manual.rst describes the frame and the cells, and doc/cells/ holds a datasheet for each built cell.
 
 ## Building and testing
 
