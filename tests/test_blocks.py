@@ -51,14 +51,16 @@ def test_a_statement_that_is_not_read_fails(statement):
         blocks.read_verilog(text)
 
 
-@pytest.mark.xfail(strict=True, reason="blocks/allcells places no rdsel4_1 yet")
+def test_library_lists_eight_row_cells():
+    assert len(blocks.row_cells(CONFIG)) == 8
+
+
+@pytest.mark.xfail(strict=True, reason="blocks/allcells does not instantiate wwldrv_2, wwldrv_4 and rdsel4_1 yet")
 def test_every_row_cell_is_used():
-    cells = blocks.row_cells(CONFIG)
-    assert len(cells) == 6
-    assert blocks.missing(committed(), cells) == []
+    assert blocks.missing(committed(), blocks.row_cells(CONFIG)) == []
 
 
-@pytest.mark.xfail(strict=True, reason="blocks/allcells places no rdsel4_1 yet, so it is missing beside rfbit2r_1")
+@pytest.mark.xfail(strict=True, reason="blocks/allcells places no wwldrv_2, wwldrv_4 or rdsel4_1 yet, so they are missing beside rfbit2r_1")
 def test_a_missing_cell_fails():
     block = committed()
     block.instances = [instance for instance in block.instances if instance.cell != "erbank__rfbit2r_1"]

@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 from erbank.frame import HD
-from test_placements import ERBANK, HVTP_NEIGHBOUR, KIT_GDS, ROOT, erbank_cell, kit_root, outline, row, run_deck
+from test_placements import ERBANK, HVTP_NEIGHBOUR, KIT_GDS, ROOT, erbank_cell, front_end, kit_root, outline, row, run_deck
 
 ARRAY = ROOT / "build/signoff/erbank/abutment/placed.gds"
 RULES = ("lvtn.3a", "lvtn.3b", "lvtn.4b", "lvtn.9", "lvtn.13")
@@ -17,9 +17,6 @@ PLANTED_TOPS = (975, 1000)
 GAP = 20.0
 MARGIN = 2.0
 
-# li1 and the metals are left out, because no lvtn rule reads them and the deck's vpp.5 merges them over the
-# whole flattened array, which alone ran past the time-out once rdsel4_1 was in the array
-INTERCONNECT = (67, 68, 69, 70, 71, 72)
 
 
 def array(path=ARRAY):
@@ -93,8 +90,7 @@ def layout(kit, abutment, path):
         if name != "abutment":
             x = x1 + GAP
 
-    top.flatten()
-    top.remove(*[shape for shape in [*top.polygons, *top.labels] if shape.layer in INTERCONNECT])
+    front_end(top.flatten())
     library = gdstk.Library("lvtn", unit=1e-6, precision=1e-9)
     library.add(top)
     library.write_gds(path)
