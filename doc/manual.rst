@@ -182,10 +182,100 @@ With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for t
 
 The Liberty describes MATCH as ``!(IQ&KEY_N|IQ_N&KEY)``. Its arcs from WWL and WWL_N hold with KEY high and KEY_N low (``when : "KEY&!KEY_N"``), where MATCH shows the stored bit, and D has a positive arc in that state and a negative one with the keys the other way round. Each key has a negative arc of its own, taken with the other key low on the stored level at which it moves MATCH, as an input of an AOI22, and its own energy on the other stored level, where MATCH stands. signoff drives the keys under ``legal = "(WWL ^ WWL_N) & !(KEY & KEY_N)"``, so both keys low (the mask) is a legal state and each key may move alone. The Verilog model gives the two data arcs as state-dependent paths.
 
+wwldrv_2 and wwldrv_4
+---------------------
+
+erbank__wwldrv_2 and erbank__wwldrv_4 are write word-line drivers for the register-file bits, with WWL = SEL & WE and WWL_N = !(SEL & WE). wwldrv_4 has twice the output drive of wwldrv_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - SEL
+     - input
+     - decoded word select
+   * - WE
+     - input
+     - write enable
+   * - WWL
+     - output
+     - write word line, high while SEL and WE are both high
+   * - WWL_N
+     - output
+     - complement of WWL
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+A NAND2 of one finger per device makes nd = !(SEL & WE). WWL is an inverter of nd, and WWL_N is an inverter of ndb, a small inner inverter of nd. Each output stage has K fingers in each row (K = 2 in wwldrv_2 and 4 in wwldrv_4), and the inner inverter has one finger in wwldrv_2 and two in wwldrv_4. A bit's input pfet stays on until WWL_N rises, so the lag of WWL_N behind WWL adds to the hold time of every bit on the word line (design review finding R9). If WWL_N were an inverter of WWL, that lag would hold the delay of the loaded WWL driver and of the word line's wire. From the inner inverter it holds only the delay of ndb, which drives nothing but the K gate columns of the WWL_N stage. The schematics are cells/erbank__wwldrv_2.cdl and cells/erbank__wwldrv_4.cdl, with each finger written as its own device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Gate columns
+     - Width
+     - Area (um2)
+     - Width target
+   * - wwldrv_2
+     - 14
+     - 7
+     - 8 sites
+     - 10.010
+     - 8 sites
+   * - wwldrv_4
+     - 24
+     - 12
+     - 13 sites
+     - 16.266
+     - 12 sites
+
+Every n gate has a p gate in the same column, and each row is one unbroken diffusion. The n row runs from nd at the left end through the NAND stack, the WWL fingers and the WWL_N fingers to the inner inverter, which ends the row with ndb in wwldrv_2 and with VGND in wwldrv_4. Every drain between two gates is contacted, since even the NAND's series node on the n side has nd above it on the p side, so the gates stand at the contacted pitch of 0.43 um. With the outer n gates 0.515 um from each side, as the lvtn island's inset and gate enclosure require, wwldrv_2's seven columns need 3.61 um of its 3.68 um, and wwldrv_4's twelve need 5.76 um. That is more than the 5.52 um of 12 sites, so wwldrv_4 is 13 sites wide.
+
+The gates of each output stage are joined by a poly bar above the p row. SEL and WE are contacted between the rows, with the SEL pad 55 nm left of its gate to keep 0.21 um of poly from the WE pad. nd runs on two met1 lines, at y 0.38 to 0.61 um from the NAND's n drain to the inner inverter's gates and at y 2.11 to 2.34 um from the NAND's p drain to the WWL bar, and the two are joined on met1 over the rail column after the first WWL output. The WWL bar is contacted above that output, whose li covers its p contact with a flat pad, so that the li dropping from the bar's contact to the high line keeps 0.17 um from it. ndb runs on li above the p row from its drain to the WWL_N bar, and the rail columns that it passes reach VPWR on met1. In wwldrv_2 the ndb strip steps out past the right end, clear of the pad of the inner inverter's gate beside it. The outputs of wwldrv_4's fingers are joined on li between the rows. Every pin is a li strip 0.17 um wide with a stretch where an mcon and its met1 landing clear the cell's met1 by 0.14 um. Both cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and they have no Liberty yet.
+
+rdsel4_1
+--------
+
+erbank__rdsel4_1 is a read select for four words. RWLk is high while EN is high and A1 A0 equals k, and RWLk_N is its complement. Two cells with EN = A2 and EN = !A2 decode eight words, and for sixteen words a fifth cell with EN tied high predecodes A3 A2 into the four enables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - A0, A1
+     - input
+     - word address
+   * - EN
+     - input
+     - enable, every word line low while it is low
+   * - RWL0 to RWL3
+     - output
+     - read word lines, RWLk = EN & (A1 A0 = k)
+   * - RWL0_N to RWL3_N
+     - output
+     - complements, RWLk_N = !RWLk
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - rails and bodies, as in the hd cells
+
+The address inverters make a0b and a1b. Two NAND2 gates make n0 = !(EN & a1b) and n1 = !(EN & A1), each with its EN device next to VGND. The word lines are NOR2 gates, RWL0 of n0 and A0, RWL1 of n0 and a0b, RWL2 of n1 and A0 and RWL3 of n1 and a0b, each with its address device next to the output in the pull-up, so no network has more than two devices in series. Each complement is an inverter of its word line, drawn as two fingers. The schematic is cells/erbank__rdsel4_1.cdl (44 devices).
+
+Each word line drives the read enables of a 32-bit word, RWLk the n devices and RWLk_N the p devices, two gates a bit on each line. RWLk_N follows RWLk through its inverter, so that inverter's delay into the word is the skew of the pair, and two fingers give it twice the drive of one. The 28-site width leaves room for them. A two-finger inverter also has a rail contact on both sides, so it sits inside the diffusion of its word instead of ending it.
+
+The layout (erbank/layout/rdsel4_1.py) is 28 sites wide (35.034 um2), which meets its 28-site target, against 51.30 um2 for the kit's four and3_1 and seven inv_1. From left to right it holds words 0 and 2, the address inverters and the NAND pair, and words 1 and 3. A word is its address column, its select column (n0 or n1) and the two fingers of its inverter. The two words of each side face each other about a shared rail contact, so each side is one diffusion strip in each row, and the cell has three diffusion breaks. Poly above the p row joins the address columns, A0 over the left words to its inverter, a0b over the right words, and A1 from its inverter to the NAND. n0 and n1 run on met1 at y 0.465 to 0.695 um and 1.695 to 1.925 um, tapped from each select column's pad at y 1.28 um. a0b runs on met1 at y 2.11 to 2.34 um from its inverter to the poly over the right words. Each word line joins its p drain at the word's outer end and its n drain beside the address column by li at y 0.855 to 1.025 um, which passes under the select pad to the input pad of the inverter.
+
+The 22 gate columns stand 0.43 um apart where a contact lies between them, with eight wider gaps. Each inverter's output gap is 0.555 um, so that its output strip keeps 0.17 um of li from the input contact, and the gap between a select column and its inverter is 0.48 um, so that their pads keep 0.21 um of poly spacing. The diffusion breaks are 0.95 um, and the left one is 1.11 um, to fit the A0 pin between the word line and a0b strips. With the lvtn inset of 0.515 um at each side the cell needs 12.48 um, 60 nm more than 27 sites. The inputs are li pads between the rows, A0 and A1 in the breaks and EN between its two columns, and each output is a vertical li strip. An mcon and its met1 landing at y 1.19 um on any pin clear the cell's met1 by at least 0.35 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original. Its Liberty, datasheet and margin benches are not written yet.
+
 Margin benches
 --------------
 
-Every storage cell has three margin benches, run by ``signoff`` on the extracted netlist at tt and ss (erbank/benches, ``python -m erbank.benches BENCH CELL``). Their figures are judged by the rows of signoff/erbank.limits.toml and stated in each cell's datasheet in doc/cells/.
+Every storage cell has three margin benches and every gate (wwldrv_2, wwldrv_4 and rdsel4_1) has two, run by ``signoff`` on the extracted netlist at tt and ss (erbank/benches, ``python -m erbank.benches BENCH CELL``). Their figures are judged by the rows of signoff/erbank.limits.toml and stated in each cell's datasheet in doc/cells/.
 
 .. list-table::
    :header-rows: 1
@@ -205,12 +295,20 @@ Every storage cell has three margin benches, run by ``signoff`` on the extracted
    * - vmin_CELL
      - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us write pulse (the proof block's phase) must write both levels. A register-file bit's read must also leave RBL within 10 % of its rail at the end of a 40 us phase. The scan stops at the first supply that fails.
      - vmin_mv, the lowest supply from which every higher one passes
+   * - noise_CELL
+     - For a gate, each input is swept at DC from 0 to the supply in every state of the other inputs in which it moves an output, and every output that it moves is read. VIL and VIH are the inputs at which the gain passes unity, and the outputs there give VOH and VOL (VOL and VOH where the output follows the input). NML is VIL − VOL and NMH is VOH − VIH.
+     - nm_pct, the least NML or NMH of every curve, of the supply
+   * - vmin_CELL of a gate
+     - From 0.500 V down to 0.250 V in 25 mV steps, the noise margin must be at least 20 % of the supply, and a transient that takes every rise and fall of every input in every state of the others, one 40 us phase each, must leave every output within 10 % of its rail at the end of each phase. The scan stops at the first supply that fails.
+     - vmin_mv, the lowest supply from which every higher one passes
 
 The register-file bits are written on WWL with WWL_N as its exact complement, and read on RWL with RWL_N likewise. The write check reads the bit's RBL with the port enabled, and the hold margin is the worst of every port on and every port off with its bitline at either rail. The write and bitline benches take the input slew and load from the centre of each cell's own delay tables. Both reads meet the limits in the sign-off run of commit 129be75, worst of both cells and every port: a 1 reads in 362 ns at tt and 1.29 us at ss, and a 0 in 244 ns and 1.50 us. runs/bitline_check.md compares the bitline capacitance of the bench, 24.1 fF, with a hand calculation from the kit's junction, overlap and wire figures, 25.0 fF.
 
 The CAM bit is written with KEY high and KEY_N low, so that MATCH shows the stored bit and the write check reads it, and its hold margin is the worst of KEY high, KEY low and both low. Its write and vmin benches take the input slew and load from the centre of its own delay tables. Its write path is rfbit_1's, and its shortest write pulse at ss (1.63 us) misses the 500 ns limit as the register-file bits do.
 
 At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
+
+The gates are judged by their transfer curves and by a walk into a real load. A curve whose gain crosses unity other than once each way fails the bench, as does one that moves against the gate's function. Each input is first swept in 50 steps across the supply, and then in steps of a 500th of the supply (1 mV at 0.5 V) over the stretch where some output moves by at least half the input's step, widened by one coarse step at each side, because every DC point of rdsel4_1 costs about 25 Newton iterations in the benches' ngspice sessions, which set ngbehavior=hsa. Below the top supply of the vmin scan, each input is swept finely around the unity-gain points of the supply above, scaled to the new supply, and across the whole supply again where that stretch does not end flat. The walk is an Eulerian circuit of the cube of input levels (Hierholzer's algorithm), so a gate of n inputs gets n × 2^n edges. Its input edges have the centre slew of the gate's own delay tables. Each output drives a 32-bit word of rfbit_1, the pin that it drives being a table in erbank/benches/logic.py (WWL to WWL, WWL_N to WWL_N, RWLk to RWL and RWLk_N to RWL_N). The word is 32 times that pin's input capacitance from the same Liberty, spread along 161.92 um of met1 0.14 um wide (32 bits of 11 sites) with 0.893 ohm and 84.75 aF per um from the nominal extraction figures of the kit's Magic technology file, in four pi sections. Each output is judged at the far end of its word. runs/noise_check.md compares the bench's unity-gain points with a separate deck of ngspice measures.
 
 Characterisation
 ----------------
