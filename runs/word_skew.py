@@ -266,7 +266,7 @@ def driving_slew(pattern, cell, corner):
     found = input_slew(path.read_text(), cell, corner)
     if found is None:
         return INPUT_SLEW, "fixed"
-    return found, str(pattern)
+    return found, pattern.format(corner="CORNER")
 
 
 def edges(process, slew):
