@@ -10,9 +10,9 @@ runs/snm_check.md compares the hold noise margin of erbank__lat1_1 from the butt
 
 runs/bitline_check.md compares the capacitance of a sixteen-word bitline of rfbit_1 and rfbit2r_1 in the bitline bench with a hand calculation.
 
-runs/wwl_skew.md measures the skew of WWL_N behind WWL on a 32-bit word of rfbit_1 driven by a stand-in for wwldrv_4, and compares it with a hand calculation. runs/wwl_skew.csv holds its figures.
+runs/word_skew.md measures the skew of each complementary word-line pair of wwldrv_2, wwldrv_4 and rdsel4_1 on a 32-bit word of rfbit_1, and compares the skew of rdsel4_1 with a hand calculation. runs/word_skew.csv holds its figures, which the datasheets quote.
 
-runs/hold_check.md compares the hold of D of rfbit_1 behind that driver with the Liberty's hold of D against WWL_N.
+runs/hold_check.md compares the hold of D of rfbit_1 behind wwldrv_4 with the Liberty's hold of D against WWL_N.
 
 runs/disable_check.md compares the three-state disable arcs of rfbit_1's Liberty with a separate simulation of the read driver letting go of a held bitline.
 
