@@ -6,6 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from erbank import gates
+
 HD = "sky130_fd_sc_hd__"
 ERBANK = "erbank__"
 WORDS = 4
@@ -15,13 +17,15 @@ LATCHES = 6
 # cells that placement and routing add beside the netlist's own
 PHYSICAL = re.compile(rf"{HD}(tapvpwrvgnd_1|fill_\d+|decap_\d+)")
 
-# function and output pin of each hd cell that the blocks use
-GATES = {
-    f"{HD}inv_1": ("Y", lambda pins: not pins["A"]),
-    f"{HD}buf_1": ("X", lambda pins: pins["A"]),
-    f"{HD}nor2_1": ("Y", lambda pins: not (pins["A"] or pins["B"])),
-    f"{HD}and2_1": ("X", lambda pins: pins["A"] and pins["B"]),
-}
+# logic of the hd cells that the blocks use, beside Erbank's gates
+GATES = {gate.name: gate for gate in [
+    gates.Gate(f"{HD}inv_1", ("A",), (("Y", "!A"),)),
+    gates.Gate(f"{HD}buf_1", ("A",), (("X", "A"),)),
+    gates.Gate(f"{HD}nor2_1", ("A", "B"), (("Y", "!(A|B)"),)),
+    gates.Gate(f"{HD}and2_1", ("A", "B"), (("X", "A&B"),)),
+]} | gates.GATES
+
+TIES = {f"{HD}conb_1": {"HI": True, "LO": False}}
 
 # read ports of the row cells: (enable, complement, bitline)
 READ_PORTS = {
@@ -68,21 +72,16 @@ def allcells():
     outputs = [*(f"RD{bit}" for bit in range(BITS)), *(f"PD{bit}" for bit in range(BITS)), *(f"MATCH{word}" for word in range(WORDS)),
                *(f"LQ{bit}" for bit in range(LATCHES))]
     block = Block("allcells", inputs, outputs)
+    block.add(f"{HD}conb_1", "tie", HI="high", LO="low")
 
-    # word lines from hd gates until rdsel4_1 and the wwldrv cells are drawn
-    for side, address, line in (("write", "WA", "wsel"), ("read", "RA", "rwl")):
-        for bit in range(2):
-            block.add(f"{HD}inv_1", f"{side}_invert{bit}", A=f"{address}{bit}", Y=f"{address.lower()}{bit}_n")
-        for word in range(WORDS):
-            low, high = (f"{address}{bit}" if word >> bit & 1 == 0 else f"{address.lower()}{bit}_n" for bit in range(2))
-            block.add(f"{HD}nor2_1", f"{side}_decode{word}", A=low, B=high, Y=f"{line}{word}")
-
-    for word in range(WORDS):
-        block.add(f"{HD}and2_1", f"write_enable{word}", A=f"wsel{word}", B="WE", X=f"wwl{word}")
-        block.add(f"{HD}inv_1", f"write_complement{word}", A=f"wwl{word}", Y=f"wwl{word}_n")
-        block.add(f"{HD}inv_1", f"read_complement{word}", A=f"rwl{word}", Y=f"rwl{word}_n")
+    # address decoders, always enabled so that a read leaves exactly one driver on each bitline
+    block.add(f"{ERBANK}rdsel4_1", "write_decoder", A0="WA0", A1="WA1", EN="high", **{f"RWL{word}": f"wsel{word}" for word in range(WORDS)})
+    block.add(f"{ERBANK}rdsel4_1", "read_decoder", A0="RA0", A1="RA1", EN="high",
+              **{f"RWL{word}": f"rwl{word}" for word in range(WORDS)}, **{f"RWL{word}_N": f"rwl{word}_n" for word in range(WORDS)})
 
     # 1W1R file, one bitline a bit shared by every word
+    for word in range(WORDS):
+        block.add(f"{ERBANK}wwldrv_4", f"write_driver{word}", SEL=f"wsel{word}", WE="WE", WWL=f"wwl{word}", WWL_N=f"wwl{word}_n")
     for word, bit in itertools.product(range(WORDS), range(BITS)):
         block.add(f"{ERBANK}rfbit_1", f"word{word}_bit{bit}", D=f"WD{bit}", WWL=f"wwl{word}", WWL_N=f"wwl{word}_n",
                   RWL=f"rwl{word}", RWL_N=f"rwl{word}_n", RBL=f"rbl{bit}")
@@ -90,18 +89,17 @@ def allcells():
         block.add(f"{HD}buf_1", f"read_buffer{bit}", A=f"rbl{bit}", X=f"RD{bit}")
 
     # 1W2R word: both read ports of a bit share one bitline, and PS enables exactly one of them
-    block.add(f"{HD}inv_1", "port_write_complement", A="PWE", Y="pwe_n")
-    block.add(f"{HD}inv_1", "port_select_invert", A="PS", Y="ps_n")
-    block.add(f"{HD}inv_1", "port_select_buffer", A="ps_n", Y="ps_p")
+    block.add(f"{ERBANK}wwldrv_2", "port_driver", SEL="high", WE="PWE", WWL="pwl", WWL_N="pwl_n")
+    block.add(f"{ERBANK}rdsel4_1", "port_decoder", A0="PS", A1="low", EN="high",
+              **{f"RWL{port}": f"prwl{port}" for port in range(2)}, **{f"RWL{port}_N": f"prwl{port}_n" for port in range(2)})
     for bit in range(BITS):
-        block.add(f"{ERBANK}rfbit2r_1", f"port_bit{bit}", D=f"WD{bit}", WWL="PWE", WWL_N="pwe_n",
-                  RWL0="ps_n", RWL0_N="ps_p", RWL1="ps_p", RWL1_N="ps_n", RBL0=f"pbl{bit}", RBL1=f"pbl{bit}")
+        block.add(f"{ERBANK}rfbit2r_1", f"port_bit{bit}", D=f"WD{bit}", WWL="pwl", WWL_N="pwl_n",
+                  RWL0="prwl0", RWL0_N="prwl0_n", RWL1="prwl1", RWL1_N="prwl1_n", RBL0=f"pbl{bit}", RBL1=f"pbl{bit}")
         block.add(f"{HD}buf_1", f"port_buffer{bit}", A=f"pbl{bit}", X=f"PD{bit}")
 
     # CAM on the file's write address and data, with its own write enable
     for word in range(WORDS):
-        block.add(f"{HD}and2_1", f"cam_write_enable{word}", A=f"wsel{word}", B="CWE", X=f"cwl{word}")
-        block.add(f"{HD}inv_1", f"cam_write_complement{word}", A=f"cwl{word}", Y=f"cwl{word}_n")
+        block.add(f"{ERBANK}wwldrv_4", f"cam_driver{word}", SEL=f"wsel{word}", WE="CWE", WWL=f"cwl{word}", WWL_N=f"cwl{word}_n")
 
     # search keys: KEY = SK & !SM and KEY_N = !SK & !SM, so a mask holds both low
     for bit in range(BITS):
@@ -177,24 +175,40 @@ def missing(block, cells):
     return [cell for cell in cells if cell not in used]
 
 
+def inputs(instance):
+    """The nets on the logic inputs of a gate, None where an input is open."""
+    gate = GATES.get(instance.cell)
+    return [instance.pins.get(pin) for pin in gate.inputs] if gate else []
+
+
+def outputs(instance):
+    """{pin: net} of the connected logic outputs of a gate or tie cell."""
+    pins = TIES[instance.cell] if instance.cell in TIES else GATES[instance.cell].outputs if instance.cell in GATES else ()
+    return {pin: instance.pins[pin] for pin in pins if pin in instance.pins}
+
+
 def evaluate(block, values):
-    """The level of every net that the block's inputs reach through the hd gates alone."""
+    """The level of every net that the block's inputs and tie cells reach through the hd and Erbank gates."""
     nets = dict(values)
+    for instance in block.instances:
+        if instance.cell in TIES:
+            nets |= {net: TIES[instance.cell][pin] for pin, net in outputs(instance).items()}
     waiting = [instance for instance in block.instances if instance.cell in GATES]
     while waiting:
-        ready = [instance for instance in waiting if all(net in nets for pin, net in instance.pins.items() if pin != GATES[instance.cell][0])]
+        ready = [instance for instance in waiting if all(net in nets for net in inputs(instance))]
         if not ready:
             break
         for instance in ready:
-            output, function = GATES[instance.cell]
-            nets[instance.pins[output]] = function({pin: nets[net] for pin, net in instance.pins.items() if pin != output})
+            gate = GATES[instance.cell]
+            levels = {pin: int(nets[instance.pins[pin]]) for pin in gate.inputs}
+            nets |= {net: bool(gate.value(pin, levels)) for pin, net in outputs(instance).items()}
             waiting.remove(instance)
     return nets
 
 
 def controls(block, ports):
-    """The block's inputs that reach the first two pins of the given ports through the hd gates."""
-    drivers = {instance.pins[GATES[instance.cell][0]]: instance for instance in block.instances if instance.cell in GATES}
+    """The block's inputs that reach the first two pins of the given ports through the gates."""
+    drivers = {net: instance for instance in block.instances for net in outputs(instance).values()}
     enables = {instance.pins[pin] for instance in block.instances for port in ports.get(instance.cell, []) for pin in port[:2]}
     found, seen = set(), set()
     while enables:
@@ -203,7 +217,7 @@ def controls(block, ports):
         if net in block.inputs:
             found.add(net)
         elif net in drivers:
-            enables |= {other for pin, other in drivers[net].pins.items() if pin != GATES[drivers[net].cell][0]} - seen
+            enables |= {other for other in inputs(drivers[net]) if other is not None} - seen
     return [port for port in block.inputs if port in found]
 
 

@@ -55,14 +55,29 @@ def test_every_word_and_port_reads_back(tmp_path):
 
 
 def test_two_words_enabled_at_once_fail(tmp_path):
-    reads, _, _, _, verdict, output = simulate(broken(tmp_path, "read_decode1", A="RA0"), tmp_path)
+    reads, _, _, _, verdict, output = simulate(broken(tmp_path, "word1_bit0", RWL="rwl0", RWL_N="rwl0_n"), tmp_path)
     assert verdict == "FAIL" and reads == 12
-    assert "bitlines rbl1..0 0x" in output and "bitlines rbl1..0 zz" in output
+    assert "bitlines rbl1..0 0x" in output and "bitlines rbl1..0 0z" in output
+
+
+def test_a_disabled_read_decoder_fails(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "read_decoder", EN="low"), tmp_path)
+    assert verdict == "FAIL" and "bitlines rbl1..0 zz" in output
 
 
 def test_both_ports_of_the_two_read_word_enabled_fail(tmp_path):
-    *_, verdict, output = simulate(broken(tmp_path, "port_bit1", RWL1="ps_n", RWL1_N="ps_p"), tmp_path)
+    *_, verdict, output = simulate(broken(tmp_path, "port_bit1", RWL1="prwl0", RWL1_N="prwl0_n"), tmp_path)
     assert verdict == "FAIL" and "pbl1..0 z" in output
+
+
+def test_a_word_driver_on_another_address_fails(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "write_driver2", SEL="wsel1"), tmp_path)
+    assert verdict == "FAIL" and "file word read 01, expected 10" in output
+
+
+def test_a_two_read_word_that_is_never_written_fails(tmp_path):
+    *_, verdict, output = simulate(broken(tmp_path, "port_driver", SEL="low"), tmp_path)
+    assert verdict == "FAIL" and "two-read port read xx" in output
 
 
 def test_a_latch_on_the_wrong_gate_fails(tmp_path):

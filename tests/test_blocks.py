@@ -24,6 +24,12 @@ def changed(block, name, **pins):
     return block
 
 
+def opened(block, name, pin):
+    block = copy.deepcopy(block)
+    del next(instance for instance in block.instances if instance.name == name).pins[pin]
+    return block
+
+
 def small_case(name):
     return blocks.compare_def(blocks.read_verilog((CASES / "small.v").read_text()), *blocks.read_def((CASES / name).read_text()))
 
@@ -55,12 +61,10 @@ def test_library_lists_eight_row_cells():
     assert len(blocks.row_cells(CONFIG)) == 8
 
 
-@pytest.mark.xfail(strict=True, reason="blocks/allcells does not instantiate wwldrv_2, wwldrv_4 and rdsel4_1 yet")
 def test_every_row_cell_is_used():
     assert blocks.missing(committed(), blocks.row_cells(CONFIG)) == []
 
 
-@pytest.mark.xfail(strict=True, reason="blocks/allcells places no wwldrv_2, wwldrv_4 or rdsel4_1 yet, so they are missing beside rfbit2r_1")
 def test_a_missing_cell_fails():
     block = committed()
     block.instances = [instance for instance in block.instances if instance.cell != "erbank__rfbit2r_1"]
@@ -80,18 +84,38 @@ def test_one_read_driver_a_bitline_at_every_address():
         for select in (False, True):
             nets = blocks.evaluate(block, {port: False for port in block.inputs} | {"RA0": bool(address & 1), "RA1": bool(address & 2), "PS": select})
             assert [word for word in range(4) if nets[f"rwl{word}"] and not nets[f"rwl{word}_n"]] == [address]
-            assert (nets["ps_n"], nets["ps_p"]) == (not select, select)
+            assert [(nets[f"prwl{port}"], nets[f"prwl{port}_n"]) for port in range(2)] == [(not select, select), (select, not select)]
 
 
-def test_two_words_on_one_decode_fail():
-    block = changed(committed(), "read_decode1", A="RA0")
+def test_read_lines_come_from_the_read_decoder():
+    block = committed()
+    drivers = {net: instance.name for instance in block.instances for net in blocks.outputs(instance).values()}
+    for instance in block.instances:
+        for port in blocks.READ_PORTS.get(instance.cell, []):
+            assert {drivers[instance.pins[pin]] for pin in port[:2]} == {"port_decoder" if "port" in instance.name else "read_decoder"}
+
+
+def test_two_words_on_one_read_line_fail():
+    block = changed(committed(), "word1_bit0", RWL="rwl0", RWL_N="rwl0_n")
     faults = blocks.read_faults(block)
     assert any("rbl0 has 2 enabled drivers at RA0=0 RA1=0" in fault for fault in faults)
     assert any("rbl0 has no enabled driver at RA0=1 RA1=0" in fault for fault in faults)
 
 
+def test_a_disabled_read_decoder_fails():
+    faults = blocks.read_faults(changed(committed(), "read_decoder", EN="low"))
+    for address in range(4):
+        assert f"rbl1 has no enabled driver at RA0={address & 1} RA1={address >> 1} PS=0" in faults
+
+
+def test_an_open_decoder_input_fails():
+    faults = blocks.read_faults(opened(committed(), "port_decoder", "A1"))
+    assert "port_bit0 RWL0/RWL0_N not complementary at RA0=0 RA1=0 PS=0" in faults
+    assert "pbl1 has no enabled driver at RA0=0 RA1=0 PS=1" in faults
+
+
 def test_both_ports_of_a_bit_enabled_fail():
-    faults = blocks.read_faults(changed(committed(), "port_bit0", RWL1="ps_n", RWL1_N="ps_p"))
+    faults = blocks.read_faults(changed(committed(), "port_bit0", RWL1="prwl0", RWL1_N="prwl0_n"))
     assert any(fault.startswith("pbl0 has 2 enabled drivers at RA0=0 RA1=0 PS=0") for fault in faults)
     assert any(fault.startswith("pbl0 has no enabled driver at RA0=0 RA1=0 PS=1") for fault in faults)
 
@@ -107,7 +131,7 @@ def test_a_bitline_with_no_driver_fails():
 
 
 def test_write_refuses_a_netlist_with_read_faults(tmp_path, monkeypatch):
-    monkeypatch.setitem(blocks.BLOCKS, "allcells", lambda: changed(blocks.allcells(), "read_decode1", A="RA0"))
+    monkeypatch.setitem(blocks.BLOCKS, "allcells", lambda: changed(blocks.allcells(), "read_decoder", EN="low"))
     assert blocks.main(["write", "allcells", str(tmp_path / "allcells.v")]) == 1
     assert not (tmp_path / "allcells.v").exists()
 
@@ -127,6 +151,38 @@ def test_one_word_line_at_each_write_address():
             nets = blocks.evaluate(block, {port: False for port in block.inputs} | inputs)
             assert [word for word in range(4) if nets[f"wwl{word}"]] == ([address] if file else [])
             assert [word for word in range(4) if nets[f"cwl{word}"]] == ([address] if cam else [])
+
+
+def test_a_word_driver_on_another_address_writes_two_words():
+    block = changed(committed(), "cam_driver2", SEL="wsel1")
+    nets = blocks.evaluate(block, {port: False for port in block.inputs} | {"WA0": True, "CWE": True})
+    assert [word for word in range(4) if nets[f"cwl{word}"]] == [1, 2]
+
+
+def test_a_driver_with_an_open_enable_fails():
+    faults = blocks.faults(opened(committed(), "write_driver1", "WE"))
+    assert "word1_bit0 WWL/WWL_N not set by the inputs at WE=0 WA0=0 WA1=0 PWE=0 CWE=0" in faults
+
+
+def test_a_cell_with_no_logic_sets_nothing():
+    block = copy.deepcopy(committed())
+    next(instance for instance in block.instances if instance.name == "port_driver").cell = "erbank__wwldrv_8"
+    faults = blocks.faults(block)
+    assert "port_bit1 WWL/WWL_N not set by the inputs at WE=0 WA0=0 WA1=0 CWE=0" in faults
+
+
+def test_tie_and_decoder_levels():
+    block = blocks.Block("decode", ["A0", "A1"], [])
+    block.add("sky130_fd_sc_hd__conb_1", "tie", HI="high", LO="low")
+    block.add("erbank__rdsel4_1", "decoder", A0="A0", A1="A1", EN="high", **{f"RWL{word}": f"w{word}" for word in range(4)},
+              **{f"RWL{word}_N": f"w{word}_n" for word in range(4)})
+    block.add("erbank__rdsel4_1", "disabled", A0="A0", A1="A1", EN="low", RWL3="off", RWL3_N="off_n")
+    for address in range(4):
+        nets = blocks.evaluate(block, {"A0": bool(address & 1), "A1": bool(address & 2)})
+        assert (nets["high"], nets["low"]) == (True, False)
+        assert [word for word in range(4) if nets[f"w{word}"]] == [address]
+        assert [word for word in range(4) if not nets[f"w{word}_n"]] == [address]
+        assert (nets["off"], nets["off_n"]) == (False, True)
 
 
 def test_a_write_pair_that_is_not_complementary_fails():
