@@ -48,7 +48,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - blocks/allcells as first listed holds no rfbit2r_1 and no wwldrv_2, so signoff's routed check fails on those two cells.
      - medium
      - One 1W2R word written through wwldrv_2 is added to blocks/allcells.
-     - signoff's routed check finds every drawn row cell in blocks/allcells, the 1W2R word among them. wwldrv_2 is not built yet, so an hd inverter makes the word's WWL_N, and the row spec:block:allcells of signoff/pending stands for the missing cells.
+     - signoff's routed check finds every drawn row cell in blocks/allcells, among them the 1W2R word and the wwldrv_2 that writes it.
    * - R8
      - An Erbank cell beside any hd cell. The hd hvtp reaches the shared side from y = 1.25 um, so the process rule lvtn.9 (0.38 um from lvtn to hvtp) fails for an lvtn top above 0.92 um. The deck that signoff runs does not hold lvtn.9 as a layer spacing.
      - medium

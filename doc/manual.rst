@@ -347,11 +347,13 @@ The arc energies leave out the load's C x V^2. At 0.5 V the node between the two
 blocks/allcells
 ---------------
 
-blocks/allcells is the library's placed and routed block, the [routed] block of signoff/erbank.toml. It holds every drawn row cell in hd rows beside hd gates: a 4-word by 2-bit 1W1R file of rfbit_1, one 2-bit 1W2R word of rfbit2r_1, a 4-word by 2-bit CAM of cambit_1, one lat4_1 and two lat1_1 on a shared gate. Its netlist, blocks/allcells/allcells.v, is structural Verilog written by ``python -m erbank.blocks write allcells``. The generator refuses a netlist in which, at some level of the inputs that reach them through the hd gates, a bitline has no enabled driver or more than one, a read or write enable pair is not complementary, or a CAM bit has KEY and KEY_N both high.
+blocks/allcells is the library's placed and routed block, the [routed] block of signoff/erbank.toml. It holds every drawn row cell in hd rows beside hd gates: a 4-word by 2-bit 1W1R file of rfbit_1 with its rdsel4_1 decoders and wwldrv_4 drivers, one 2-bit 1W2R word of rfbit2r_1 written through a wwldrv_2, a 4-word by 2-bit CAM of cambit_1, one lat4_1 and two lat1_1 on a shared gate. Its netlist, blocks/allcells/allcells.v, is structural Verilog written by ``python -m erbank.blocks write allcells``. The generator evaluates the hd gates, Erbank's gates (with the functions of erbank/gates.py) and the hd conb_1 tie cell, and refuses a netlist in which, at some level of the inputs that reach them, a bitline has no enabled driver or more than one, a read or write enable pair is not complementary or not set, or a CAM bit has KEY and KEY_N both high.
 
-Until rdsel4_1, wwldrv_2, wwldrv_4 and camand4_1 are built, the word lines and the match ANDs are made from hd gates. Each address is decoded by two inv_1 and four nor2_1, a write word line of the file is the and2_1 of its decoded address and WE, and every complement (WWL_N, RWL_N) is an inv_1 of its line. The read decoder is always enabled, so each bitline of the file has exactly one driver at every read address. The two read ports of a 1W2R bit share one bitline, and PS enables port 0 when low and port 1 when high. Every bitline reaches its output through an hd buf_1. Because each complement comes from an hd inv_1, whose output rises in 877 ns into 4 fF at 0.5 V and tt (the Erbank architecture, Circuits), WWL_N rises well after WWL falls, and WD must be held until it has.
+The file's write address is decoded by one rdsel4_1 (A0 = WA0, A1 = WA1) and its read address by another (A0 = RA0, A1 = RA1). One hd conb_1 ties the EN of both high, so exactly one word is selected at every read address and each bitline of the file always has exactly one driver. Word k is written through its own wwldrv_4, whose SEL is the write decoder's RWLk and whose WE is WE, and the read decoder's RWLk and RWLk_N go straight to the word's RWL and RWL_N. The write decoder's complements are left open. Every WWL_N and RWL_N therefore comes from an Erbank cell, and WWL_N lags WWL only by the delay of the driver's inner inverter (see wwldrv_2 and wwldrv_4).
 
-The CAM shares the file's write address decoder and write data. Its word line k is the and2_1 of decoded address k and CWE, with an inv_1 for WWL_N. Each key bit is made by an inv_1 and two nor2_1, KEY = SKi & !SMi and KEY_N = !SKi & !SMi, so SMi high masks bit i and the two keys are never high together. The match of a word is the and2_1 of its two bits' MATCH outputs, and reaches MATCHk directly.
+The 1W2R word is written through a wwldrv_2 with SEL tied high and WE on PWE. The two read ports of a bit share one bitline, and a third rdsel4_1 selects the port, with A0 = PS, A1 tied low by the conb_1 and EN tied high. Its RWL0 and RWL0_N enable port 0 while PS is low, its RWL1 and RWL1_N enable port 1 while PS is high, and its other outputs are left open. Every bitline reaches its output through an hd buf_1.
+
+The CAM shares the file's write address decoder and write data. CAM word k is written through its own wwldrv_4, whose SEL is the write decoder's RWLk and whose WE is CWE. Each key bit is made by an inv_1 and two nor2_1, KEY = SKi & !SMi and KEY_N = !SKi & !SMi, so SMi high masks bit i and the two keys are never high together. Until camand4_1 is built, the match of a word is the hd and2_1 of its two bits' MATCH outputs, and reaches MATCHk directly.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +375,7 @@ The CAM shares the file's write address decoder and write data. Its word line k 
      - read data of the file
    * - PWE
      - input
-     - write enable of the 1W2R word (its WWL)
+     - write enable of the 1W2R word (WE of its wwldrv_2)
    * - PS
      - input
      - read port select of the 1W2R word
@@ -417,4 +419,4 @@ The CAM shares the file's write address decoder and write data. Its word line k 
    * - fill
      - hd decap and fill cells, then every rail and body pin joined to VDD and VSS
 
-The routed block holds the 70 cells of the netlist, 60 taps and 355 decap and fill cells, and the same inputs give the same DEF. signoff's routed check passes KLayout's and Magic's DRC and LVS (1194 devices) on it. tests/test_blocks.py checks that the routed DEF holds exactly the netlist's cells and connections besides taps, fill and decap, that the read decoding enables exactly one driver on each bitline for every level of RA0, RA1 and PS, that each write address raises exactly one word line of the file or the CAM, and that the keys follow SK and SM with KEY and KEY_N never both high. A planted netlist with both keys of a CAM bit high at SK = 1, SM = 0 (tests/cases/blocks/keys_both_high.v) must be refused by the generator, and is. tests/test_allcells_sim.py simulates the netlist in Icarus Verilog with Erbank's models and the kit's functional hd models. The testbench (tests/cases/blocks/allcells_tb.v) writes both levels into every bit, reads every word of the file and the 1W2R word on both ports, checks that the latches pass data while LG is high and hold it while LG is low, and flags a bitline that is x or z while a read is open. It writes the CAM four times, so that each bit of any two words differs at some point and no CAM word equals the file's word while the file is read, and after each write searches with all 16 combinations of key and mask and checks every MATCHk against a model. The searches cover an exact match, a mismatch in either bit or both, a masked bit that makes a mismatching word match, and both bits masked. Erbank's models come from verilog/, and from cells/ for a cell whose Verilog view is not built yet. Copies of the netlist with two words on one read decode, with both ports of a 1W2R bit enabled at once, with a latch on the wrong gate, with KEY and KEY_N of a CAM bit swapped, with a CAM bit on another word line and with a match AND on another word's bit must fail it, and do.
+The routed block holds the 70 cells of the netlist, 60 taps and 355 decap and fill cells, and the same inputs give the same DEF. signoff's routed check passes KLayout's and Magic's DRC and LVS (1194 devices) on it. tests/test_blocks.py checks that the routed DEF holds exactly the netlist's cells and connections besides taps, fill and decap, that the read decoding enables exactly one driver on each bitline for every level of RA0, RA1 and PS, that each write address raises exactly one word line of the file or the CAM, and that the keys follow SK and SM with KEY and KEY_N never both high. A planted netlist with both keys of a CAM bit high at SK = 1, SM = 0 (tests/cases/blocks/keys_both_high.v) must be refused by the generator, and is. So must copies of the netlist with the read decoder's EN tied low, with two words on one read line, with an input of a decoder or a word-line driver left open, and with the 1W2R word's driver replaced by a cell whose function is not known, and they are. tests/test_allcells_sim.py simulates the netlist in Icarus Verilog with Erbank's models and the kit's functional hd models. The testbench (tests/cases/blocks/allcells_tb.v) writes both levels into every bit, reads every word of the file and the 1W2R word on both ports, checks that the latches pass data while LG is high and hold it while LG is low, and flags a bitline that is x or z while a read is open. It writes the CAM four times, so that each bit of any two words differs at some point and no CAM word equals the file's word while the file is read, and after each write searches with all 16 combinations of key and mask and checks every MATCHk against a model. The searches cover an exact match, a mismatch in either bit or both, a masked bit that makes a mismatching word match, and both bits masked. Erbank's models come from verilog/, and from cells/ for a cell whose Verilog view is not built yet. Copies of the netlist with two words on one read line, with the read decoder's EN tied low, with both ports of a 1W2R bit enabled at once, with a file word's driver on another address, with the 1W2R word's driver never selected, with a latch on the wrong gate, with KEY and KEY_N of a CAM bit swapped, with a CAM bit on another word line and with a match AND on another word's bit must fail it, and do.
