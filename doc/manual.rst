@@ -419,4 +419,4 @@ The CAM shares the file's write address decoder and write data. CAM word k is wr
    * - fill
      - hd decap and fill cells, then every rail and body pin joined to VDD and VSS
 
-The routed block holds the 70 cells of the netlist, 60 taps and 355 decap and fill cells, and the same inputs give the same DEF. signoff's routed check passes KLayout's and Magic's DRC and LVS (1194 devices) on it. tests/test_blocks.py checks that the routed DEF holds exactly the netlist's cells and connections besides taps, fill and decap, that the read decoding enables exactly one driver on each bitline for every level of RA0, RA1 and PS, that each write address raises exactly one word line of the file or the CAM, and that the keys follow SK and SM with KEY and KEY_N never both high. A planted netlist with both keys of a CAM bit high at SK = 1, SM = 0 (tests/cases/blocks/keys_both_high.v) must be refused by the generator, and is. So must copies of the netlist with the read decoder's EN tied low, with two words on one read line, with an input of a decoder or a word-line driver left open, and with the 1W2R word's driver replaced by a cell whose function is not known, and they are. tests/test_allcells_sim.py simulates the netlist in Icarus Verilog with Erbank's models and the kit's functional hd models. The testbench (tests/cases/blocks/allcells_tb.v) writes both levels into every bit, reads every word of the file and the 1W2R word on both ports, checks that the latches pass data while LG is high and hold it while LG is low, and flags a bitline that is x or z while a read is open. It writes the CAM four times, so that each bit of any two words differs at some point and no CAM word equals the file's word while the file is read, and after each write searches with all 16 combinations of key and mask and checks every MATCHk against a model. The searches cover an exact match, a mismatch in either bit or both, a masked bit that makes a mismatching word match, and both bits masked. Erbank's models come from verilog/, and from cells/ for a cell whose Verilog view is not built yet. Copies of the netlist with two words on one read line, with the read decoder's EN tied low, with both ports of a 1W2R bit enabled at once, with a file word's driver on another address, with the 1W2R word's driver never selected, with a latch on the wrong gate, with KEY and KEY_N of a CAM bit swapped, with a CAM bit on another word line and with a match AND on another word's bit must fail it, and do.
+The routed block holds the 48 cells of the netlist, 60 taps and 327 decap and fill cells, and the same inputs give the same DEF. signoff's routed check passes KLayout's and Magic's DRC and LVS (1382 devices) on it. tests/test_blocks.py checks that the routed DEF holds exactly the netlist's cells and connections besides taps, fill and decap, that every read enable pair comes from the read or port rdsel4_1, that the read decoding enables exactly one driver on each bitline for every level of RA0, RA1 and PS, that each write address raises exactly one word line of the file or the CAM, and that the keys follow SK and SM with KEY and KEY_N never both high. A planted netlist with both keys of a CAM bit high at SK = 1, SM = 0 (tests/cases/blocks/keys_both_high.v) must be refused by the generator, and is. So must copies of the netlist with the read decoder's EN tied low, with two words on one read line, with an input of a decoder or a word-line driver left open, and with the 1W2R word's driver replaced by a cell whose function is not known, and they are. tests/test_allcells_sim.py simulates the netlist in Icarus Verilog with Erbank's models and the kit's functional hd models. The testbench (tests/cases/blocks/allcells_tb.v) writes both levels into every bit, reads every word of the file and the 1W2R word on both ports, checks that the latches pass data while LG is high and hold it while LG is low, and flags a bitline that is x or z while a read is open. It writes the CAM four times, so that each bit of any two words differs at some point and no CAM word equals the file's word while the file is read, and after each write searches with all 16 combinations of key and mask and checks every MATCHk against a model. The searches cover an exact match, a mismatch in either bit or both, a masked bit that makes a mismatching word match, and both bits masked. Erbank's models come from verilog/, and from cells/ for a cell whose Verilog view is not built yet. Copies of the netlist with two words on one read line, with the read decoder's EN tied low, with both ports of a 1W2R bit enabled at once, with a file word's driver on another address, with the 1W2R word's driver never selected, with a latch on the wrong gate, with KEY and KEY_N of a CAM bit swapped, with a CAM bit on another word line and with a match AND on another word's bit must fail it, and do.
