@@ -344,6 +344,8 @@ Energy is stated so that a power tool, which adds an input pin's internal_power 
 
 The arc energies leave out the load's C x V^2. At 0.5 V the node between the two off devices of a clocked inverter drifts for milliseconds after D moves with GATE low (about 2.5 ms at tt, 25 C, before the supply power is within 0.2 % of its leakage), so every energy is measured until the supply power has settled at the leakage of the state that follows. The arc tables are measured in a shorter window for their delays, and the tail after that window, found once at the centre of the grid, is added to every point. The supply charge is integrated by ngspice itself (an XSPICE integrator on each supply), so that long time steps in the holds cost no accuracy. A D cycle with GATE low then costs 0.033 fJ with Q at 0 and 0.047 fJ with Q at 1, which is why the input pins' energies are stated for each stored level. The figures above are from the Liberty that ``make lib`` wrote for this commit, and runs/energy_check.md compares them with a separate simulation of whole GATE and D cycles, which agrees within 3.1 % on every cycle and within 1.5 % on every edge.
 
+The word-line drivers and the read select are combinational, and erbank/gates.py gives the function of each output. Each input is moved up and down in one run through every state of the other inputs in which it moves an output, and every output that it moves is measured in that run. An edge that moves several outputs shares the cell's energy among them, less the C x V^2 of each load that it charges. At each grid point an arc takes the delay, slew and energy of its slowest state, and an input that moves an output in both senses gets a timing group for each sense with its states as the ``when``. In these three cells every arc has exactly one such state, so every arc is unate and has no ``when``. Leakage is stated in every input state. An input's own energy is taken in the states in which it moves no output, each edge held until the supply power stands still, because the series node of a NAND2 that an edge turns off drifts for milliseconds. The drivers' tables are centred on 7 fF rather than on four of their own inputs, so that they reach 63 fF, past the 55 fF of a 32-bit word line of rfbit_1 (runs/word_skew.md).
+
 blocks/allcells
 ---------------
 

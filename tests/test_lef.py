@@ -74,7 +74,6 @@ def test_width_off_the_site_grid_fails():
         lef.write(cell, lef.pin_directions(CDL, "erbank__probe_1"))
 
 
-@pytest.mark.xfail(strict=True, reason="signoff/pending has no stretch:area_wwldrv_4 row yet for wwldrv_4's 13 sites (16.266 um2)")
 def test_pending_area_rows_hold_the_lef_size():
     """signoff prints the area stretch rows at the layout's bounding box, so the pending rows are kept on the LEF SIZE:
     a row for every built cell over its stretch area, with its sites and area, and none for a cell within it."""
