@@ -58,7 +58,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - rfbit_1 on a 32-bit word at ss, 0.5 V. WWL_N lags WWL by about 0.57 us, and while it lags the input pfet is still on and the feedback nfet still off, so data that falls after WWL falls overwrites a stored 0. A hold measured with ideal complementary inputs understates this by up to 0.5 us.
      - medium
      - WWL and WWL_N, RWL and RWL_N, and KEY and KEY_N are characterised as pairs with the driver skew measured into 32 bits. Hold is taken at the later edge, and the datasheet states the skew.
-     - signoff drives each pair switching together, so the characteriser does too, and every pin of a pair carries its own arcs and constraints. A timer then takes the hold against WWL_N at its later arrival. runs/wwl_skew.md measures a stand-in for wwldrv_4's output stage on 32 extracted rfbit_1: WWL_N lags by 1.12 us at ss and 0.27 us at tt, twice the plan's estimate, and the datasheets state it. runs/hold_check.md compares the Liberty's hold against WWL_N with a transient of that stand-in on 32 extracted bits. The hold of D falling is 53 ns (ss) and 11 ns (tt) longer in the transient than in the Liberty, which is listed in signoff/pending. The hold of D rising is shorter than the Liberty's by about the skew, because WWL closes the input n devices first. The extracted wwldrv_4 replaces the stand-in in issue 10. KEY and KEY_N of cambit_1 are not a switching pair: both low masks the bit, so signoff's ``legal`` lets each key move alone, and the Liberty gives each key its own arc with the other low, which a timer applies at each key's own arrival. cambit_1's datasheet states the WWL skew of the same stand-in.
+     - signoff drives each pair switching together, so the characteriser does too, and every pin of a pair carries its own arcs and constraints. A timer then takes the hold against WWL_N at its later arrival. A Liberty taken with the complement lagging would fail signoff's re-simulation, which is listed as a tool row in signoff/pending. runs/word_skew.md measures the extracted wwldrv_4 on 32 extracted rfbit_1: WWL_N rises 400 ns (ss) and 146 ns (tt) after WWL falls, against 1.12 us and 0.27 us for the plan's driver, whose WWL_N was an inverter of WWL, and a hand calculation of rdsel4_1's RWL0_N lies within 10 % of its simulated skew. The datasheets state the skews. runs/hold_check.md compares the Liberty's hold against WWL_N with a transient of the extracted wwldrv_4 on 32 extracted bits. The hold of D falling is 111 ns (ss) and 19 ns (tt) longer in the transient than in the Liberty, and at tt the Liberty's hold of D rising is 141 ns longer than the transient's, past the check's tolerance, so the check fails and is listed in signoff/pending. KEY and KEY_N of cambit_1 are not a switching pair: both low masks the bit, so signoff's ``legal`` lets each key move alone, and the Liberty gives each key its own arc with the other low, which a timer applies at each key's own arrival.
    * - S1
      - Supply search at tt, 25 C. The program ripples only rising carries (about 14 us at 0.5 V), while eight falling carries take 25.1 us. At 0.475 V the rising ripple takes about 26 us and passes, but a falling one takes about 48 us and misses the 40 us phase, so search and sweep agree on 475 mV although the add first meets the clock at 500 mV.
      - high

@@ -131,7 +131,7 @@ The storage is lat1_1's with no gate buffer and no Q: the input clocked inverter
 
 rfbit_1 is 11 sites wide (13.763 um2) and rfbit2r_1 14 sites (17.517 um2), against stretch targets of 8 and 10. With the lvtn island's side inset and its gate enclosure, the outer n gates sit 0.515 um from each side, so the nine n gates of rfbit_1 need 4.19 um and the thirteen of rfbit2r_1 5.77 um before any wiring. From left to right a cell holds the loop inverter, the read ports and the storage. x runs on a met1 line at y 0.38 to 0.61 um and y on one at 2.11 to 2.34 um. The two fingers of a read port are mirrored about its RBL contact, with the data gates outside and the enable gates inside. A poly pad between the rows joins the two RWL gates, and the RBL strip steps left around the RWL contact, while a pad above the p row joins the two RWL_N gates. The loop inverter's x pad reaches over the rail to the first data gate, and each port's last data gate is tapped to the x line on met1. In rfbit2r_1 the data gates on either side of the rail between the ports share one pad and tap. The cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and the planted fault that swaps the read stack's enable and data gates is caught by lvs.
 
-The Liberty of a register-file bit has one latch (IQ, enabled by WWL) and each RBL is a three-state output with ``three_state : "!RWL&RWL_N"`` and its capacitance measured with the driver off. signoff drives each pair switching together (``legal`` in signoff/erbank.toml), and the characteriser does the same, so every pin of a pair carries its own copy of the arcs and constraints: RBL has rising_edge arcs from WWL and falling_edge arcs from WWL_N, D has setup_falling and hold_falling against WWL and setup_rising and hold_rising against WWL_N, and WWL_N's least pulse is a fall_constraint. A timer that sees WWL_N arrive later than WWL, as it does behind a word-line driver whose WWL_N is an inverter of WWL, therefore takes the hold at WWL_N's later edge (design review finding R9). The skew of a stand-in for wwldrv_4's output stage is in runs/wwl_skew.md, and runs/hold_check.md compares the Liberty's hold with a transient of that driver on a 32-bit word.
+The Liberty of a register-file bit has one latch (IQ, enabled by WWL) and each RBL is a three-state output with ``three_state : "!RWL&RWL_N"`` and its capacitance measured with the driver off. signoff drives each pair switching together (``legal`` in signoff/erbank.toml), and the characteriser does the same, so every pin of a pair carries its own copy of the arcs and constraints: RBL has rising_edge arcs from WWL and falling_edge arcs from WWL_N, D has setup_falling and hold_falling against WWL and setup_rising and hold_rising against WWL_N, and WWL_N's least pulse is a fall_constraint. A timer that sees WWL_N arrive later than WWL, as it does behind wwldrv_4, therefore takes the hold at WWL_N's later edge (design review finding R9). The plan has the characteriser drive each complement a measured skew behind its pin instead, but signoff's arcs and logic runs switch each pair together, so a Liberty taken that way would fail its re-simulation, and signoff/pending lists this as a tool row. runs/word_skew.md measures the skew of wwldrv_2, wwldrv_4 and rdsel4_1 into a 32-bit word of extracted rfbit_1, and runs/hold_check.md compares the Liberty's hold with a transient of the extracted wwldrv_4 on such a word.
 
 The read enables carry the three_state_enable and three_state_disable arcs. An enable arc starts with RBL at the other rail, held there by a switch in the deck until the port opens. A disable arc is timed on the current that the driver gives a source holding RBL at mid-supply, from the enable's 50 % point to the last time that it exceeds 20 % of its on value, and is the same at every load. Below threshold the driver's current halves for every 60 to 80 mV that the enable falls, so the driver lets go before the enable reaches mid-supply, and the disable delays are negative at every slew but the fastest. signoff does not simulate disable arcs, and runs/disable_check.md compares them with a separate simulation. The energy of a pair's edge is split in half between its two pins, and an output's enable arcs carry the energy of the port opening and closing again.
 
@@ -235,7 +235,7 @@ A NAND2 of one finger per device makes nd = !(SEL & WE). WWL is an inverter of n
 
 Every n gate has a p gate in the same column, and each row is one unbroken diffusion. The n row runs from nd at the left end through the NAND stack, the WWL fingers and the WWL_N fingers to the inner inverter, which ends the row with ndb in wwldrv_2 and with VGND in wwldrv_4. Every drain between two gates is contacted, since even the NAND's series node on the n side has nd above it on the p side, so the gates stand at the contacted pitch of 0.43 um. With the outer n gates 0.515 um from each side, as the lvtn island's inset and gate enclosure require, wwldrv_2's seven columns need 3.61 um of its 3.68 um, and wwldrv_4's twelve need 5.76 um. That is more than the 5.52 um of 12 sites, so wwldrv_4 is 13 sites wide.
 
-The gates of each output stage are joined by a poly bar above the p row. SEL and WE are contacted between the rows, with the SEL pad 55 nm left of its gate to keep 0.21 um of poly from the WE pad. nd runs on two met1 lines, at y 0.38 to 0.61 um from the NAND's n drain to the inner inverter's gates and at y 2.11 to 2.34 um from the NAND's p drain to the WWL bar, and the two are joined on met1 over the rail column after the first WWL output. The WWL bar is contacted above that output, whose li covers its p contact with a flat pad, so that the li dropping from the bar's contact to the high line keeps 0.17 um from it. ndb runs on li above the p row from its drain to the WWL_N bar, and the rail columns that it passes reach VPWR on met1. In wwldrv_2 the ndb strip steps out past the right end, clear of the pad of the inner inverter's gate beside it. The outputs of wwldrv_4's fingers are joined on li between the rows. Every pin is a li strip 0.17 um wide with a stretch where an mcon and its met1 landing clear the cell's met1 by 0.14 um. Both cells are drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original, and they have no Liberty yet.
+The gates of each output stage are joined by a poly bar above the p row. SEL and WE are contacted between the rows, with the SEL pad 55 nm left of its gate to keep 0.21 um of poly from the WE pad. nd runs on two met1 lines, at y 0.38 to 0.61 um from the NAND's n drain to the inner inverter's gates and at y 2.11 to 2.34 um from the NAND's p drain to the WWL bar, and the two are joined on met1 over the rail column after the first WWL output. The WWL bar is contacted above that output, whose li covers its p contact with a flat pad, so that the li dropping from the bar's contact to the high line keeps 0.17 um from it. ndb runs on li above the p row from its drain to the WWL_N bar, and the rail columns that it passes reach VPWR on met1. In wwldrv_2 the ndb strip steps out past the right end, clear of the pad of the inner inverter's gate beside it. The outputs of wwldrv_4's fingers are joined on li between the rows. Every pin is a li strip 0.17 um wide with a stretch where an mcon and its met1 landing clear the cell's met1 by 0.14 um. runs/word_skew.md measures WWL_N behind WWL at the far end of a 32-bit word of extracted rfbit_1. As WWL falls, which ends a write, WWL_N rises 146 ns (tt) and 400 ns (ss) later behind wwldrv_4 and 279 ns and 671 ns later behind wwldrv_2, against 269 ns and 1117 ns for the plan's driver, whose WWL_N was an inverter of WWL. Each cell's datasheet gives both edges.
 
 rdsel4_1
 --------
@@ -270,7 +270,7 @@ Each word line drives the read enables of a 32-bit word, RWLk the n devices and 
 
 The layout (erbank/layout/rdsel4_1.py) is 28 sites wide (35.034 um2), which meets its 28-site target, against 51.30 um2 for the kit's four and3_1 and seven inv_1. From left to right it holds words 0 and 2, the address inverters and the NAND pair, and words 1 and 3. A word is its address column, its select column (n0 or n1) and the two fingers of its inverter. The two words of each side face each other about a shared rail contact, so each side is one diffusion strip in each row, and the cell has three diffusion breaks. Poly above the p row joins the address columns, A0 over the left words to its inverter, a0b over the right words, and A1 from its inverter to the NAND. n0 and n1 run on met1 at y 0.465 to 0.695 um and 1.695 to 1.925 um, tapped from each select column's pad at y 1.28 um. a0b runs on met1 at y 2.11 to 2.34 um from its inverter to the poly over the right words. Each word line joins its p drain at the word's outer end and its n drain beside the address column by li at y 0.855 to 1.025 um, which passes under the select pad to the input pad of the inverter.
 
-The 22 gate columns stand 0.43 um apart where a contact lies between them, with eight wider gaps. Each inverter's output gap is 0.555 um, so that its output strip keeps 0.17 um of li from the input contact, and the gap between a select column and its inverter is 0.48 um, so that their pads keep 0.21 um of poly spacing. The diffusion breaks are 0.95 um, and the left one is 1.11 um, to fit the A0 pin between the word line and a0b strips. With the lvtn inset of 0.515 um at each side the cell needs 12.48 um, 60 nm more than 27 sites. The inputs are li pads between the rows, A0 and A1 in the breaks and EN between its two columns, and each output is a vertical li strip. An mcon and its met1 landing at y 1.19 um on any pin clear the cell's met1 by at least 0.35 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original. Its Liberty, datasheet and margin benches are not written yet.
+The 22 gate columns stand 0.43 um apart where a contact lies between them, with eight wider gaps. Each inverter's output gap is 0.555 um, so that its output strip keeps 0.17 um of li from the input contact, and the gap between a select column and its inverter is 0.48 um, so that their pads keep 0.21 um of poly spacing. The diffusion breaks are 0.95 um, and the left one is 1.11 um, to fit the A0 pin between the word line and a0b strips. With the lvtn inset of 0.515 um at each side the cell needs 12.48 um, 60 nm more than 27 sites. The inputs are li pads between the rows, A0 and A1 in the breaks and EN between its two columns, and each output is a vertical li strip. An mcon and its met1 landing at y 1.19 um on any pin clear the cell's met1 by at least 0.35 um. Into a 32-bit word of extracted rfbit_1, RWL0 rises in 1.73 us (tt) and 5.42 us (ss) from 20 % to 80 %, because its NOR2 pulls up through two single p fingers in series, and RWL0_N falls 1.47 us and 5.42 us behind it (runs/word_skew.md). The read of a 1, which the p devices of the port make, waits for RWL0_N. Both stay well within the proof block's 40 us read phase, but a NOR2 of two fingers would shorten them at the cost of about eight more sites.
 
 Margin benches
 --------------

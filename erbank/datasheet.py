@@ -366,8 +366,8 @@ def _register_file(name, libraries, values, skew):
               f"The pairs {pairs} are characterised switching together, and each pin carries its own arcs and constraints. {outputs} "
               f"{'has' if single else 'have'} rising_edge arcs from {enable} and falling_edge arcs from {complement}, and three-state arcs "
               f"from both pins of {'its' if single else 'each'} read pair. {data} has setup and hold against the fall of {enable} and "
-              f"against the rise of {complement}. A timer that sees {complement} arrive later than {enable}, as it does behind a "
-              f"word-line driver that makes {complement} from {enable}, therefore takes the hold against {complement}'s later edge.", ""]
+              f"against the rise of {complement}. A timer that sees {complement} arrive later than {enable}, as it does behind "
+              f"wwldrv_4, whose {complement} comes one inverter after {enable}, therefore takes the hold against {complement}'s later edge.", ""]
     lines += _skew_section(cells, corners, data, enable, complement, skew, "extracted rfbit_1")
 
     lines += ["", "Energy and leakage", "------------------", "",
@@ -502,7 +502,8 @@ def _gate(name, libraries, values, skew):
     lines += ["", "Word-line skew", "--------------", "",
               "Each complementary pair below drives a 32-bit word of extracted rfbit_1 through its met1 lines. runs/word_skew.py measures "
               "the skew on the extracted cell as the complement's 50 % crossing less the true output's at the far end of the word, with "
-              "slews from 20 % to 80 %. It adds to the hold of every bit on the word.", "",
+              "slews from 20 % to 80 %. A write pair's skew adds to the hold of every bit on the word, and a read pair's delays the "
+              "opening of each read port's p devices, which read a 1.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Pair", "     - Corner", "     - Output edge", "     - Skew (ns)",
               "     - Output slew (ns)", "     - Complement slew (ns)"]
     for (output, complement), pair in sorted(skew.items()):

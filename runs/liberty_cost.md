@@ -85,3 +85,15 @@ rfbit_1 and rfbit2r_1 were characterised by `make lib` at commit 9eaa4bd, with t
 The read ports cost 31 s (tt) and 26 s (ss) of rfbit_1's processor time, in 30 runs each: 25 for the opening and closing on the 5 x 5 grid and 5 for the disable delays, which are measured once a slew because the holder fixes the output. rfbit2r_1 measures each port in its own runs. The Liberty step of the clean-clone CI run at commit dfc5020 took 812 s on two cores for the four cells, with the read ports of one p finger.
 
 cambit_1 was characterised by `make lib` on the work tree that became commit 129be75, read the same way: 450 and 469 runs, 63.8 s (tt) and 61.8 s (ss) of processor time, 126 s for both corners against the projection's 310 s. Its key arcs take 50 runs and about 14 s a corner, the data arc with the keys the other way round 50 runs and 6 s, and the key pins' capacitance and energy 20 runs and 5 s. In the same build rfbit_1 took 68.5 and 63.8 s, less than in the table above, so processor seconds move by about a quarter with what else runs on the machine. The Liberty step of the clean-clone CI run at that commit, with nothing else on cores 0 and 1, took 631 s for the five cells.
+
+## Word-line drivers and read select, measured
+
+wwldrv_2, wwldrv_4 and rdsel4_1 were characterised by `make lib` on the work tree of the commit that added their Liberty, with all eight cells on six cores (`taskset -c 0-5`) while other runs shared the machine. The processor seconds are those of each ngspice process, from build/characterise/CORNER/records.json.
+
+| Cell | Devices | Runs, tt and ss | Processor seconds, tt | Processor seconds, ss | Both corners | Projection above |
+|---|---|---|---|---|---|---|
+| wwldrv_2 | 14 | 68 and 68 | 50 | 52 | 102 | 79 |
+| wwldrv_4 | 24 | 76 and 73 | 87 | 80 | 167 | 119 |
+| rdsel4_1 | 44 | 100 and 99 | 382 | 304 | 686 | 334 |
+
+Each input of a gate is moved through every state of the other inputs in which it moves an output, all of its outputs in the same run, so a grid point costs one run for each input: 50 runs a corner for the drivers and 75 for rdsel4_1. rdsel4_1 moves up to eight outputs a run into loads of up to 63 fF, and its runs hold up to eleven edge windows (EN moves a word line in all four address states), which is why it costs twice the projection. The whole Liberty step took 1022 s of wall time on those six cores, and 2118 s (tt) and 1928 s (ss) of ngspice processor time for the eight cells, against 1253 s for the five central cells at the commit of the cambit_1 table above, where fewer runs shared the machine.
