@@ -96,4 +96,4 @@ wwldrv_2, wwldrv_4 and rdsel4_1 were characterised by `make lib` on the work tre
 | wwldrv_4 | 24 | 76 and 73 | 87 | 80 | 167 | 119 |
 | rdsel4_1 | 44 | 100 and 99 | 382 | 304 | 686 | 334 |
 
-Each input of a gate is moved through every state of the other inputs in which it moves an output, all of its outputs in the same run, so a grid point costs one run for each input: 50 runs a corner for the drivers and 75 for rdsel4_1. rdsel4_1 moves up to eight outputs a run into loads of up to 63 fF, and its runs hold up to eleven edge windows (EN moves a word line in all four address states), which is why it costs twice the projection. The whole Liberty step took 1022 s of wall time on those six cores, and 2118 s (tt) and 1928 s (ss) of ngspice processor time for the eight cells, against 1253 s for the five central cells at the commit of the cambit_1 table above, where fewer runs shared the machine.
+Each input of a gate is moved through every state of the other inputs in which it moves an output, all of its outputs in the same run, so a grid point costs one run for each input: 50 runs a corner for the drivers and 75 for rdsel4_1. rdsel4_1 moves up to eight outputs a run into loads of up to 63 fF, and its runs hold up to eleven edge windows (EN moves a word line in all four address states), which is why it costs twice the projection. The whole Liberty step took 1022 s of wall time on those six cores, and 2118 s (tt) and 1928 s (ss) of ngspice processor time for the eight cells. Processor seconds grow when the machine is shared (cambit_1 took 181 s at tt in this build against 64 s in the table above), so runs/ci.csv holds the figure on two free cores.
