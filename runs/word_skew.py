@@ -11,6 +11,7 @@ import numpy as np
 
 from erbank.benches.bitline import sections
 from erbank.benches.cells import CELLS
+from erbank.benches.logic import BITS, LENGTH_UM, wire
 from erbank.benches.netlist import GROUND, POWER, TRANSISTOR, Subckt, check_ports, has_net, read_subckt
 from erbank.characterise import liberty
 from erbank.characterise.measure import CharacterisationError, crossings, edge, greatest
@@ -25,19 +26,7 @@ OPTIONS = "klu gmin=1e-18 method=gear"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 NGSPICE_JOBS = 2
 
-BITS = 32
 FAR = BITS - 1
-SITES = 11
-SITE_UM = 0.46
-
-# met1 along the word, from bit 0 to bit 31, at met1's least width (met1.1 in the drc section of the kit's Magic
-# technology file for sky130A); the same file's extract section, nominal style, gives metal1 a sheet resistance of
-# 125 mohm and an area and fringe capacitance to substrate of 25.78 aF/um2 and 40.57 aF/um
-LENGTH_UM = BITS * SITES * SITE_UM
-WIDTH_UM = 0.14
-SHEET_OHMS = 0.125
-AREA_AF = 25.78
-FRINGE_AF = 40.57
 
 READ_LOAD = 1e-15
 
@@ -84,11 +73,6 @@ EDGES = ("rise", "fall")
 
 class CheckError(Exception):
     pass
-
-
-def wire():
-    """(ohms per um, farads per um) of a met1 word line."""
-    return SHEET_OHMS / WIDTH_UM, (AREA_AF * WIDTH_UM + 2 * FRINGE_AF) * 1e-18
 
 
 def line(name):
