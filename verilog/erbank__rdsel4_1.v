@@ -51,8 +51,8 @@ module erbank__rdsel4_1 (
     // word k is selected while EN is high and A1 A0 = k
     wire [3:0] select = {EN & A1 & A0, EN & A1 & ~A0, EN & ~A1 & A0, EN & ~A1 & ~A0};
 
-    assign {RWL3, RWL2, RWL1, RWL0} = powered ? select : 4'bxxxx;
-    assign {RWL3_N, RWL2_N, RWL1_N, RWL0_N} = powered ? ~select : 4'bxxxx;
+    assign {RWL3, RWL2, RWL1, RWL0} = powered ? select : {4{1'bx}};
+    assign {RWL3_N, RWL2_N, RWL1_N, RWL0_N} = powered ? ~select : {4{1'bx}};
 
     specify
         (A0 -=> RWL0) = (376.770, 208.020);
