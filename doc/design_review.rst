@@ -38,7 +38,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
      - high
      - The CI search range is 0.400 to 0.700 V (13 supplies and one repeat a corner). The bench exits at once at ff with a printed reason, and `make vmin` judges ff. Setup and hold use 3 x 3 grids, and each step is budgeted as its run count times measured seconds.
-     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With the five central cells characterised, blocks/allcells placed and routed inside the sign-off step and the five cells signed off, the clean-clone run at commit 129be75, with nothing else on cores 0 and 1, took 25 minutes: 631 s of Liberty, 714 s of sign-off and 150 s of tests. Sign-off stays over the 10 minutes budgeted for it, a finding for the next review. With wwldrv_2, wwldrv_4 and rdsel4_1 added, the clean-clone run at commit bf1440f took 67 minutes, over the specification's 60: 2118 s of Liberty for eight cells, 1614 s of sign-off and 246 s of tests. Other work shared the machine during that run, but a later run of the Liberty step alone on two free cores took the same time a cell, so the overrun is the library's and not the machine's. The Liberty step must be cut before more cells join CI. The search and the later cells are not in it yet.
+     - runs/ci.csv from ``taskset -c 0,1 bash .ci/run``, which writes each step's seconds and ngspice decks. With the five central cells characterised, blocks/allcells placed and routed inside the sign-off step and the five cells signed off, the clean-clone run at commit 129be75, with nothing else on cores 0 and 1, took 25 minutes: 631 s of Liberty, 714 s of sign-off and 150 s of tests. Sign-off stays over the 10 minutes budgeted for it, a finding for the next review. With wwldrv_2, wwldrv_4 and rdsel4_1 added, the clean-clone run at commit bf1440f took 67 minutes, over the specification's 60: 2118 s of Liberty for eight cells, 1614 s of sign-off and 246 s of tests. Other work shared the machine during that run, but a later Liberty step on two free cores gave each cell the same ngspice seconds, so the overrun comes from the library and not from the shared machine. The Liberty step must be cut before more cells join CI. The search and the later cells are not in it yet.
    * - R6
      - lat4_1 in 28 sites and rdsel4_1 in 24. With the least contacted pitch, series pitch, diffusion breaks and side keep-outs, their devices need about 12.99 um and 12.49 um.
      - low
