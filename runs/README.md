@@ -6,6 +6,8 @@ runs/energy_check.md compares the supply energy of erbank__lat1_1 over GATE and 
 
 runs/liberty_cost.md gives the processes, runs and processor seconds of the Liberty step for each cell and corner, before and after the characteriser loaded the models once a cell, with a projection for the ten cells.
 
+runs/key_energy_check.md compares the supply energy of each key edge of erbank__cambit_1, with MATCH standing and moving, with the sum that a power tool takes from the Liberty.
+
 runs/snm_check.md compares the hold noise margin of erbank__lat1_1 from the butterfly of the hold bench with the margin found by noise sources in the closed loop.
 
 runs/bitline_check.md compares the capacitance of a sixteen-word bitline of rfbit_1 and rfbit2r_1 in the bitline bench with a hand calculation.
