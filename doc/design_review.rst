@@ -33,7 +33,7 @@ Only lat1_1, lat4_1, rfbit_1 and rfbit2r_1 are drawn, so many of the tests and r
      - Cell minimum supply of 450 mV. If it must also meet the 0.5 V timing rows, a write and a read at ss, 0.45 V each take about 1 us, and every storage cell fails.
      - high
      - The minimum supply is set by the margins alone: a hold noise margin of 20 % of that supply, a write and a read that complete within the block's 40 us phase, a settled bitline within 10 % of its rail and a logic noise margin of 20 %.
-     - The vmin_CELL benches of lat1_1 and lat4_1 in signoff's spec check (325 mV and 350 mV at ss, 250 mV or lower at tt), and tests/test_benches_search.py, with a case just above and one just below a cell's minimum. The other cells' benches are not built yet.
+     - The vmin_CELL benches in signoff's spec check, on every drawn cell. Each write meets a latch that has held for one 40 us phase, and lat1_1 and lat4_1 reach 350 mV and 375 mV at ss and 250 mV or lower and 275 mV at tt. tests/test_write_after_hold.py writes lat1_1 at ss after a held phase in a plain deck, failing at 0.325 V and passing at 0.350 V, and tests/test_benches_search.py has a case just above and one just below a cell's minimum. The benches of lat4_2 and camand4_1 are not built yet.
    * - R5
      - CI on two cores. The planned steps add to 57 minutes before the block's drc, lvs and pex, and kind analog also runs the search bench at ff, which brings the run to about 77 minutes.
      - high

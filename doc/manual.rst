@@ -287,13 +287,13 @@ Every storage cell has three margin benches and every gate (wwldrv_2, wwldrv_4 a
      - The loop is cut at the storage node x in a copy of the netlist, so that the clocked inverters drive x and the loop and output inverters sense a separate node. With GATE low, each half's transfer curve is swept at DC for both D levels, and the smaller lobe of the butterfly (the largest square) gives the margin of the worst bit. The tt row is also run in 30 mismatch samples.
      - snm_pct, of the supply
    * - write_CELL
-     - GATE pulses of a bisected width write 1 over a stored 0 and then 0 over it, with D set one input slew before the pulse. A write passes when x and Q end within 10 % of their rails after GATE has fallen. The input slew and load are the centre of the cell's delay tables at that corner.
+     - GATE pulses of a bisected width write 1 over a stored 0 and then 0 over it, with D set one input slew before the pulse. Before each write GATE has been low for at least one 40 us phase of the proof block, so that each write meets a latch that has been holding. A write passes when x and Q end within 10 % of their rails after GATE has fallen. The input slew and load are the centre of the cell's delay tables at that corner.
      - pulse_ns, judged at ss
    * - bitline_CELL
      - Sixteen extracted register-file bits share RBL over 43.52 um of met2 (sixteen rows), drawn as a distributed RC line with the kit's nominal met2 figures, and RBL drives the kit's inv_1. One bit is read while fifteen are off and hold the opposite data, with the bitline starting at the opposite rail. rfbit2r_1 runs each port.
      - read_ns (RWL rise to RBL at 50 %) and level_pct (settled RBL from its rail), worst over data
    * - vmin_CELL
-     - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us write pulse (the proof block's phase) must write both levels. A register-file bit's read must also leave RBL within 10 % of its rail at the end of a 40 us phase. The scan stops at the first supply that fails.
+     - From 0.500 V down to 0.250 V in 25 mV steps, the hold margin must be at least 20 % of the supply and a 40 us write pulse (the proof block's phase), each after GATE has been low for one such phase, must write both levels. A register-file bit's read must also leave RBL within 10 % of its rail at the end of a 40 us phase. The scan stops at the first supply that fails.
      - vmin_mv, the lowest supply from which every higher one passes
    * - noise_CELL
      - For a gate, each input is swept at DC from 0 to the supply in every state of the other inputs in which it moves an output, and every output that it moves is read. VIL and VIH are the inputs at which the gain passes unity, and the outputs there give VOH and VOL (VOL and VOH where the output follows the input). NML is VIL − VOL and NMH is VOH − VIH.
@@ -306,7 +306,7 @@ The register-file bits are written on WWL with WWL_N as its exact complement, an
 
 The CAM bit is written with KEY high and KEY_N low, so that MATCH shows the stored bit and the write check reads it, and its hold margin is the worst of KEY high, KEY low and both low. Its write and vmin benches take the input slew and load from the centre of its own delay tables. Its write path is rfbit_1's, and its shortest write pulse at ss (1.63 us) misses the 500 ns limit as the register-file bits do.
 
-At tt the vmin scan of both latches reaches the bottom of its range, so 250 mV is an upper bound there. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
+In the sign-off run that the datasheets quote, lat1_1's vmin scan at tt reaches the bottom of its range, so 250 mV is an upper bound there, while lat4_1's write of a 1 fails at 0.250 V, which sets its minimum at tt to 275 mV. At ss the write sets both minima, 350 mV for lat1_1 and 375 mV for lat4_1. runs/snm_check.md compares the butterfly margin of lat1_1 at tt with a closed-loop method that uses series noise sources, and the two agree within 0.02 % of the supply.
 
 The gates are judged by their transfer curves and by a walk into a real load. A curve whose gain crosses unity other than once each way fails the bench, as does one that moves against the gate's function. Each input is first swept in 50 steps across the supply, and then in steps of a 500th of the supply (1 mV at 0.5 V) over the stretch where some output moves by at least half the input's step, widened by one coarse step at each side, because every DC point of rdsel4_1 costs about 25 Newton iterations in the benches' ngspice sessions, which set ngbehavior=hsa. Below the top supply of the vmin scan, each input is swept finely around the unity-gain points of the supply above, scaled to the new supply, and across the whole supply again where that stretch does not end flat. The walk is an Eulerian circuit of the cube of input levels (Hierholzer's algorithm), so a gate of n inputs gets n × 2^n edges. Its input edges have the centre slew of the gate's own delay tables. Each output drives a 32-bit word of rfbit_1, the pin that it drives being a table in erbank/benches/logic.py (WWL to WWL, WWL_N to WWL_N, RWLk to RWL and RWLk_N to RWL_N). The word is 32 times that pin's input capacitance from the same Liberty, spread along 161.92 um of met1 0.14 um wide (32 bits of 11 sites) with 0.893 ohm and 84.75 aF per um from the nominal extraction figures of the kit's Magic technology file, in four pi sections. Each output is judged at the far end of its word. runs/noise_check.md compares the bench's unity-gain points with a separate deck of ngspice measures.
 

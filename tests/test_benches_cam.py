@@ -103,7 +103,7 @@ def writer_fixture(folder, match=True):
 
 def test_a_write_holds_key_high_and_judges_match(tmp_path):
     fixture = writer_fixture(tmp_path)
-    assert fixture.write(SUPPLY, 300e-9, 100e-9, 2e-6, 2e-9) == (True, True)
+    assert fixture.write(SUPPLY, 300e-9, 100e-9, 2e-6, 2e-9, 4e-6) == (True, True)
     commands = {command.split()[1]: command for command in fixture.session.sent[0] if command.startswith("alter @")}
     assert {volts for _, volts in pwl(commands["@vkey[pwl]"])} == {SUPPLY}
     assert {volts for _, volts in pwl(commands["@vkey_n[pwl]"])} == {0}
@@ -113,7 +113,7 @@ def test_a_write_holds_key_high_and_judges_match(tmp_path):
 
 
 def test_a_match_stuck_high_fails_the_write_of_0(tmp_path):
-    assert writer_fixture(tmp_path, match=False).write(SUPPLY, 300e-9, 100e-9, 2e-6, 2e-9) == (True, False)
+    assert writer_fixture(tmp_path, match=False).write(SUPPLY, 300e-9, 100e-9, 2e-6, 2e-9, 4e-6) == (True, False)
 
 
 def test_the_stimulus_comes_from_the_cells_own_template_and_says_so(capsys):

@@ -92,7 +92,7 @@ def pwl(command):
 def test_a_write_drives_the_word_line_pair_as_exact_complements_with_the_read_port_on(tmp_path):
     fixture = Fixture.__new__(Fixture)
     fixture.run, fixture.cell, fixture.folder, fixture.session, fixture.transients = None, RFBIT, tmp_path, Writer(tmp_path), 0
-    assert fixture.write(SUPPLY, 300e-9, 100e-9, 2e-6, 2e-9) == (True, True)
+    assert fixture.write(SUPPLY, 300e-9, 100e-9, 2e-6, 2e-9, 4e-6) == (True, True)
     commands = {command.split()[1]: command for command in fixture.session.sent[0] if command.startswith("alter @")}
     word, complement = pwl(commands["@vwwl[pwl]"]), pwl(commands["@vwwl_n[pwl]"])
     assert [time for time, _ in word] == [time for time, _ in complement]
@@ -141,3 +141,28 @@ def test_a_latch_has_no_bitline_bench(signoff, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert main(["bitline", "erbank__lat1_1", "--liberty", str(ROOT / "tests" / "cases" / "benches" / "latch.lib")]) == 1
 
+
+
+def crossings(points, level):
+    """The times at which a piecewise-linear wave crosses the level, in order."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+@pytest.mark.parametrize("hold", [0.1e-6, 4e-6, 9e-6])
+def test_each_write_meets_a_bit_that_has_held_for_the_hold(tmp_path, hold):
+    fixture = Fixture.__new__(Fixture)
+    fixture.run, fixture.cell, fixture.folder, fixture.session, fixture.transients = None, RFBIT, tmp_path, Writer(tmp_path), 0
+    fixture.write(SUPPLY, 300e-9, 100e-9, 2e-6, 2e-9, hold)
+    commands = {command.split()[1]: command for command in fixture.session.sent[0] if command.startswith("alter @")}
+    edges = crossings(pwl(commands["@vwwl[pwl]"]), SUPPLY / 2)
+    assert len(edges) == 5
+    gaps = [rise - fall for fall, rise in zip(edges[0::2], edges[1::2])]
+    assert min(gaps) >= hold * (1 - 1e-9)
+    if hold > 2e-6:
+        assert gaps == pytest.approx([hold, hold])
+    data = crossings(pwl(commands["@vd[pwl]"]), SUPPLY / 2)
+    assert data == pytest.approx([edges[1] - 100e-9, edges[3] - 100e-9])

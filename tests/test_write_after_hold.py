@@ -1,7 +1,8 @@
 """A 40 us write of a 1 into extracted lat1_1 at ss, in a plain ngspice deck written here and not by the benches:
 GATE falls, the latch holds, D rises one input slew before GATE rises, GATE stays high for 40 us and the latch then
 settles for 40 us. After a hold of one 40 us phase the write fails at 0.325 V and passes at 0.350 V; after a hold of
-a few input ramps it passes at 0.325 V as well, because the clocked stack has not yet turned off."""
+a few input ramps it passes at 0.325 V as well, because the clocked stack has not yet turned off. The vmin bench's own
+write, which holds the latch for one phase before each write, must give the same verdicts."""
 import os
 import subprocess
 import tomllib
@@ -10,7 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from erbank.benches.cells import CELLS
+from erbank.benches.circuit import Fixture, Run
 from erbank.benches.liberty import centre
+from erbank.benches.vmin import PHASE_STEP
 
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "build" / "extracted" / "erbank__lat1_1.spice"
@@ -70,3 +74,13 @@ def test_a_write_a_few_ramps_after_the_latch_closes_passes_at_325_mv(tmp_path):
     slew, _ = centre(LIBERTY, "erbank__lat1_1")
     x, q = write_one(tmp_path, 0.325, 2 * slew / 0.6 + slew)
     assert written(x, q, 0.325), f"x ends at {x[-1]:.4f} V and Q at {q[-1]:.4f} V"
+
+
+@pytest.mark.parametrize("supply, passes", [(0.325, False), (0.350, True)])
+def test_the_vmin_benchs_write_agrees(tmp_path, supply, passes):
+    (tmp_path / "header.spice").write_text("\n".join(header()) + "\n")
+    slew, load = centre(LIBERTY, "erbank__lat1_1")
+    run = Run(tmp_path / "header.spice", NETLIST, tmp_path, CORNER, 0.5)
+    with Fixture(run, CELLS["erbank__lat1_1"], write=True, load=load) as fixture:
+        one, _ = fixture.write(supply, PHASE, slew, PHASE, PHASE_STEP, PHASE)
+    assert one == passes

@@ -118,7 +118,7 @@ def vmin(run, cell, liberty):
     with Fixture(run, cell, write=True, load=load) as writing:
 
         def write_check(supply):
-            outcome = writing.write(supply, PHASE, slew, PHASE, PHASE_STEP)
+            outcome = writing.write(supply, PHASE, slew, PHASE, PHASE_STEP, PHASE)
             print(f"{supply:.3f} V: write {'passes' if all(outcome) else 'fails'}; a {PHASE * 1e6:g} us pulse {written(outcome)}")
             return all(outcome)
 

@@ -149,19 +149,22 @@ class Fixture:
         (self.folder / name).unlink()
         return sensed, {bit: (values[vectors[2 * k]], values[vectors[2 * k + 1]]) for k, bit in enumerate(self.cell.bits)}
 
-    def write(self, supply, width, slew, settle, step):
+    def write(self, supply, width, slew, settle, step, hold):
         """(writes 1, writes 0): whether a GATE pulse of the width, between its edges' middles, writes a 1 over a stored
-        0 into every bit, and then a 0 over the 1. D moves one input slew before each pulse and holds until the next
-        write, and each write is judged over the last quarter of the window of the settle time after GATE falls, on
-        the storage nodes and on every output, read ports enabled and keys high. The step is ngspice's largest time step."""
+        0 into every bit, and then a 0 over the 1. GATE stays low for at least the hold, between the middles of its
+        fall and of its next rise, before each write, so that each write meets a latch that has been holding. D moves
+        one input slew before each pulse and holds until the next write, and each write is judged over the last
+        quarter of the window of the settle time after GATE falls, on the storage nodes and on every output, read
+        ports enabled and keys high. The step is ngspice's largest time step."""
         self.transients += 1
         full = ramp(slew)
-        gate_edges, data_edges, windows, now = [(full, slew)], [], [], full
+        gate_edges, data_edges, windows, now, fall = [(full, slew)], [], [], full, full
         for _ in (1, 0):
-            rise = now + 2 * full + slew
+            rise = max(now + 2 * full + slew, fall + hold)
             data_edges.append((rise - slew, slew))
             gate_edges += [(rise, slew), (rise + width, slew)]
-            low = rise + max(width, 0.0) + full / 2
+            fall = rise + max(width, 0.0)
+            low = fall + full / 2
             windows.append((low + 0.75 * settle, low + settle))
             now = low + settle
         stop = now

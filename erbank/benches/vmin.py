@@ -3,8 +3,8 @@ from . import BenchError
 LOWEST = 0.250
 STEP = 0.025
 TOP = 0.500
-# hold margin as a share of each supply, the write pulse and settle window of the proof block's phase, and the
-# largest time step of those writes
+# hold margin as a share of each supply; the proof block's phase, which is the write pulse, the settle window and the
+# hold before each write, also of write_CELL; and the largest time step of those writes
 HOLD_SHARE = 0.20
 PHASE = 40e-6
 PHASE_STEP = PHASE / 200

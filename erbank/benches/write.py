@@ -1,4 +1,5 @@
 from . import BenchError
+from .vmin import PHASE
 
 # halvings of the bracket, and doublings of its top while no pulse writes
 HALVINGS = 10
@@ -33,11 +34,12 @@ def shortest_pulse(writes, top, halvings=HALVINGS, doublings=DOUBLINGS):
 
 
 def pulse(fixture, supply, slew):
-    """(shortest pulse that writes both levels, resolution) at the supply, with edges of the slew."""
+    """(shortest pulse that writes both levels, resolution) at the supply, with edges of the slew, each write meeting
+    a latch that has held for one phase of the proof block, as in the vmin bench."""
     tried = []
 
     def writes(width):
-        outcome = fixture.write(supply, width, slew, SETTLE * slew, STEP * slew)
+        outcome = fixture.write(supply, width, slew, SETTLE * slew, STEP * slew, PHASE)
         tried.append((width, outcome))
         return all(outcome)
 
