@@ -270,7 +270,7 @@ Each word line drives the read enables of a 32-bit word, RWLk the n devices and 
 
 The layout (erbank/layout/rdsel4_1.py) is 28 sites wide (35.034 um2), which meets its 28-site target, against 51.30 um2 for the kit's four and3_1 and seven inv_1. From left to right it holds words 0 and 2, the address inverters and the NAND pair, and words 1 and 3. A word is its address column, its select column (n0 or n1) and the two fingers of its inverter. The two words of each side face each other about a shared rail contact, so each side is one diffusion strip in each row, and the cell has three diffusion breaks. Poly above the p row joins the address columns, A0 over the left words to its inverter, a0b over the right words, and A1 from its inverter to the NAND. n0 and n1 run on met1 at y 0.465 to 0.695 um and 1.695 to 1.925 um, tapped from each select column's pad at y 1.28 um. a0b runs on met1 at y 2.11 to 2.34 um from its inverter to the poly over the right words. Each word line joins its p drain at the word's outer end and its n drain beside the address column by li at y 0.855 to 1.025 um, which passes under the select pad to the input pad of the inverter.
 
-The 22 gate columns stand 0.43 um apart where a contact lies between them, with eight wider gaps. Each inverter's output gap is 0.555 um, so that its output strip keeps 0.17 um of li from the input contact, and the gap between a select column and its inverter is 0.48 um, so that their pads keep 0.21 um of poly spacing. The diffusion breaks are 0.95 um, and the left one is 1.11 um, to fit the A0 pin between the word line and a0b strips. With the lvtn inset of 0.515 um at each side the cell needs 12.48 um, 60 nm more than 27 sites. The inputs are li pads between the rows, A0 and A1 in the breaks and EN between its two columns, and each output is a vertical li strip. An mcon and its met1 landing at y 1.19 um on any pin clear the cell's met1 by at least 0.35 um. Into a 32-bit word of extracted rfbit_1, RWL0 rises in 1.73 us (tt) and 5.42 us (ss) from 20 % to 80 %, because its NOR2 pulls up through two single p fingers in series, and RWL0_N falls 1.47 us and 5.42 us behind it (runs/word_skew.md). The read of a 1, which the p devices of the port make, waits for RWL0_N. Both stay well within the proof block's 40 us read phase, but a NOR2 of two fingers would shorten them at the cost of about eight more sites.
+The 22 gate columns stand 0.43 um apart where a contact lies between them, with eight wider gaps. Each inverter's output gap is 0.555 um, so that its output strip keeps 0.17 um of li from the input contact, and the gap between a select column and its inverter is 0.48 um, so that their pads keep 0.21 um of poly spacing. The diffusion breaks are 0.95 um, and the left one is 1.11 um, to fit the A0 pin between the word line and a0b strips. With the lvtn inset of 0.515 um at each side the cell needs 12.48 um, 60 nm more than 27 sites. The inputs are li pads between the rows, A0 and A1 in the breaks and EN between its two columns, and each output is a vertical li strip. An mcon and its met1 landing at y 1.19 um on any pin clear the cell's met1 by at least 0.35 um. Into a 32-bit word of extracted rfbit_1 whose bits already hold each RBL at the level that they drive, so that the opening ports move no bitline, RWL0 rises in 1.73 us (tt) and 5.42 us (ss) from 20 % to 80 %, because its NOR2 pulls up through two single p fingers in series, and RWL0_N falls 1.47 us and 5.42 us behind it (runs/word_skew.md). A read that moves RBL, the ordinary read, was not run, and its word-line edges and skew can differ from these. The read of a 1, which the p devices of the port make, waits for RWL0_N. Both stay well within the proof block's 40 us read phase, but a NOR2 of two fingers would shorten them at the cost of about eight more sites.
 
 Margin benches
 --------------

@@ -503,8 +503,11 @@ def _gate(name, libraries, values, skew):
               "Each complementary pair below drives a 32-bit word of extracted rfbit_1 through its met1 lines. runs/word_skew.py measures "
               "the skew on the extracted cell as the complement's 50 % crossing less the true output's at the far end of the word, with "
               "slews from 20 % to 80 %. A write pair's skew adds to the hold of every bit on the word, and a read pair's delays the "
-              "opening of each read port's p devices, which read a 1.", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Pair", "     - Corner", "     - Output edge", "     - Skew (ns)",
+              "opening of each read port's p devices, which read a 1.", ""]
+    if any(output.startswith("RWL") for output, _ in skew):
+        lines += ["A read pair is measured with each bit's RBL already at the level that the bit drives, so the opening ports move no "
+                  "bitline. A read that moves RBL, the ordinary read, was not run, and its word-line edges and skew can differ from these.", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Pair", "     - Corner", "     - Output edge", "     - Skew (ns)",
               "     - Output slew (ns)", "     - Complement slew (ns)"]
     for (output, complement), pair in sorted(skew.items()):
         for corner in corners:

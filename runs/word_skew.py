@@ -508,6 +508,8 @@ def main():
         edge_note = " and ".join("100 ns input edges" if origin == "fixed" else f"input edges from {origin}" for origin in origins)
         sources = (f"{', '.join(str(paths[name]) for name in cells)}, {bit_path}, {edge_note} and the kit's combined models at "
                    f"{' and '.join(CORNERS[corner] for corner in corners)}, 0.5 V, 25 C")
+        if any(DRIVERS[name].pins != ("WWL", "WWL_N") for name in cells):
+            sources += "; each read pair with every bit's RBL already at the level that it drives, so no bitline moves"
         write_csv(options.csv, rows, sources)
     except (CheckError, CharacterisationError, OSError) as error:
         print(f"word_skew: {error}", file=sys.stderr)

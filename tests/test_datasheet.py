@@ -337,3 +337,10 @@ def test_a_driver_sheet_with_another_function_fails():
     libraries = {corner: text.replace('function : "SEL&WE"', 'function : "SEL|WE"') for corner, text in driver_libraries().items()}
     with pytest.raises(CharacterisationError, match="function"):
         driver_sheet(libraries)
+
+
+def test_only_a_read_pairs_skew_is_said_to_move_no_bitline():
+    assert "move no bitline" not in driver_sheet()
+    pairs = datasheet._pairs_of(datasheet.skews(CASES / "word_skew.csv"), "erbank__wwldrv_2")
+    read = {("RWL0", "RWL0_N"): figures for figures in pairs.values()}
+    assert "A read pair is measured with each bit's RBL already at the level that the bit drives" in driver_sheet(skew=read)

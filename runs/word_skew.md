@@ -10,7 +10,7 @@ Every word of a register file is driven through complementary pairs: WWL and WWL
 | rdsel4_1 | The extracted cell. RWL0 comes from a NAND2 of EN and A1's literal followed by a NOR2 with A0, and RWL0_N is a two-finger inverter of RWL0. EN moves the pair while A0 and A1 are held low. The other three pairs stay low and high and carry no load. |
 | Input edge | A straight ramp with the centre input slew of the driver's own Liberty (the middle point of index_1 of the template CELL_delay in lib/erbank__CORNER.lib). |
 | Word lines | The true output and the complement, each 161.92 um of met1 (32 bits of 11 sites of 0.46 um), 0.14 um wide, in 31 pi sections. Bit k sits at tap k and the driver at tap 0. |
-| Bits | 32 instances of the extracted erbank__rfbit_1 with D low and 1 fF on each RBL. On a write pair, RWL is low and RWL_N high. On a read pair, WWL is high and WWL_N low for the first 100 ns, which writes every bit, and then WWL is low and WWL_N high. |
+| Bits | 32 instances of the extracted erbank__rfbit_1 with D low and 1 fF on each RBL. On a write pair, RWL is low and RWL_N high. On a read pair, WWL is high and WWL_N low for the first 100 ns, which writes every bit, and then WWL is low and WWL_N high. A read pair starts with every read port open, so each RBL starts at the level that its bit drives and no edge of the pair moves a bitline. |
 
 The met1 figures come from the kit's Magic technology file for sky130A. Its drc section sets the least width of 0.14 um (met1.1), and the nominal style of its extract section gives metal1 a sheet resistance of 125 mohm, an area capacitance of 25.78 aF/um2 and a fringe capacitance of 40.57 aF/um. At 0.14 um that is 0.893 ohm and 84.75 aF per um, so each line has 144.6 ohm and 13.72 fF.
 
@@ -20,7 +20,7 @@ The deck loads the kit's combined models (`.lib "$PDK_ROOT/sky130A/libs.tech/com
 
     .venv/bin/python runs/word_skew.py
 
-The script runs as two ngspice processes at a time and printed PASS. It took 133 s on this machine in 8 ngspice runs, one for each driver and corner and one more for each corner of rdsel4_1's hand calculation. A run with `--steps 3200` moved no skew by more than 0.6 ns, and a run with 100 ns input edges in place of the Liberty's moved no skew by more than 0.2 ns.
+The script runs as two ngspice processes at a time and printed PASS. It took 110 s on this machine in 8 ngspice runs, one for each driver and corner and one more for each corner of rdsel4_1's hand calculation. A run with `--steps 3200` moved no skew by more than 0.6 ns, and a run with 100 ns input edges in place of the Liberty's moved no skew by more than 0.2 ns.
 
 | Cell | Corner | Output edge | Input slew (ns) | Skew at bit 31 (ns) | Skew at bit 0 (ns) | Output slew (ns) | Complement slew (ns) |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The skews at the two ends of the word agree to 0.1 ns, because the RC of a met1 
 
 In the write drivers WWL and WWL_N both come from nd, and WWL_N lags only by the inner inverter. The lag is largest for a falling WWL, when WWL_N rises through the p fingers, and reaches 0.40 us for wwldrv_4 and 0.67 us for wwldrv_2 at ss. For a rising WWL, WWL_N falls through the stronger n fingers, and in wwldrv_2 at tt it falls 39.6 ns before WWL rises. wwldrv_4 lags well under the stand-in's 1.12 us that this check measured before the drivers were drawn.
 
-In rdsel4_1, RWL0_N is made from the loaded RWL0 line, so it lags by most of RWL0's own edge. A rising RWL0 is pulled up through two single p fingers in series and takes 5.42 us (20 % to 80 %) at ss, and RWL0_N follows 5.42 us after RWL0's middle.
+In rdsel4_1, RWL0_N is made from the loaded RWL0 line, so it lags by most of RWL0's own edge. A rising RWL0 is pulled up through two single p fingers in series and takes 5.42 us (20 % to 80 %) at ss, and RWL0_N follows 5.42 us after RWL0's middle. These rdsel4_1 figures hold for a read that finds each bit's RBL already at the level that the bit drives, so the opening ports move no bitline. A read that moves RBL, the ordinary read, was not run here, and its word-line edges and skew can differ from these.
 
 ## Hand calculation
 
