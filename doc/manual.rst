@@ -180,7 +180,7 @@ The layout (erbank/layout/cambit_1.py) is 12 sites wide (15.014 um2), against 10
 
 With rfbit_1's loop and storage and the lvtn inset, 10 sites leave 1.40 um for the match port and 11 sites 1.86 um. Its four p gates with a contact between each pair need 1.72 um before any wiring, and the pads of the two columns where x and y change rows, each kept 0.21 um from the loop's x pad, the KEY_N pad or the KEY column, bring the port to 2.225 um. Every pin keeps a stretch of li where an mcon and its met1 landing clear the cell's met1 by 0.14 um. The cell is drawn, extracted and signed off for drc, abutment, lvs, pex, lef and original.
 
-The Liberty describes MATCH as ``!(IQ&KEY_N|IQ_N&KEY)``. Its arcs from WWL and WWL_N hold with KEY high and KEY_N low (``when : "KEY&!KEY_N"``), where MATCH shows the stored bit, and D has a positive arc in that state and a negative one with the keys the other way round. Each key has a negative arc of its own, taken with the other key low on the stored level at which it moves MATCH, as an input of an AOI22, and its own energy on the other stored level, where MATCH stands. signoff drives the keys under ``legal = "(WWL ^ WWL_N) & !(KEY & KEY_N)"``, so both keys low (the mask) is a legal state and each key may move alone. The Verilog model gives the two data arcs as state-dependent paths.
+The Liberty describes MATCH as ``!(IQ&KEY_N|IQ_N&KEY)``. Its arcs from WWL and WWL_N hold with KEY high and KEY_N low (``when : "KEY&!KEY_N"``), where MATCH shows the stored bit, and D has a positive arc in that state and a negative one with the keys the other way round. Each key has a negative arc of its own, taken with the other key low on the stored level at which it moves MATCH, as an input of an AOI22. A key pin's own internal_power, which has no ``when``, is the energy of its rise and of its fall on the other stored level, where MATCH stands, and each key's arc to MATCH holds the rest of the energy of an edge that moves MATCH, so that a power tool, which adds the pin's energy to every edge, counts each key edge once. No ``when`` made of pins can tell the two cases apart before a key rises, since MATCH is high in both. signoff drives the keys under ``legal = "(WWL ^ WWL_N) & !(KEY & KEY_N)"``, so both keys low (the mask) is a legal state and each key may move alone. The Verilog model gives the two data arcs as state-dependent paths.
 
 wwldrv_2 and wwldrv_4
 ---------------------
@@ -342,7 +342,7 @@ Energy is stated so that a power tool, which adds an input pin's internal_power 
      - a D edge while the latch holds 0
      - -0.069 / 0.102
 
-The arc energies leave out the load's C x V^2. At 0.5 V the node between the two off devices of a clocked inverter drifts for milliseconds after D moves with GATE low (about 2.5 ms at tt, 25 C, before the supply power is within 0.2 % of its leakage), so every energy is measured until the supply power has settled at the leakage of the state that follows. The arc tables are measured in a shorter window for their delays, and the tail after that window, found once at the centre of the grid, is added to every point. The supply charge is integrated by ngspice itself (an XSPICE integrator on each supply), so that long time steps in the holds cost no accuracy. A D cycle with GATE low then costs 0.033 fJ with Q at 0 and 0.047 fJ with Q at 1, which is why the input pins' energies are stated for each stored level. The figures above are from the Liberty that ``make lib`` wrote for this commit, and runs/energy_check.md compares them with a separate simulation of whole GATE and D cycles, which agrees within 3.1 % on every cycle and within 1.5 % on every edge.
+The arc energies leave out the load's C x V^2. At 0.5 V the node between the two off devices of a clocked inverter drifts for milliseconds after D moves with GATE low (about 2.5 ms at tt, 25 C, before the supply power is within 0.2 % of its leakage), so every energy is measured until the supply power has settled at the leakage of the state that follows. The arc tables are measured in a shorter window for their delays, and the tail after that window, found once at the centre of the grid, is added to every point. A key edge of the CAM bit is held until the power settles at the standing power of the state that it leads to, taken at the end of a hold in that state: at ss, after KEY_N falls on a stored 0, the supply power stays about 2 % below the masked state's for about 6 ms before it climbs to it, and runs/key_energy_check.md compares every key edge with a separate simulation. The supply charge is integrated by ngspice itself (an XSPICE integrator on each supply), so that long time steps in the holds cost no accuracy. A D cycle with GATE low then costs 0.033 fJ with Q at 0 and 0.047 fJ with Q at 1, which is why the input pins' energies are stated for each stored level. The figures above are from the Liberty that ``make lib`` wrote for this commit, and runs/energy_check.md compares them with a separate simulation of whole GATE and D cycles, which agrees within 3.1 % on every cycle and within 1.5 % on every edge.
 
 The word-line drivers and the read select are combinational, and erbank/gates.py gives the function of each output. Each input is moved up and down in one run through every state of the other inputs in which it moves an output, and every output that it moves is measured in that run. An edge that moves several outputs shares the cell's energy among them, less the C x V^2 of each load that it charges. At each grid point an arc takes the delay, slew and energy of its slowest state, and an input that moves an output in both senses gets a timing group for each sense with its states as the ``when``. In these three cells every arc has exactly one such state, so every arc is unate and has no ``when``. Leakage is stated in every input state. An input's own energy is taken in the states in which it moves no output, each edge held until the supply power stands still, because the series node of a NAND2 that an edge turns off drifts for milliseconds. The drivers' tables are centred on 7 fF rather than on four of their own inputs, so that they reach 63 fF, past the 55 fF of a 32-bit word line of rfbit_1 (runs/word_skew.md).
 

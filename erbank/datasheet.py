@@ -79,6 +79,14 @@ def _energy(cell, pin, related, when=None):
     return found[0]
 
 
+def _own_energy(cell, pin):
+    """The one internal_power of an input pin that has no related pin and no when."""
+    found = [group for group in _pin(cell, pin).all("internal_power") if "related_pin" not in group.attributes and "when" not in group.attributes]
+    if len(found) != 1:
+        raise CharacterisationError(f"{cell.names[0]} has {len(found)} energies of its own on {pin} with no when, not one")
+    return found[0]
+
+
 def _index(library, template, axis):
     found = [group for group in library.all("lu_table_template") if group.names == [template]]
     if len(found) != 1:
@@ -448,13 +456,21 @@ def _cam_bit(name, libraries, values, skew):
 
     lines += ["", "Energy and leakage", "------------------", "",
               "Internal energy is taken beyond the load's C x V^2, at the same table centres. The Liberty splits the energy of a pair's "
-              "edge between its two pins, and the write figure below is the sum of both.", "",
+              "edge between its two pins, and the write figure below is the sum of both. A key pin's own energy, which the Liberty adds "
+              f"to every edge of that key, is that of an edge on which {output} stands, and a key edge that moves {output} is given whole, "
+              f"the key's arc to {output} with the key's own energy of that edge.", "",
               ".. list-table::", "   :header-rows: 1", "", "   * - Event"]
     lines += [f"     - {corner} rise / fall (fJ)" for corner in corners]
     events = [(f"{data} moving {output}, {key} high", [data], comparing), (f"{enable} and {complement} moving {output}", [enable, complement], None)]
-    events += [(f"{pin} moving {output}", [pin], None) for pin in keys]
     for label, related, when in events:
         lines += _rows(cells, label, related, ("rise_power", "fall_power"), ".3f", lambda cell, pin, when=when: _energy(cell, output, pin, when))
+    for pin in keys:
+        # the output rises as the key falls
+        lines += [f"   * - {pin} moving {output} (rise / fall of {output})"]
+        lines += [f"     - {_centre(_energy(cell, output, pin), 'rise_power') + _centre(_own_energy(cell, pin), 'fall_power'):.3f} / "
+                  f"{_centre(_energy(cell, output, pin), 'fall_power') + _centre(_own_energy(cell, pin), 'rise_power'):.3f}" for cell in cells.values()]
+        lines += _rows(cells, f"{pin} with {output} standing (rise / fall of {pin})", [pin], ("rise_power", "fall_power"), ".3f",
+                       lambda cell, related: _own_energy(cell, related))
     lines += _leakage(cells)
 
     lines += _margins(values, corners, MARGINS)

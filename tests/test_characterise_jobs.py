@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from erbank.characterise import jobs
-from erbank.characterise.cells import Latch
+from erbank.characterise.cells import CELLS, Latch
 from erbank.characterise.config import Corner
 from erbank.characterise.measure import CharacterisationError
 from erbank.characterise.spice import Waves, ramp
@@ -240,3 +240,43 @@ def test_data_energy_holds_the_tail_that_settles_after_the_table_window():
             assert fall == pytest.approx(0.4e-15, rel=0.02)
     # the tail lasts far past the window that the delay tables use
     assert SCALE.window(SCALE.slews[-1]) < 100e-6 / 20
+
+
+CAM = CELLS["erbank__cambit_1"]
+
+
+def keyed(energies, tau, masked=1e-12, keyed=1.5e-12, dip=0.0, lasting=0.0):
+    """A CAM bit's supply power in a key run: masked until the key rises, keyed while it is high and masked again after
+    it falls, each edge adding its energy over a decay of tau; after the fall the power may stay dip below the masked
+    level for lasting before it returns."""
+    def respond(inputs, time):
+        pin = "KEY" if inputs["KEY"][1] else "KEY_N"
+        (rise, _), (fall, _) = inputs[pin][1]
+        power = np.where((time >= rise) & (time < fall), keyed, masked)
+        power = power - np.where((time >= fall) & (time < fall + lasting), dip, 0.0)
+        for moment, energy in zip((rise, fall), energies):
+            power = power + np.where(time >= moment, energy / tau * np.exp(-np.clip(time - moment, 0, None) / tau), 0.0)
+        return time * 0, power
+    return respond
+
+
+@pytest.mark.parametrize("energies", [(2e-17, -1e-17), (-1e-17, 2e-17)])
+def test_key_edges_keep_their_order_and_their_signs(energies):
+    bench = FakeBench(keyed(energies, 1e-6), cell=CAM)
+    found, hold = jobs._key_edges(bench, SCALE, "KEY", 1, 100e-9, 4e-15, 1e-4)
+    assert found == pytest.approx(energies, rel=0.02)
+    assert hold == 1e-4
+
+
+def test_a_late_return_to_the_masked_power_doubles_the_hold_and_is_counted():
+    # 2 % below the masked power for 3 ms takes 6e-17 J off the fall
+    bench = FakeBench(keyed((2e-17, 3e-17), 1e-6, dip=0.02e-12, lasting=3e-3), cell=CAM)
+    found, hold = jobs._key_edges(bench, SCALE, "KEY_N", 0, 100e-9, 4e-15, 1e-3)
+    assert hold >= 8e-3
+    assert found == pytest.approx((2e-17, 3e-17 - 6e-17), rel=0.05)
+
+
+def test_a_supply_power_that_never_settles_fails():
+    bench = FakeBench(keyed((2e-17, 3e-17), 1e-6, dip=0.02e-12, lasting=1.0), cell=CAM)
+    with pytest.raises(CharacterisationError):
+        jobs._key_edges(bench, SCALE, "KEY", 1, 100e-9, 4e-15, 1e-4)

@@ -51,6 +51,7 @@ def cam_results():
     result["capacitance"] |= {"KEY": [0.9e-15, 1.1e-15], "KEY_N": [1.3e-15, 1.5e-15]}
     result["key_arc"] = {"KEY": tables(90e-9, 70e-9, 0.6e-15), "KEY_N": tables(130e-9, 50e-9, 0.8e-15)}
     result["key_energy"] = {"KEY": [[0.02e-15, 0.03e-15]] * 5, "KEY_N": [[0.04e-15, 0.05e-15]] * 5}
+    result["key_tails"] = {"KEY": [0.006e-15, 0.007e-15], "KEY_N": [0.008e-15, 0.009e-15]}
     result["mismatch_arc"] = tables(270e-9, 90e-9, 0.9e-15)
     return result
 
@@ -110,15 +111,28 @@ def test_the_data_arc_follows_the_keys_in_both_senses():
     assert table(powers["!KEY&KEY_N"], "rise_power") == scaled([[value + tail for value in row] for row in result["mismatch_arc"]["energy"][1]], 1e-15)
 
 
-def test_key_energy_goes_to_the_output_where_it_moves_and_to_the_pin_where_it_stands():
+def test_a_key_edge_counts_its_event_once_in_the_pin_plus_the_arc():
     result = cam_results()
     cell = cam_cell(result)
     arc = power(pin(cell, "MATCH"), "KEY_N")
-    assert table(arc, "rise_power") == scaled(result["key_arc"]["KEY_N"]["energy"][1], 1e-15)
-    assert table(arc, "fall_power") == scaled(result["key_arc"]["KEY_N"]["energy"][0], 1e-15)
+    # the output rises as KEY_N falls (0.04 fJ of its own) and falls as it rises (0.05 fJ)
+    assert table(arc, "rise_power") == scaled([[value + 0.009e-15 - 0.04e-15 for value in row] for row in result["key_arc"]["KEY_N"]["energy"][1]], 1e-15)
+    assert table(arc, "fall_power") == scaled([[value + 0.008e-15 - 0.05e-15 for value in row] for row in result["key_arc"]["KEY_N"]["energy"][0]], 1e-15)
     own, = pin(cell, "KEY_N").all("internal_power")
+    assert "when" not in own.attributes
     assert table(own, "rise_power") == [pytest.approx([0.05] * 5)]
     assert table(own, "fall_power") == [pytest.approx([0.04] * 5)]
+
+
+@pytest.mark.parametrize("rows", [[[0.02e-15, 0.03e-15], [0.01e-15, 0.04e-15]], [[0.01e-15, 0.04e-15], [0.02e-15, 0.03e-15]]])
+def test_each_slew_row_of_a_key_arc_takes_its_own_rows_pin_energy(rows):
+    result = cam_results()
+    result["key_energy"]["KEY"] = rows + [[0.0, 0.0]] * 3
+    arc = power(pin(cam_cell(result), "MATCH"), "KEY")
+    rise, fall = table(arc, "rise_power"), table(arc, "fall_power")
+    for row in (0, 1):
+        assert rise[row][0] == pytest.approx((result["key_arc"]["KEY"]["energy"][1][row][0] + 0.007e-15 - rows[row][0]) / 1e-15)
+        assert fall[row][0] == pytest.approx((result["key_arc"]["KEY"]["energy"][0][row][0] + 0.006e-15 - rows[row][1]) / 1e-15)
 
 
 def test_key_pins_are_inputs_with_their_capacitance():
@@ -139,7 +153,7 @@ def test_the_output_carries_every_arc():
                                                       ("WWL_N", "falling_edge"), ("KEY", "combinational"), ("KEY_N", "combinational")])
 
 
-@pytest.mark.parametrize("key", ["key_arc", "key_energy", "mismatch_arc"])
+@pytest.mark.parametrize("key", ["key_arc", "key_energy", "key_tails", "mismatch_arc"])
 def test_a_missing_key_table_fails(key):
     result = cam_results()
     result.pop(key)

@@ -344,3 +344,26 @@ def test_only_a_read_pairs_skew_is_said_to_move_no_bitline():
     pairs = datasheet._pairs_of(datasheet.skews(CASES / "word_skew.csv"), "erbank__wwldrv_2")
     read = {("RWL0", "RWL0_N"): figures for figures in pairs.values()}
     assert "A read pair is measured with each bit's RBL already at the level that the bit drives" in driver_sheet(skew=read)
+
+
+def test_a_key_edge_that_moves_match_is_given_whole_and_its_own_energy_apart():
+    result = cam_results()
+    text = datasheet.write("erbank__cambit_1", cam_libraries(result), {}, datasheet.driver_skew(datasheet.skews(CASES / "word_skew.csv")))
+    arc, tail = result["key_arc"]["KEY_N"]["energy"], result["key_tails"]["KEY_N"]
+    # MATCH rises as KEY_N falls: the whole edge is the arc's table at its centre and its tail, whatever the pin keeps
+    rise, fall = ((arc[edge][2][2] + tail[edge]) * 1e15 for edge in (1, 0))
+    assert row("KEY_N moving MATCH (rise / fall of MATCH)", f"{rise:.3f} / {fall:.3f}", f"{rise:.3f} / {fall:.3f}") in text
+    assert row("KEY_N with MATCH standing (rise / fall of KEY_N)", "0.050 / 0.040", "0.050 / 0.040") in text
+
+
+def with_when(text):
+    """The Liberty with a when on the own internal_power of KEY_N."""
+    head, tail = text.split('pin ("KEY_N") {', 1)
+    return head + 'pin ("KEY_N") {' + tail.replace("internal_power () {", 'internal_power () {\n                when : "MATCH";', 1)
+
+
+def test_a_key_pin_whose_own_energy_has_a_when_fails():
+    libraries = {corner: with_when(text) for corner, text in cam_libraries().items()}
+    assert all('when : "MATCH";' in text for text in libraries.values())
+    with pytest.raises(CharacterisationError):
+        datasheet.write("erbank__cambit_1", libraries, {}, datasheet.driver_skew(datasheet.skews(CASES / "word_skew.csv")))

@@ -619,15 +619,62 @@ def key_inputs(bench, scale):
     """({key pin: [farads]}, {key pin: [[fall, rise] per slew]}): charge over swing as each key pin toggles with the
     output moving and standing, and the energy of its edges on the stored level at which the output stands."""
     cell = bench.cell
-    capacitance, energy = {pin: [] for pin in cell.keys}, {pin: [] for pin in cell.keys}
+    capacitance = {pin: [] for pin in cell.keys}
     for pin in cell.keys:
         for slew in scale.slews:
             for stored in (_moving(cell, pin), 1 - _moving(cell, pin)):
                 edges, waves = key_run(bench, scale, slew, scale.load, pin, stored)
                 capacitance[pin] += [_charge_capacitance(bench, waves, pin, window) for _, window in edges]
-                if stored != _moving(cell, pin):
-                    energy[pin].append([_energy(bench, waves, window) for _, window in edges])
+    energy, hold = {pin: [] for pin in cell.keys}, scale.hold(bench.corner.vdd)
+    for pin in cell.keys:
+        for slew in scale.slews:
+            (rise, fall), hold = _key_edges(bench, scale, pin, 1 - _moving(cell, pin), slew, scale.load, hold)
+            energy[pin].append([fall, rise])
     return capacitance, energy
+
+
+def key_tails(bench, scale, tables):
+    """{key pin: [fall, rise] by the output's edge}: what each key-to-output arc's energy gains between the end of its
+    table window and the settling of the supply power, found at the grid's centre and added to every point."""
+    cell, load = bench.cell, scale.load
+    found, hold = {}, scale.hold(bench.corner.vdd)
+    for pin in cell.keys:
+        (rise, fall), hold = _key_edges(bench, scale, pin, _moving(cell, pin), scale.slew, load, hold)
+        # the output falls as the key rises
+        found[pin] = [internal(bench, rise, load, 0, 1) - tables[pin]["energy"][0][2][2],
+                      internal(bench, fall, load, 1, 1) - tables[pin]["energy"][1][2][2]]
+    return found
+
+
+def _key_edges(bench, scale, pin, stored, slew, load, hold):
+    """((rise, fall) energy of the key pin's edges, hold): the write enable closes on the stored level with both keys
+    low, and the key rises and falls, each of the three edges followed by the hold. Each edge's energy runs until the
+    supply power settles at the standing power of the state that it leads to: the masked state's, from the end of the
+    hold after the write closes, for the fall, and the keyed state's, from the end of its own hold, for the rise. At
+    ss, after KEY_N falls on a stored 0, the power stays about 2 % below the masked state's for about 6 ms before it
+    climbs to it, so a standing power taken at the end of the fall's own window would pass too early. The hold doubles
+    until every state stands still over the last quarter of its hold and every edge settles within half of it."""
+    cell = bench.cell
+    for _ in range(DOUBLINGS + 1):
+        run = Sequence(cell, scale, _key_start(cell, pin, stored), lead=ramp(scale.quick))
+        windows = [run.toggle(cell.write, scale.quick, after=hold)[1:]]
+        windows += [run.toggle(pin, slew, load, after=hold)[1:] for _ in (1, 0)]
+        waves = bench.run(run.inputs(), _loads(cell, load), run.now, hold / 100)
+        power, energy = bench.supply_power(waves), bench.supply_energy(waves)
+        try:
+            masked, keyed = (_standing(waves.time, power, stop - hold / 4, stop) for _, stop in windows[:2])
+            found = [settled_energy(waves.time, energy, start, stop, standing)[0] for (start, stop), standing in zip(windows[1:], (keyed, masked))]
+            return found, hold
+        except NotSettled:
+            hold *= 2
+    raise CharacterisationError(f"the supply power of {cell.name} did not settle within {hold / 2:g} s of an edge of {pin}")
+
+
+def _standing(time, power, start, stop):
+    try:
+        return settled_mean(time, power, start, stop, tolerance=0.001)
+    except CharacterisationError as error:
+        raise NotSettled(str(error)) from None
 
 
 def mismatch_arc(bench, scale):

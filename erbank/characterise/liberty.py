@@ -137,7 +137,7 @@ def _templates(cell, scale, names):
 def _cell(cell, corner, width, result):
     missing = [key for key in ("scale", "capacitance", "data_arc", "enable_arc", "tails", "constraint_rise", "constraint_fall",
                                "pulse", "leakage", "input_energy", *(("read_arc",) if cell.reads else ()),
-                               *(("key_arc", "key_energy", "mismatch_arc") if cell.keys else ())) if result.get(key) is None]
+                               *(("key_arc", "key_energy", "key_tails", "mismatch_arc") if cell.keys else ())) if result.get(key) is None]
     if missing:
         raise CharacterisationError(f"the results of {cell.name} at {corner.name} lack {', '.join(missing)}")
     prefix, leakage, loads = cell.name.removeprefix("erbank__"), result["leakage"], result["scale"].loads
@@ -218,8 +218,13 @@ def _output(cell, data, output, states, result, prefix):
     energy = _with_tail(result["enable_arc"]["energy"][output], result["tails"]["enable_arc"])
     for pin in cell.write:
         lines += _power(pin, *([[value / share for value in row] for row in energy[rising]] for rising in (1, 0)), energy_template, comparing)
+    # a power tool adds a key pin's own energy, that of an edge on which the output stands, to every key edge, so each
+    # key arc holds the rest of its event: the output rises as the key falls
     for pin in cell.keys:
-        lines += _power(pin, *(result["key_arc"][pin]["energy"][rising] for rising in (1, 0)), energy_template)
+        events = _with_tail(result["key_arc"][pin]["energy"], result["key_tails"][pin])
+        own = result["key_energy"][pin]
+        rest = [[[value - own[row][rising] for value in values] for row, values in enumerate(events[1 - rising])] for rising in (0, 1)]
+        lines += _power(pin, rest[0], rest[1], energy_template)
     if cell.reads:
         cycle = [[[(opening + closing) / 2 for opening, closing in zip(*rows)] for rows in zip(port["enable"]["energy"][rising], port["disable"]["energy"][1 - rising])]
                  for rising in (0, 1)]

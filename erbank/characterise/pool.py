@@ -48,6 +48,7 @@ def _measure(bench, timed):
         keys, found["key_energy"] = timed("key_inputs", jobs.key_inputs, bench, scale)
         found["capacitance"] = {**capacitance, **keys}
         found["key_arc"] = timed("key_arc", jobs.key_arc, bench, scale)
+        found["key_tails"] = timed("key_tails", jobs.key_tails, bench, scale, found["key_arc"])
         found["mismatch_arc"] = timed("mismatch_arc", jobs.mismatch_arc, bench, scale)
     return found
 

@@ -8,6 +8,42 @@ Each event is one plain ngspice 45 deck on the extracted netlist, with the kit's
 
 The script fails where an edge's Liberty sum is off by more than 10 % of the simulation plus 0.002 fJ, where the doubled hold moves an edge by more than 1 % plus 0.002 fJ, or where the two edges of one event, whose Liberty figures differ by more than 5 %, fit the simulation better swapped. The floor of 0.002 fJ is below every key edge's energy, the least being 0.017 fJ, so a factor of 2 fails on every edge, and a swapped rise and fall fails on every event, since the two edges of each event differ in sign or by at least 40 % of the larger.
 
+## The Liberty of this commit
+
+    .venv/bin/python runs/key_energy_check.py --liberty lib/erbank__tt_025C_0v50.lib --netlist build/extracted/erbank__cambit_1.spice --corner tt_025C_0v50
+
+The 8 ngspice runs took 148 s at tt and 181 s at ss (`--corner ss_025C_0v50` on the slow Liberty), two at a time, while a sign-off run shared the machine. The script printed PASS at both corners. Every edge lies within 0.0023 fJ of the simulation.
+
+At tt, slew 167.5 ns, load 4.362 fF, 3 ms holds:
+
+| Event | Edge | Simulated (fJ) | Liberty (fJ) | Difference (fJ) | Doubled hold (fJ) | Liberty terms (fJ) |
+|---|---|---|---|---|---|---|
+| KEY cycle, stored 0, MATCH moves | KEY rise | 0.2687 | 0.2685 | -0.0002 | 0.2682 | KEY rise -0.0924 + KEY to MATCH fall 0.3609 |
+| KEY cycle, stored 0, MATCH moves | KEY fall | 0.4611 | 0.4605 | -0.0006 | 0.4611 | KEY fall 0.1090 + KEY to MATCH rise 0.3515 |
+| KEY cycle, stored 1, MATCH stands | KEY rise | -0.0924 | -0.0924 | +0.0000 | -0.0929 | KEY rise -0.0924 |
+| KEY cycle, stored 1, MATCH stands | KEY fall | 0.1110 | 0.1090 | -0.0020 | 0.1110 | KEY fall 0.1090 |
+| KEY_N cycle, stored 0, MATCH stands | KEY_N rise | -0.0741 | -0.0736 | +0.0005 | -0.0747 | KEY_N rise -0.0736 |
+| KEY_N cycle, stored 0, MATCH stands | KEY_N fall | 0.1038 | 0.1044 | +0.0006 | 0.1037 | KEY_N fall 0.1044 |
+| KEY_N cycle, stored 1, MATCH moves | KEY_N rise | 0.0170 | 0.0171 | +0.0002 | 0.0164 | KEY_N rise -0.0736 + KEY_N to MATCH fall 0.0907 |
+| KEY_N cycle, stored 1, MATCH moves | KEY_N fall | 0.3427 | 0.3415 | -0.0012 | 0.3427 | KEY_N fall 0.1044 + KEY_N to MATCH rise 0.2372 |
+
+
+At ss, slew 727 ns, load 4.211 fF, 40 ms holds:
+
+| Event | Edge | Simulated (fJ) | Liberty (fJ) | Difference (fJ) | Doubled hold (fJ) | Liberty terms (fJ) |
+|---|---|---|---|---|---|---|
+| KEY cycle, stored 0, MATCH moves | KEY rise | 0.2758 | 0.2752 | -0.0006 | 0.2742 | KEY rise -0.0870 + KEY to MATCH fall 0.3622 |
+| KEY cycle, stored 0, MATCH moves | KEY fall | 0.4636 | 0.4615 | -0.0021 | 0.4617 | KEY fall 0.1041 + KEY to MATCH rise 0.3574 |
+| KEY cycle, stored 1, MATCH stands | KEY rise | -0.0868 | -0.0870 | -0.0002 | -0.0879 | KEY rise -0.0870 |
+| KEY cycle, stored 1, MATCH stands | KEY fall | 0.1063 | 0.1041 | -0.0023 | 0.1052 | KEY fall 0.1041 |
+| KEY_N cycle, stored 0, MATCH stands | KEY_N rise | -0.0612 | -0.0608 | +0.0005 | -0.0626 | KEY_N rise -0.0608 |
+| KEY_N cycle, stored 0, MATCH stands | KEY_N fall | 0.0956 | 0.0956 | +0.0001 | 0.0938 | KEY_N fall 0.0956 |
+| KEY_N cycle, stored 1, MATCH moves | KEY_N rise | 0.0260 | 0.0255 | -0.0005 | 0.0241 | KEY_N rise -0.0608 + KEY_N to MATCH fall 0.0863 |
+| KEY_N cycle, stored 1, MATCH moves | KEY_N fall | 0.3464 | 0.3448 | -0.0016 | 0.3452 | KEY_N fall 0.0956 + KEY_N to MATCH rise 0.2491 |
+
+
+A key pin's own internal_power has no `when`, and is the energy of its edge where MATCH stands, so a power tool adds it to every edge of that key. Each key's arc to MATCH holds the rest of an edge that moves MATCH: the KEY to MATCH fall arc at tt states 0.3609 fJ, which with KEY's own rise, -0.0924 fJ, gives the 0.2685 fJ of the whole edge. No `when` made of pins could hold the pin's energy off the edges that move MATCH, because MATCH is high before a key rises whether or not it then falls.
+
 ## The Liberty of commit b8cbb1e
 
     .venv/bin/python runs/key_energy_check.py --liberty lib/erbank__tt_025C_0v50.lib --netlist build/extracted/erbank__cambit_1.spice --corner tt_025C_0v50

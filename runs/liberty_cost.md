@@ -84,7 +84,7 @@ rfbit_1 and rfbit2r_1 were characterised by `make lib` at commit 9eaa4bd, with t
 
 The read ports cost 31 s (tt) and 26 s (ss) of rfbit_1's processor time, in 30 runs each: 25 for the opening and closing on the 5 x 5 grid and 5 for the disable delays, which are measured once a slew because the holder fixes the output. rfbit2r_1 measures each port in its own runs. The Liberty step of the clean-clone CI run at commit dfc5020 took 812 s on two cores for the four cells, with the read ports of one p finger.
 
-cambit_1 was characterised by `make lib` on the work tree that became commit 129be75, read the same way: 450 and 469 runs, 63.8 s (tt) and 61.8 s (ss) of processor time, 126 s for both corners against the projection's 310 s. Its key arcs take 50 runs and about 14 s a corner, the data arc with the keys the other way round 50 runs and 6 s, and the key pins' capacitance and energy 20 runs and 5 s. In the same build rfbit_1 took 68.5 and 63.8 s, less than in the table above, so processor seconds move by about a quarter with what else runs on the machine. The Liberty step of the clean-clone CI run at that commit, with nothing else on cores 0 and 1, took 631 s for the five cells.
+cambit_1 was characterised by `make lib` on the work tree that became commit 129be75, read the same way: 450 and 469 runs, 63.8 s (tt) and 61.8 s (ss) of processor time, 126 s for both corners against the projection's 310 s. Its key arcs take 50 runs and about 14 s a corner, the data arc with the keys the other way round 50 runs and 6 s, and the key pins' capacitance and energy 20 runs and 5 s. Since the key pins' energy is held until the supply settles (runs/key_energy_check.md), the key pins' capacitance and energy take 32 and 33 runs, 11.8 s (tt) and 13.6 s (ss) of wall time, and the tails of the key arcs 2 runs and 0.5 s a corner, in a characterisation of cambit_1 alone on the work tree that became the commit that made the change, with other runs on the machine. In the same build rfbit_1 took 68.5 and 63.8 s, less than in the table above, so processor seconds move by about a quarter with what else runs on the machine. The Liberty step of the clean-clone CI run at that commit, with nothing else on cores 0 and 1, took 631 s for the five cells.
 
 ## Word-line drivers and read select, measured
 
