@@ -26,6 +26,7 @@ HOLD = 3000.0
 FIRST_STEP = 1e-9
 STEP_GROWTH = 0.01
 NGSPICE_JOBS = 2
+COLUMNS = ["time", "i(vvpwr)", "i(vvpb)", "v(q)"]
 
 
 class CheckError(Exception):
@@ -343,6 +344,12 @@ def deck(event, hold, slew, load, netlist, order, models):
         f"xcell {' '.join(port.lower() for port in order)} {CELL}",
         f"cload q 0 {load:.6e}",
     ]
+    lines += transient(segments, stop, COLUMNS[1:])
+    return "\n".join(lines) + "\n", segments, stop
+
+
+def transient(segments, stop, vectors):
+    """The deck's closing lines: the time step set by breakpoints and the run that writes the vectors."""
     # the default charge tolerance is far above the charge this cell moves, so the
     # step is set by breakpoints on a loose node: 1 ns at each edge, growing to 1 %
     # of the time since the edge, which agreed with a fixed 1 ns step to 0.1 % on the D cycles
@@ -353,7 +360,7 @@ def deck(event, hold, slew, load, netlist, order, models):
             marks.append(segment["start"] + offset)
             offset += max(FIRST_STEP, STEP_GROWTH * offset)
     marks.append(stop)
-    lines.append("vmarks marks 0 pwl(")
+    lines = ["vmarks marks 0 pwl("]
     lines += [f"+ {moment:.12e} {number % 2}" for number, moment in enumerate(marks)]
     lines += [
         "+ )",
@@ -363,14 +370,15 @@ def deck(event, hold, slew, load, netlist, order, models):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata trace.txt i(vvpwr) i(vvpb) v(q)",
+        f"wrdata trace.txt {' '.join(vectors)}",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", segments, stop
+    return lines
 
 
-def run_ngspice(text, folder):
+def run_ngspice(text, folder, columns=None):
+    columns = COLUMNS if columns is None else columns
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=7200)
@@ -382,15 +390,17 @@ def run_ngspice(text, folder):
         raise CheckError(f"ngspice failed in {folder.name} (exit {result.returncode}):\n{tail}")
     with trace.open() as handle:
         header = handle.readline().split()
-    if header != ["time", "i(vvpwr)", "i(vvpb)", "v(q)"]:
+    if header != columns:
         raise CheckError(f"unexpected columns in {folder.name}: {header}")
     data = np.loadtxt(trace, skiprows=1, ndmin=2)
-    if data.shape[1] != 4 or len(data) < 10 or not np.all(np.isfinite(data)):
+    if data.shape[1] != len(columns) or len(data) < 10 or not np.all(np.isfinite(data)):
         raise CheckError(f"unreadable trace in {folder.name}")
     return data
 
 
-def measure(data, segments, stop, load):
+def measure(data, segments, stop, load, output="Q"):
+    """The event segments, each with its leakage and energy: the supply energy over the segment less the leakage of
+    the state it leads to (the mean power over the last 2 % of it), and less C.V^2 where the output rises."""
     moments = data[:, 0]
     if moments[-1] < stop * (1 - 1e-9):
         raise CheckError(f"simulation stopped at {moments[-1]:.3e} s of {stop:.3e} s")
@@ -407,10 +417,10 @@ def measure(data, segments, stop, load):
         span = 0.02 * (end - start)
         leakage = integral(end - span, end) / span
         level = np.interp(end, moments, data[:, 3]) / SUPPLY
-        if abs(level - segment["after"]["Q"]) > 0.1:
-            raise CheckError(f"Q is {level * SUPPLY:.3f} V at {end:.3e} s, expected {segment['after']['Q']}")
+        if abs(level - segment["after"][output]) > 0.1:
+            raise CheckError(f"{output} is {level * SUPPLY:.3f} V at {end:.3e} s, expected {segment['after'][output]}")
         energy = integral(start, end) - leakage * (end - start)
-        if segment["after"]["Q"] > segment["before"]["Q"]:
+        if segment["after"][output] > segment["before"][output]:
             energy -= load * SUPPLY**2
         pieces.append({**segment, "leakage": leakage, "energy": energy})
     return [piece for piece in pieces if piece["event"]]

@@ -5,7 +5,6 @@ import argparse
 import importlib.util
 import itertools
 import os
-import subprocess
 import sys
 import tempfile
 import time
@@ -13,7 +12,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 spec = importlib.util.spec_from_file_location("energy_check", Path(__file__).with_name("energy_check.py"))
 energy_check = importlib.util.module_from_spec(spec)
@@ -36,9 +34,8 @@ DISTINCT = 0.05
 # the hold after every edge, in us: at ss, after KEY_N falls on a stored 0, the supply power stays about 2 % below the
 # masked state's leakage for about 6 ms and only then climbs to it, by about 16 ms; holds of 3 and 6 ms agree there
 # with each other but not with 24, 40 or 80 ms
+COLUMNS = ["time", "i(vvpwr)", "i(vvpb)", "v(match)"]
 HOLD = {"tt_025C_0v50": 3000.0, "ss_025C_0v50": 40000.0}
-FIRST_STEP = 1e-9
-STEP_GROWTH = 0.01
 NGSPICE_JOBS = 2
 
 
@@ -66,7 +63,9 @@ class Event:
 EVENTS = [Event(key, stored) for key in KEYS for stored in (0, 1)]
 
 
-class Liberty:
+class Liberty(energy_check.Liberty):
+    """The reader of runs/energy_check.py, held to cambit_1: its centre and table methods read the centre of each table."""
+
     def __init__(self, path):
         try:
             text = Path(path).read_text()
@@ -84,40 +83,6 @@ class Liberty:
         if self.cell.one("pin", "MATCH").attribute("function") != "!(IQ&KEY_N|IQ_N&KEY)":
             raise CheckError("MATCH is not !(IQ&KEY_N|IQ_N&KEY)")
         self.slew = self.load = None
-
-    def centre(self, table):
-        template = self.templates.get(table.name)
-        if template is None:
-            raise CheckError(f"no power_lut_template ({table.name})")
-        if template.attributes.get("variable_1") != "input_transition_time":
-            raise CheckError(f"{table.name}: variable_1 is not input_transition_time")
-        axes = [numbers(template.complex.get("index_1", [""])[0])]
-        if "variable_2" in template.attributes:
-            if template.attributes["variable_2"] != "total_output_net_capacitance":
-                raise CheckError(f"{table.name}: variable_2 is not total_output_net_capacitance")
-            axes.append(numbers(template.complex.get("index_2", [""])[0]))
-        if "values" not in table.complex:
-            raise CheckError(f"no values in {table.kind} ({table.name})")
-        values = np.array(numbers(table.complex["values"][0]))
-        shape = tuple(len(axis) for axis in axes)
-        if values.size != np.prod(shape) or min(shape) < 3 or any(len(axis) % 2 == 0 for axis in axes):
-            raise CheckError(f"{table.kind} ({table.name}) has {values.size} values for axes {shape}")
-        self.agree("slew", axes[0][len(axes[0]) // 2])
-        if len(axes) == 2:
-            self.agree("load", axes[1][len(axes[1]) // 2])
-        return float(values.reshape(shape)[tuple(len(axis) // 2 for axis in axes)])
-
-    def agree(self, name, value):
-        held = getattr(self, name)
-        if held is not None and held != value:
-            raise CheckError(f"templates disagree on the centre {name}: {held} and {value}")
-        setattr(self, name, value)
-
-    def table(self, group, direction, where):
-        found = group.find(f"{direction}_power")
-        if len(found) != 1:
-            raise CheckError(f"{where}: expected one {direction}_power, found {len(found)}")
-        return self.centre(found[0])
 
     def edge_terms(self, pin, level, before):
         """[(name, fJ)] that a power tool adds for the pin moving to the level from the state before: the pin's own
@@ -193,72 +158,14 @@ def deck(event, hold, slew, load, netlist, order, models, process):
     for pin, points in waves.items():
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(f'{moment:.9e} {level * SUPPLY}' for moment, level in points)})")
     lines += [f"xcell {' '.join(port.lower() for port in order)} {CELL}", f"cload match 0 {load:.6e}"]
-    # breakpoints on a loose node set the step: 1 ns at each edge, growing to 1 % of the time since it
-    marks = []
-    for segment in segments:
-        offset = 0.0
-        while segment["start"] + offset < segment["end"]:
-            marks.append(segment["start"] + offset)
-            offset += max(FIRST_STEP, STEP_GROWTH * offset)
-    marks.append(stop)
-    lines += ["vmarks marks 0 pwl("] + [f"+ {moment:.12e} {number % 2}" for number, moment in enumerate(marks)]
-    lines += ["+ )", "rmarks marks 0 1e6", f".tran {FIRST_STEP:.3e} {stop:.9e} 0 {stop:.9e}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", "wrdata trace.txt i(vvpwr) i(vvpb) v(match)", ".endc", ".end"]
+    lines += energy_check.transient(segments, stop, COLUMNS[1:])
     return "\n".join(lines) + "\n", segments, stop
-
-
-def run_ngspice(text, folder):
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=7200,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    trace = folder / "trace.txt"
-    if result.returncode != 0 or not trace.exists():
-        tail = "\n".join(log.strip().splitlines()[-10:])
-        raise CheckError(f"ngspice failed in {folder.name} (exit {result.returncode}):\n{tail}")
-    with trace.open() as handle:
-        header = handle.readline().split()
-    if header != ["time", "i(vvpwr)", "i(vvpb)", "v(match)"]:
-        raise CheckError(f"unexpected columns in {folder.name}: {header}")
-    data = np.loadtxt(trace, skiprows=1, ndmin=2)
-    if data.shape[1] != 4 or len(data) < 10 or not np.all(np.isfinite(data)):
-        raise CheckError(f"unreadable trace in {folder.name}")
-    return data
-
-
-def measure(data, segments, stop, load):
-    """The energy of each key edge: the supply energy from the start of its ramp to the end of its hold, less the
-    leakage of the state it leads to (the mean power over the last 2 % of the hold), and less C.V^2 where MATCH rises."""
-    moments = data[:, 0]
-    if moments[-1] < stop * (1 - 1e-9):
-        raise CheckError(f"simulation stopped at {moments[-1]:.3e} s of {stop:.3e} s")
-    power = -SUPPLY * (data[:, 1] + data[:, 2])
-    so_far = np.concatenate([[0.0], np.cumsum(0.5 * (power[1:] + power[:-1]) * np.diff(moments))])
-
-    def integral(start, end):
-        return np.interp(end, moments, so_far) - np.interp(start, moments, so_far)
-
-    found = []
-    for segment in segments:
-        start, end = segment["start"], segment["end"]
-        span = 0.02 * (end - start)
-        leakage = integral(end - span, end) / span
-        level = np.interp(end, moments, data[:, 3]) / SUPPLY
-        if abs(level - segment["after"]["MATCH"]) > 0.1:
-            raise CheckError(f"MATCH is {level * SUPPLY:.3f} V at {end:.3e} s, expected {segment['after']['MATCH']}")
-        energy = integral(start, end) - leakage * (end - start)
-        if segment["after"]["MATCH"] > segment["before"]["MATCH"]:
-            energy -= load * SUPPLY ** 2
-        if segment["event"]:
-            found.append(energy * 1e15)
-    return found
 
 
 def simulate(event, hold, liberty, netlist, order, models, process, folder):
     text, segments, stop = deck(event, hold, liberty.slew * 1e-9, liberty.load * 1e-15, netlist, order, models, process)
-    return measure(run_ngspice(text, folder), segments, stop, liberty.load * 1e-15)
+    pieces = energy_check.measure(energy_check.run_ngspice(text, folder, COLUMNS), segments, stop, liberty.load * 1e-15, "MATCH")
+    return [piece["energy"] * 1e15 for piece in pieces]
 
 
 # judgement
